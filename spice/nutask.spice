@@ -1,0 +1,20 @@
+* ==============================================================================
+* nutask.spice  ASK demodulator channel, top level
+* ==============================================================================
+
+.include spice/core.spice
+
+.subckt nutask LA LB VDD VSS IREF TEST_EN TIN FMI FMI_PAD
+
+* coil side
+xlimiter   LA LB VSS                            limiter
+xrectifier LA LB ENV NB5 VSS                    rectifier
+
+* bias and test access
+xbias      VDD VSS IREF NB5 NBIAS PBIAS VBI     bias
+xtestmux   TEST_EN TIN VBI VB FMI FMI_PAD VDD VSS testmux
+
+* filter, followers and comparator
+xcore      ENV VB FMI PBIAS NBIAS VDD VSS       core
+
+.ends nutask
