@@ -8,6 +8,8 @@ PYTHON   ?= python3
 BLOCKS   := limiter rectifier bias hpf follower_pair comparator testmux
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 .PHONY: all netlists demo test clean
 
 all: netlists
@@ -24,6 +26,21 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
 	    -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@
+
+# ------------------------------------------------------------------------------
+# Demo and tests
+# ------------------------------------------------------------------------------
+
+# The 25 mV burst at the typical corner, with its figures and a plot.
+demo: netlists
+	signoff sim signoff/nutask.toml frame25 --corner tt_1v80_27C
+	$(PYTHON) -m nutask.plot build/signoff/nutask/spec/frame25 build/demo/frame25_tt.png
+
+test: netlists
+	$(PYTHON) -m pytest -q tests
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 
 clean:
 	rm -rf build

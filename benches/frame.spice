@@ -1,0 +1,59 @@
+* ==============================================================================
+* frame.spice  channel under one modulated burst, shared by the frame benches
+* ==============================================================================
+
+.include benches/fixture.spice
+
+* ------------------------------------------------------------------------------
+* Timeline (s)
+* ------------------------------------------------------------------------------
+
+* Start-up to 350 us, idle carrier 350 to 450 us, burst of four pauses from 450 us
+* (symbols 00, 11, 00, 01). Each pause time is its half-depth point.
+.param burst = 450u
+.param p1 = {burst + 9.44u}
+.param p2 = {burst + 141.60u}
+.param p3 = {burst + 160.48u}
+.param p4 = {burst + 254.88u}
+.param width = 9.44u
+.param edge  = 0.5u
+.param low   = {1 - depth}
+
+* ------------------------------------------------------------------------------
+* Tester pins
+* ------------------------------------------------------------------------------
+
+vtest   TEN   0 0
+vtin    TSRC  0 0.5
+
+* ------------------------------------------------------------------------------
+* Field
+* ------------------------------------------------------------------------------
+
+* The field envelope rises with a 0.5 us time constant and dips at each pause.
+vpause  PAUSE 0 pwl(
++ 0 1
++ {p1 - edge/2} 1 {p1 + edge/2} {low} {p1 + width - edge/2} {low} {p1 + width + edge/2} 1
++ {p2 - edge/2} 1 {p2 + edge/2} {low} {p2 + width - edge/2} {low} {p2 + width + edge/2} 1
++ {p3 - edge/2} 1 {p3 + edge/2} {low} {p3 + width - edge/2} {low} {p3 + width + edge/2} 1
++ {p4 - edge/2} 1 {p4 + edge/2} {low} {p4 + width - edge/2} {low} {p4 + width + edge/2} 1)
+bfield  DRIVE 0 v = (1 - exp(-time / 0.5u)) * v(PAUSE)
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+.save v(DRIVE) v(FMI) v(LA) v(LB) v(xdut.env) v(xdut.xcore.inp) v(xdut.xcore.inn)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2n 740u 0 2n
+let drive = v(drive)
+let fmi = v(fmi)
+let antenna = v(la) - v(lb)
+let env = v(xdut.env)
+let input = v(xdut.xcore.inp) - v(xdut.xcore.inn)
+linearize drive fmi antenna env input
+wrdata frame.txt drive fmi antenna env input
+.endc

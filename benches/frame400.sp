@@ -1,0 +1,11 @@
+* frame400  burst of at least 400 mV at the strong field
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+
+* strong field, 20 mA above the 0.70 mA that gives 3.6 V unloaded
+.param ipeak = 20.7m
+.param depth = 0.30
+.param vdd   = 1.8
+
+.include benches/frame.spice
+.end

@@ -1,0 +1,11 @@
+* frame50  50 mV burst at the weak field
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+
+* weak field, 2.0 V peak at tt; depth for a 50 mV dip at the antenna
+.param ipeak = 0.40m
+.param depth = 0.024
+.param vdd   = 1.8
+
+.include benches/frame.spice
+.end

@@ -1,0 +1,22 @@
+* power  rail power with the weak field on, unmodulated
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+
+.param ipeak = 0.40m
+.param vdd   = 1.8
+
+.include benches/fixture.spice
+
+vtest   TEN   0 0
+vtin    TSRC  0 0.5
+bfield  DRIVE 0 v = 1 - exp(-time / 0.5u)
+
+* The window starts at 350 us, once the filter has settled from field on.
+.save v(VDD) i(vdd)
+
+.control
+tran 2n 450u 0 2n
+let power = -v(vdd) * i(vdd) * 1e6
+meas tran rail_uw avg power from=350u to=450u
+.endc
+.end
