@@ -1,0 +1,377 @@
+# ==============================================================================
+# frame.py  pause, FMI and modulation figures of a frame run
+# ==============================================================================
+
+import argparse
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+COLUMNS        = ("time", "drive", "fmi", "antenna")
+FILE_NAME      = "frame.txt"
+STEP_SPREAD    = 0.01      # allowed step variation, fraction of the median step
+DIP_FLOOR      = 1e-6      # smallest drive dip taken as modulation
+REGION_LEVEL   = 0.1       # dip fraction that bounds a pause region
+FLAT_LEVEL     = 0.9       # dip fraction that marks a pause's flat part
+MIN_HALF_CYCLE = 4         # samples in a carrier half cycle
+MIN_PEAKS      = 10        # carrier peaks needed in each amplitude window
+PEAK_SHARE     = 0.5       # and this share of the half cycles there
+
+
+class FrameError(Exception):
+    pass
+
+
+@dataclass
+class Pause:
+    start: float           # half-depth points of the drive
+    end: float
+    outer_start: float     # drive leaves its full level
+    flat_start: float
+    flat_end: float
+
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+
+def _column_name(name):
+    name = name.lower()
+    if name.startswith("v(") and name.endswith(")"):
+        return name[2:-1]
+    return name
+
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def read_frame(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise FrameError(f"{path}: no such file") from None
+    except OSError as error:
+        raise FrameError(f"{path}: cannot read ({error.strerror})") from None
+
+    lines = text.splitlines()
+    first = next((number for number, line in enumerate(lines) if line.strip()), None)
+    if first is None:
+        raise FrameError(f"{path}: empty file")
+    names = [_column_name(name) for name in lines[first].split()]
+    if all(_is_number(name) for name in names):
+        raise FrameError(f"{path}: no header line of column names (the deck needs set wr_vecnames)")
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise FrameError(f"{path}: no column {', '.join(missing)} (columns are {' '.join(names)})")
+
+    body = lines[first + 1:]
+    try:
+        data = np.loadtxt(body, ndmin=2)
+    except ValueError:
+        raise FrameError(f"{path}: {_first_bad_line(body, len(names), first + 2)}") from None
+    if data.shape[0] == 0:
+        raise FrameError(f"{path}: no rows")
+    if data.shape[1] != len(names):
+        raise FrameError(f"{path}: rows hold {data.shape[1]} values for {len(names)} names")
+    if not np.isfinite(data).all():
+        row = int(np.flatnonzero(~np.isfinite(data).all(axis=1))[0])
+        raise FrameError(f"{path}: value not finite in row {row + 1}")
+    return {name: data[:, names.index(name)] for name in COLUMNS}
+
+
+# Only on failure, so the loop over lines costs nothing in a good run.
+def _first_bad_line(body, width, line_number):
+    for offset, line in enumerate(body):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != width:
+            return f"line {line_number + offset} holds {len(fields)} values, not {width}"
+        if not all(_is_number(field) for field in fields):
+            return f"line {line_number + offset} cannot be read as numbers: {line.strip()[:60]!r}"
+    return "data cannot be read as numbers"
+
+
+def check_samples(path, time, need_from, need_to):
+    if time.size < 3:
+        raise FrameError(f"{path}: too short ({time.size} rows)")
+    step = np.diff(time)
+    if (step <= 0).any():
+        row = int(np.flatnonzero(step <= 0)[0]) + 2
+        raise FrameError(f"{path}: time does not increase at row {row}")
+    median = float(np.median(step))
+    worst = float(np.abs(step - median).max())
+    if worst > STEP_SPREAD * median:
+        raise FrameError(f"{path}: samples are not uniform (step {median * 1e9:.3f} ns varies by "
+                         f"{worst * 1e9:.3f} ns; the deck needs linearize)")
+    if time[0] > need_from + median or time[-1] < need_to:
+        raise FrameError(f"{path}: too short (data cover {time[0] * 1e6:.2f} to {time[-1] * 1e6:.2f} us, "
+                         f"the windows need {need_from * 1e6:.2f} to {need_to * 1e6:.2f} us)")
+    return median
+
+
+# ------------------------------------------------------------------------------
+# Pauses from the drive
+# ------------------------------------------------------------------------------
+
+def _crossing(time, values, index, level):
+    # linear between samples index and index + 1
+    low, high = values[index], values[index + 1]
+    fraction = 0.0 if high == low else (level - low) / (high - low)
+    return float(time[index] + fraction * (time[index + 1] - time[index]))
+
+
+def find_pauses(time, drive, after):
+    search = time >= after
+    if not search.any():
+        return []
+    full = float(np.median(drive[search]))
+    dip = np.where(search, full - drive, 0.0)
+    largest = float(dip.max())
+    if largest <= DIP_FLOOR * max(abs(full), 1.0):
+        return []
+
+    # A region cut by the search start or by the end of the data is no pause.
+    inside = dip > REGION_LEVEL * largest
+    change = np.diff(np.concatenate(([0], inside.astype(np.int8), [0])))
+    starts = np.flatnonzero(change == 1)
+    stops = np.flatnonzero(change == -1)
+    first_searched = int(np.flatnonzero(search)[0])
+    complete = (starts > first_searched) & (stops < inside.size)
+
+    pauses = []
+    for start, stop in zip(starts[complete], stops[complete]):
+        region = dip[start:stop]
+        bottom = start + int(np.argmax(region))
+        half = dip[bottom] / 2
+        fall = start + int(np.flatnonzero(dip[start:bottom + 1] >= half)[0])
+        rise = bottom + int(np.flatnonzero(dip[bottom:stop] >= half)[-1])
+        flat = start + np.flatnonzero(region >= FLAT_LEVEL * dip[bottom])
+        pauses.append(Pause(start=_crossing(time, dip, fall - 1, half),
+                            end=_crossing(time, dip, rise, half),
+                            outer_start=float(time[start]),
+                            flat_start=float(time[flat[0]]),
+                            flat_end=float(time[flat[-1]])))
+    return pauses
+
+
+# ------------------------------------------------------------------------------
+# FMI edges and low pulses
+# ------------------------------------------------------------------------------
+
+def fmi_edges(time, fmi, threshold):
+    low = fmi < threshold
+    index = np.flatnonzero(low[1:] != low[:-1])
+    fraction = (threshold - fmi[index]) / (fmi[index + 1] - fmi[index])
+    times = time[index] + fraction * (time[index + 1] - time[index])
+    falling = low[index + 1]
+    return times, falling, bool(low[0]), bool(low[-1])
+
+
+def low_pulses(time, fmi, threshold):
+    times, falling, low_first, low_last = fmi_edges(time, fmi, threshold)
+    begins = times[falling]
+    ends = times[~falling]
+    if low_first:
+        begins = np.concatenate(([time[0]], begins))
+    if low_last:
+        ends = np.concatenate((ends, [time[-1]]))
+    return begins, ends
+
+
+def count_seen(pauses, begins, ends, late):
+    used = np.zeros(begins.size, dtype=bool)
+    seen = 0
+    for pause in pauses:
+        overlap = ~used & (begins <= pause.end + late) & (ends >= pause.start)
+        if overlap.any():
+            used[np.flatnonzero(overlap)[0]] = True
+            seen += 1
+    return seen
+
+
+# ------------------------------------------------------------------------------
+# Carrier peaks
+# ------------------------------------------------------------------------------
+
+def carrier_peaks(path, time, antenna):
+    positive = antenna >= 0
+    flips = np.flatnonzero(positive[1:] != positive[:-1]) + 1
+    if flips.size < 3:
+        raise FrameError(f"{path}: no carrier in antenna")
+    starts, stops = flips[:-1], flips[1:]
+    lengths = stops - starts
+    typical = float(np.median(lengths))
+    if typical < MIN_HALF_CYCLE:
+        raise FrameError(f"{path}: no carrier in antenna (half cycles of {typical:.1f} samples, "
+                         f"at least {MIN_HALF_CYCLE} needed)")
+
+    # Peak of each half cycle, the first sample at the half cycle's maximum.
+    magnitude = np.abs(antenna)
+    span = magnitude[starts[0]:stops[-1]]
+    highest = np.maximum.reduceat(span, starts - starts[0])
+    segment = np.repeat(np.arange(starts.size), lengths)
+    hits = np.flatnonzero(span == highest[segment])
+    first = np.concatenate(([True], segment[hits][1:] != segment[hits][:-1]))
+    index = hits[first] + starts[0]
+
+    # Slivers of noise at a zero crossing are no half cycle.
+    keep = lengths >= typical / 2
+    index = np.clip(index[keep], 1, antenna.size - 2)
+
+    # Parabolic refinement
+    before, at, after = magnitude[index - 1], magnitude[index], magnitude[index + 1]
+    curve = before - 2 * at + after
+    safe = np.where(curve < 0, curve, -1.0)
+    shift = np.where(curve < 0, 0.5 * (before - after) / safe, 0.0)
+    amplitude = at - 0.25 * (before - after) * shift
+    step = time[index + 1] - time[index]
+    return time[index] + shift * step, amplitude, typical * float(np.median(step))
+
+
+def window_amplitude(path, peaks, start, stop, what):
+    times, amplitudes, half_cycle = peaks
+    inside = (times >= start) & (times <= stop)
+    expected = (stop - start) / half_cycle
+    if inside.sum() < max(MIN_PEAKS, PEAK_SHARE * expected):
+        raise FrameError(f"{path}: no carrier {what} ({int(inside.sum())} peaks from "
+                         f"{start * 1e6:.2f} to {stop * 1e6:.2f} us, about {expected:.0f} expected)")
+    return float(np.median(amplitudes[inside]))
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def measure(path, frame, pauses_expected, depth="largest", startup=(0.0, 350e-6), idle=(350e-6, 450e-6),
+            vdd=None, late=3e-6, tail=20e-6, reference=20e-6, log=None):
+    time, drive, fmi, antenna = (frame[name] for name in COLUMNS)
+    check_samples(path, time, min(startup[0], idle[0]), max(startup[1], idle[1]))
+
+    # Burst
+    pauses = find_pauses(time, drive, startup[1])
+    if len(pauses) != pauses_expected:
+        raise FrameError(f"{path}: drive holds {len(pauses)} complete pauses after "
+                         f"{startup[1] * 1e6:.2f} us, {pauses_expected} expected")
+    for number, pause in enumerate(pauses, 1):
+        if pause.outer_start < idle[1] and pause.end > idle[0]:
+            raise FrameError(f"{path}: pause {number} at {pause.start * 1e6:.2f} us falls in the idle window "
+                             f"{idle[0] * 1e6:.2f} to {idle[1] * 1e6:.2f} us")
+    burst = (pauses[0].start, pauses[-1].end + tail)
+    if time[-1] < burst[1]:
+        raise FrameError(f"{path}: too short (data end at {time[-1] * 1e6:.2f} us, the burst window "
+                         f"at {burst[1] * 1e6:.2f} us)")
+
+    # FMI
+    threshold = vdd / 2 if vdd is not None else float(fmi.max()) / 2
+    edges, _, _, _ = fmi_edges(time, fmi, threshold)
+    begins, ends = low_pulses(time, fmi, threshold)
+    in_burst = (begins >= burst[0]) & (begins <= burst[1])
+    widths = ends[in_burst] - begins[in_burst]
+
+    # Modulation
+    peaks = carrier_peaks(path, time, antenna)
+    first = pauses[0].outer_start
+    if first - reference < time[0]:
+        raise FrameError(f"{path}: too short (the reference window starts at "
+                         f"{(first - reference) * 1e6:.2f} us, before the data)")
+    level = window_amplitude(path, peaks, first - reference, first, "before the first pause")
+    depths = [level - window_amplitude(path, peaks, pause.flat_start, pause.flat_end,
+                                       f"during pause {number}")
+              for number, pause in enumerate(pauses, 1)]
+
+    if log is not None:
+        print(f"frame: {path}, FMI threshold {threshold:.3f} V, carrier {level:.4f} V peak", file=log)
+        for number, (pause, depth_v) in enumerate(zip(pauses, depths), 1):
+            print(f"frame: pause {number} from {pause.start * 1e6:.3f} to {pause.end * 1e6:.3f} us, "
+                  f"depth {depth_v * 1e3:.2f} mV", file=log)
+        for begin, end in zip(begins[in_burst], ends[in_burst]):
+            print(f"frame: FMI low from {begin * 1e6:.3f} to {end * 1e6:.3f} us", file=log)
+
+    figures = {
+        "pauses_seen":   count_seen(pauses, begins, ends, late),
+        "fmi_lows":      int(in_burst.sum()),
+    }
+    if widths.size:
+        figures["low_min_us"] = float(widths.min()) * 1e6
+        figures["low_max_us"] = float(widths.max()) * 1e6
+    figures["mod_mv"] = (max(depths) if depth == "largest" else min(depths)) * 1e3
+    figures["idle_edges"] = int(((edges >= idle[0]) & (edges <= idle[1])).sum())
+    figures["startup_edges"] = int(((edges >= startup[0]) & (edges <= startup[1])).sum())
+    return figures
+
+
+def format_figures(figures):
+    return [f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}"
+            for name, value in figures.items()]
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def _supply(text, origin):
+    try:
+        value = float(text)
+    except ValueError:
+        raise FrameError(f"{origin} {text!r} is not a voltage") from None
+    if not value > 0:
+        raise FrameError(f"{origin} {text!r} is not a positive voltage")
+    return value
+
+
+def parse(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m nutask.frame",
+                                     description="Pause, FMI and modulation figures of a frame run.")
+    parser.add_argument("--pauses", type=int, required=True, help="pauses expected in the drive")
+    parser.add_argument("--depth", choices=("largest", "smallest"), default="largest",
+                        help="which pause's modulation is printed")
+    parser.add_argument("--file", help=f"data file (default $SIGNOFF_DIR/{FILE_NAME})")
+    parser.add_argument("--vdd", help="supply in V, FMI threshold at half of it (default $SIGNOFF_VDD, "
+                                      "else half the highest FMI)")
+    parser.add_argument("--startup", type=float, nargs=2, default=(0.0, 350e-6), metavar=("FROM", "TO"))
+    parser.add_argument("--idle", type=float, nargs=2, default=(350e-6, 450e-6), metavar=("FROM", "TO"))
+    parser.add_argument("--late", type=float, default=3e-6, help="FMI delay allowed after a pause ends, s")
+    parser.add_argument("--tail", type=float, default=20e-6, help="burst window after the last pause, s")
+    parser.add_argument("--reference", type=float, default=20e-6,
+                        help="carrier reference window before the first pause, s")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = parse(argv)
+    try:
+        if options.file:
+            path = Path(options.file)
+        elif os.environ.get("SIGNOFF_DIR"):
+            path = Path(os.environ["SIGNOFF_DIR"]) / FILE_NAME
+        else:
+            raise FrameError("no data file: give --file or set SIGNOFF_DIR")
+        if options.vdd is not None:
+            vdd = _supply(options.vdd, "--vdd")
+        elif os.environ.get("SIGNOFF_VDD"):
+            vdd = _supply(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
+        else:
+            vdd = None
+        if options.pauses < 1:
+            raise FrameError("--pauses must be at least 1")
+        figures = measure(path, read_frame(path), options.pauses, options.depth, tuple(options.startup),
+                          tuple(options.idle), vdd, options.late, options.tail, options.reference, log=sys.stderr)
+    except FrameError as error:
+        print(f"frame: error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(format_figures(figures)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
