@@ -18,8 +18,9 @@ ciref   IREF  0 0.2p
 rtest   TEN   TEST_EN 1k
 rtin    TSRC  TIN 1k
 
-* coil and channel
-xcoil   LA LB 0 DRIVE coil ipeak={ipeak}
+* coil and channel; ctune resonates the coil with the channel at tt
+.param ctune = 67.5p
+xcoil   LA LB 0 DRIVE coil ipeak={ipeak} ctune={ctune}
 xdut    LA LB VDD 0 IREF TEST_EN TIN FMI FMI_PAD nutask
 
 * The tag logic on FMI has a rail of its own, so that it stays out of the power figure.

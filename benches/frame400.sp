@@ -5,7 +5,6 @@
 * strong field, 20 mA above the 0.70 mA that gives 3.6 V unloaded
 .param ipeak = 20.7m
 .param depth = 0.30
-.param vdd   = 1.8
 
 .include benches/frame.spice
 .end

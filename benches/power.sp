@@ -2,8 +2,7 @@
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
-.param ipeak = 0.40m
-.param vdd   = 1.8
+.param ipeak = 0.397m
 
 .include benches/fixture.spice
 

@@ -3,7 +3,6 @@
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 .param ipeak = 0.40m
-.param vdd   = 1.8
 
 .include benches/fixture.spice
 
