@@ -34,7 +34,7 @@ build/xschem/%.spice: xschem/%.sch
 # The 25 mV burst at the typical corner, with its figures and a plot.
 demo: netlists
 	signoff sim signoff/nutask.toml frame25 --corner tt_1v80_27C
-	$(PYTHON) -m nutask.plot build/signoff/nutask/spec/frame25 build/demo/frame25_tt.png
+	$(PYTHON) -m nutask.plot build/signoff/nutask.sim.frame25/spec/frame25/tt_1v80_27C build/demo/frame25_tt.png
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

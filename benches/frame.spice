@@ -43,7 +43,7 @@ bfield  DRIVE 0 v = (1 - exp(-time / 0.5u)) * v(PAUSE)
 * Run
 * ------------------------------------------------------------------------------
 
-.save v(DRIVE) v(FMI) v(LA) v(LB) v(xdut.env) v(xdut.xcore.inp) v(xdut.xcore.inn)
+.save v(DRIVE) v(FMI) v(LA) v(LB) v(xdut.env) v(xdut.xcore.inp) v(xdut.xcore.inn) v(xdut.xcore.a) v(xdut.vb)
 
 .control
 set wr_singlescale
@@ -54,6 +54,15 @@ let fmi = v(fmi)
 let antenna = v(la) - v(lb)
 let env = v(xdut.env)
 let input = v(xdut.xcore.inp) - v(xdut.xcore.inn)
+
+* filter lead A - VB through start-up; the idle window must open on a settled filter
+let lead = (v(xdut.xcore.a) - v(xdut.vb)) * 1000
+meas tran lead_150_mv find lead at=150u
+meas tran lead_250_mv find lead at=250u
+meas tran lead_350_mv find lead at=350u
+let settle_mv = abs(lead_350_mv)
+print settle_mv
+
 linearize drive fmi antenna env input
 wrdata frame.txt drive fmi antenna env input
 .endc

@@ -4,7 +4,7 @@
 
 * weak field, 2.0 V peak at tt; depth for a 20 mV dip at the antenna
 .param ipeak = 0.397m
-.param depth = 0.0095
+.param depth = 0.0101
 
 .include benches/frame.spice
 .end
