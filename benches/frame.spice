@@ -56,10 +56,11 @@ let env = v(xdut.env)
 let input = v(xdut.xcore.inp) - v(xdut.xcore.inn)
 
 * filter lead A - VB through start-up; the idle window must open on a settled filter
+* Each value is a 5 us mean, because the carrier ripple on ENV passes the filter to A.
 let lead = (v(xdut.xcore.a) - v(xdut.vb)) * 1000
-meas tran lead_150_mv find lead at=150u
-meas tran lead_250_mv find lead at=250u
-meas tran lead_350_mv find lead at=350u
+meas tran lead_150_mv avg lead from=145u to=150u
+meas tran lead_250_mv avg lead from=245u to=250u
+meas tran lead_350_mv avg lead from=345u to=350u
 let settle_mv = abs(lead_350_mv)
 print settle_mv
 
