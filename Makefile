@@ -38,9 +38,8 @@ demo: netlists
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 clean:
 	rm -rf build
