@@ -128,7 +128,7 @@ if found gt 0
   alterparam rise_step = $&rise_step
   alterparam fall3_step = $&fall3_step
   reset
-  tran 2n $&step_stop 0 20n
+  tran 1n $&step_stop 0 5n
 
   let half = v(vdd)[0] / 2
   let high = v(fmi) gt half

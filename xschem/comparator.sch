@@ -10,21 +10,21 @@ C {devices/opin.sym} 0 40 0 0 {name=p3 lab=FMI}
 C {devices/ipin.sym} 0 60 0 0 {name=p4 lab=NBIAS}
 C {devices/iopin.sym} 0 80 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} 0 100 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M1 W=15 L=6 nf=1 mult=1 ad=4.35 pd=30.58 as=4.35 ps=30.58 nrd=0.0193 nrs=0.0193 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M1 W=20 L=3 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 170 0 1 {name=l1 lab=OUT1}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l2 lab=INP}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l3 lab=TAIL}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 460 200 0 0 {name=M2 W=15 L=6 nf=1 mult=1 ad=4.35 pd=30.58 as=4.35 ps=30.58 nrd=0.0193 nrs=0.0193 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 460 200 0 0 {name=M2 W=20 L=3 nf=2 mult=1 ad=2.9 pd=20.58 as=5.8 ps=41.16 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 480 170 0 1 {name=l5 lab=MIRROR}
 C {devices/lab_pin.sym} 440 200 0 0 {name=l6 lab=INN}
 C {devices/lab_pin.sym} 480 230 0 1 {name=l7 lab=LEG}
 C {devices/lab_pin.sym} 480 200 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 720 200 0 0 {name=R1 W=1 L=12 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 200 0 0 {name=R1 W=1 L=12.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 170 0 0 {name=l9 lab=LEG}
 C {devices/lab_pin.sym} 720 230 0 0 {name=l10 lab=HYST}
 C {devices/lab_pin.sym} 700 200 0 0 {name=l11 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 980 200 0 0 {name=R2 W=1 L=7.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 980 200 0 0 {name=R2 W=1 L=9.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 980 170 0 0 {name=l12 lab=HYST}
 C {devices/lab_pin.sym} 980 230 0 0 {name=l13 lab=TAIL}
 C {devices/lab_pin.sym} 960 200 0 0 {name=l14 lab=VSS}
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 480 430 0 1 {name=l27 lab=OUT1}
 C {devices/lab_pin.sym} 440 400 0 0 {name=l28 lab=MIRROR}
 C {devices/lab_pin.sym} 480 370 0 1 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 480 400 0 1 {name=l30 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 400 0 0 {name=M7 W=0.5 L=2.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 720 400 0 0 {name=M7 W=1 L=0.5 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 430 0 1 {name=l31 lab=OUT2}
 C {devices/lab_pin.sym} 700 400 0 0 {name=l32 lab=OUT1}
 C {devices/lab_pin.sym} 740 370 0 1 {name=l33 lab=VDD}
