@@ -20,11 +20,11 @@ C {devices/lab_pin.sym} 480 170 0 1 {name=l5 lab=MIRROR}
 C {devices/lab_pin.sym} 440 200 0 0 {name=l6 lab=INN}
 C {devices/lab_pin.sym} 480 230 0 1 {name=l7 lab=LEG}
 C {devices/lab_pin.sym} 480 200 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 720 200 0 0 {name=R1 W=1 L=12.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 200 0 0 {name=R1 W=1 L=9.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 720 170 0 0 {name=l9 lab=LEG}
 C {devices/lab_pin.sym} 720 230 0 0 {name=l10 lab=HYST}
 C {devices/lab_pin.sym} 700 200 0 0 {name=l11 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 980 200 0 0 {name=R2 W=1 L=9.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 980 200 0 0 {name=R2 W=1 L=10 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 980 170 0 0 {name=l12 lab=HYST}
 C {devices/lab_pin.sym} 980 230 0 0 {name=l13 lab=TAIL}
 C {devices/lab_pin.sym} 960 200 0 0 {name=l14 lab=VSS}
@@ -38,17 +38,17 @@ C {devices/lab_pin.sym} 1520 170 0 1 {name=l19 lab=TAIL}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l20 lab=NBIAS}
 C {devices/lab_pin.sym} 1520 230 0 1 {name=l21 lab=VSS}
 C {devices/lab_pin.sym} 1520 200 0 1 {name=l22 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 400 0 0 {name=M5 W=6 L=15 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 400 0 0 {name=M5 W=8 L=11 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.0363 nrs=0.0363 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l23 lab=MIRROR}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l24 lab=MIRROR}
 C {devices/lab_pin.sym} 220 370 0 1 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l26 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 400 0 0 {name=M6 W=6 L=15 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 400 0 0 {name=M6 W=8 L=11 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.0363 nrs=0.0363 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 480 430 0 1 {name=l27 lab=OUT1}
 C {devices/lab_pin.sym} 440 400 0 0 {name=l28 lab=MIRROR}
 C {devices/lab_pin.sym} 480 370 0 1 {name=l29 lab=VDD}
 C {devices/lab_pin.sym} 480 400 0 1 {name=l30 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 720 400 0 0 {name=M7 W=1 L=0.5 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 400 0 0 {name=M7 W=0.42 L=1 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 740 430 0 1 {name=l31 lab=OUT2}
 C {devices/lab_pin.sym} 700 400 0 0 {name=l32 lab=OUT1}
 C {devices/lab_pin.sym} 740 370 0 1 {name=l33 lab=VDD}
