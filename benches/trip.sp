@@ -3,7 +3,7 @@ NUTASK comparator trip points in test mode
 * trip.sp  comparator falling and rising trip points
 * ==============================================================================
 
-* CPU time at tt_1v80_27C: CPUTIME
+* CPU time at tt_1v80_27C: 1.6 s on one thread
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
