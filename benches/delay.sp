@@ -3,7 +3,7 @@ NUTASK comparator delay in test mode
 * delay.sp  comparator delay beyond each trip point
 * ==============================================================================
 
-* CPU time at tt_1v80_27C: 4.6 s on one thread
+* CPU time at tt_1v80_27C: 3.1 s on one thread
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 

@@ -3,7 +3,7 @@ NUTASK comparator trip points in test mode
 * trip.sp  comparator falling and rising trip points
 * ==============================================================================
 
-* CPU time at tt_1v80_27C: 1.6 s on one thread
+* CPU time at tt_1v80_27C: 1.1 s on one thread
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
@@ -16,7 +16,8 @@ NUTASK comparator trip points in test mode
 * ------------------------------------------------------------------------------
 
 * Filter lead A - VB (V): rest, a lead that sets FMI high whatever the offset,
-* a slow fall past the trip, and back.
+* a slow fall past the trip, and back. Halving the slope (V/s) moves either trip
+* by at most 0.16 mV.
 .param rest    = 0.5
 .param lead    = 26m
 .param below   = -35m
