@@ -68,7 +68,7 @@ bfield  DRIVE 0 v = 0
 * Run
 * ------------------------------------------------------------------------------
 
-.save v(FMI) v(VDD) v(DSET) v(xdut.xcore.inp) v(xdut.xcore.inn)
+.save v(FMI) v(VDD) v(xdut.xcore.inp) v(xdut.xcore.inn)
 
 .control
 set num_threads=1
