@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 1520 230 0 1 {name=l21 lab=VSS}
 C {devices/lab_pin.sym} 1520 200 0 1 {name=l22 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 400 0 0 {name=M5 W=8 L=11 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.0363 nrs=0.0363 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {mirror load} 160 320 0 0 0.3 0.3 {}
-T {lvt, W=8 L=11: keeps the pair out of triode at ss 1.62 V, -20 C} 240 450 0 0 0.2 0.2 {}
+T {lvt, W=8 L=11: leaves M2 0.28 V of drain headroom at ss 1.62 V, -20 C} 240 450 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l23 lab=MIRROR}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l24 lab=MIRROR}
 C {devices/lab_pin.sym} 220 370 0 1 {name=l25 lab=VDD}
