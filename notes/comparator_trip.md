@@ -53,8 +53,8 @@ table gives the channel's falling trip over 30 samples at each corner.
 | ss_1v62_m20C | 7.16 | 16.98 | 2.59 |
 | ff_1v98_85C | 4.89 | 15.13 | 2.69 |
 
-The trip_mismatch row misses at ff_1v98_85C, where one of 30 samples falls to 4.89 mV against the
-5 mV limit. Raising the comparator's own trip would cost the 25 mV burst its margin at the third pause, so
+With the first follower pair the trip_mismatch row missed at ff_1v98_85C, where one of 30 samples fell to
+4.89 mV against the 5 mV limit. Raising the comparator's own trip would cost the 25 mV burst its margin at the third pause, so
 the fix belongs in the follower pair. Its share of the spread must fall from about 2.5 mV to under 1.8 mV
 sigma, which takes about twice the gate area with the same device, or a device with a smaller coefficient
 and enough headroom.
@@ -63,3 +63,20 @@ and enough headroom.
 
 With a 20 ns largest step, the FMI edge fell between the same two time points for different designs and
 the delays repeated to five digits. The step run of the delay bench now uses a 5 ns largest step.
+
+## 6. Follower pair resized
+
+The follower pair went from 16 by 4 um to 64 by 4 um (four fingers), which brought the sigma at ff only
+from 2.69 to 2.04 mV. The rest came from the current sources M3 and M4, of 2 by 4 um, whose current
+mismatch moves each follower's gate-source voltage. At 8 by 16 um, with the same W/L, the sigma fell to
+1.21 mV. The larger pair loads INP and INN more, and fall3_us grew to 0.56 us at tt and 0.71 us at ff.
+The current sources are therefore 24 by 16 um, 1.5 times the W/L of the PBIAS diode, which brings fall3_us
+to 0.36 us at tt, 0.28 us at ss and 0.44 us at ff for about 1.6 uW more from the rail (power at tt
+10.9 uW). The figures below are from signoff sim on the schematic, trip and delay nominal, and 30 mismatch
+samples of trip.
+
+| corner | fall_mv | rise_mv | hyst_mv | fall3_us | fall_mv over 30 samples | sigma |
+|---|---|---|---|---|---|---|
+| tt_1v80_27C | 10.15 | 6.11 | 4.04 | 0.36 | 7.70 to 12.20 (8 by 16 sources) | 1.19 |
+| ss_1v62_m20C | 11.24 | 7.21 | 4.03 | 0.28 | 8.76 to 13.29 (8 by 16 sources) | 1.22 |
+| ff_1v98_85C | 9.06 | 5.71 | 3.35 | 0.44 | 6.60 to 10.85 | 1.13 |
