@@ -4,7 +4,7 @@
 
 * strong field, 20 mA above the 0.70 mA that gives 3.6 V unloaded
 .param ipeak = 20.7m
-.param depth = 0.30
+.param depth = 0.175
 
 .include benches/frame.spice
 .end
