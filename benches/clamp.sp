@@ -1,4 +1,5 @@
 * clamp  antenna peak with the strong field, at field on and after pauses
+* CPU time about 47 s of one core at tt_1v80_27C, both runs
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
@@ -60,7 +61,7 @@ set second = "$&magnitude"
 * figures
 let peak_v_pos = $first
 let peak_v_neg = $second
-let peak_v = vecmax(peak_v_pos) * (peak_v_pos ge peak_v_neg) + vecmax(peak_v_neg) * (peak_v_neg gt peak_v_pos)
+let peak_v = peak_v_pos * (peak_v_pos ge peak_v_neg) + peak_v_neg * (peak_v_neg gt peak_v_pos)
 print peak_v_pos peak_v_neg peak_v
 .endc
 .end

@@ -1,10 +1,14 @@
 * frame400  burst of at least 400 mV at the strong field
+* CPU time about 2 min 40 s of one core at tt_1v80_27C
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 * strong field, 20 mA above the 0.70 mA that gives 3.6 V unloaded
 .param ipeak = 20.7m
-.param depth = 0.175
+
+* The limiter compresses the dip, so the depth was set by runs for 400 to 440 mV
+* at the antenna: 406 mV at ff 85 C, 424 mV at tt and 433 mV at ss -20 C.
+.param depth = 0.193
 
 .include benches/frame.spice
 .end

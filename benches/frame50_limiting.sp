@@ -1,12 +1,15 @@
 * frame50_limiting  50 mV burst with the limiter conducting
+* CPU time about 2 min 40 s of one core at tt_1v80_27C
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
-* Drive of 1.08 mA peak, so the shunts carry about 0.5 mA at the typical
-* clamp of 2.74 V. With G held, the shunts are current sinks and the dip is the
-* drive step across the coil's 5.14 kohm, so the depth is 50 mV / (1.08 mA * 5.14 kohm).
+* 1.08 mA of drive holds the antenna at the 2.74 V clamp at tt, with about 0.5 mA
+* peak in the shunts.
 .param ipeak = 1.08m
-.param depth = 0.037
+
+* The conducting limiter compresses the dip about fourfold, so the depth was set
+* by runs for 50 mV at the antenna at tt.
+.param depth = 0.033
 
 .include benches/frame.spice
 .end

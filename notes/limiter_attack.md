@@ -1,0 +1,74 @@
+# Limiter attack at field on
+
+## 1. Failure
+
+The clamp bench turns the strong field (20.7 mA peak) on at 0 with the 0.5 us drive envelope and runs the
+carrier with both starting polarities. With the first-cut limiter the antenna reaches 7.27 V at
+tt_1v80_27C, 7.78 V at ss_1v62_m20C and 6.40 V at ff_1v98_85C (signoff sim, clamp bench), against the
+specification's 3.6 V. Both polarities give the same figure to five digits, because the limiter, the
+rectifier and the power-path pair are symmetric in LA and LB.
+
+## 2. Cause
+
+G carries the 10 pF hold capacitor and about 8 pF of shunt gate, so it needs about 16 pC to reach its
+20 mA level (0.9 V at tt). It gets that charge only through the W4/L1 peak diode and the W4/L1 PMOS level
+shift, which at the overdrive left by a 3 to 4 V antenna pass tens of microamperes. A scratch run at tt
+(the signoff deck with G saved) shows the half-cycle peaks growing by about 1.2 V each while G is at
+0.05, 0.09, 0.15 and 0.28 V. The antenna passes 3.0 V in the third of them and reaches 7.27 V three
+half-cycles later, when G is still at 0.76 V.
+
+## 3. Why a stronger stack alone is no fix
+
+Three budgets meet on G. The attack needs a charging current of roughly C x 1 V / 37 ns, the droop budget
+of 10 mV in 12 us allows a bleed of C x 0.83 mV/us, and the ratio of the two (about 3e4) does not depend on
+the hold capacitance. The diode stack must therefore swing its current by four to five decades between
+the steady clamp and the 3.6 V limit. The first-cut stack of one NMOS and one PMOS diode moves about
+0.27 V per decade at 27 C in the sweep below, so it needs more than 1 V where the budget leaves 0.4 V.
+
+The stack's voltage at a fixed current also moves with the corner. A scratch DC sweep of the first-cut stack
+(LA to G with G grounded) needs the voltages in the table below.
+
+| current | ss_1v62_m20C | tt_1v80_27C | ff_1v98_85C |
+|---|---|---|---|
+| 10 nA  | 2.00 V | 1.68 V | 1.29 V |
+| 1 uA   | 2.46 V | 2.21 V | 1.93 V |
+| 10 uA  | 2.88 V | 2.68 V | 2.45 V |
+
+A stronger stack lowers the whole table, so G rises at the weak field. At ff 85 C it then turns the
+shunts on and compresses the 2.0 V weak field, which the weak-field budget (idle at 2.1 V at ff 85 C)
+forbids.
+
+## 4. Attempts
+
+Each attempt was a scratch run of the clamp deck's first microsecond (field on) at ss_1v62_m20C, and a
+200 us weak-field run at ff_1v98_85C with 0.417 mA of drive, which gives 1.99 V with the shunts removed.
+The table below gives both figures. Bleed is two or four 0.42/20 devices in series from NB5.
+
+| attempt | peak diodes and level shift | hold capacitor | shunts per side | bleed | peak at field on, ss | weak field at ff 85 C |
+|---|---|---|---|---|---|---|
+| first cut | W4/L1, W4/L1 | 10 pF | 2 x 1000/0.5 | 2 in series | 7.78 V | 1.98 V (G 0.38 V, still rising at 200 us) |
+| c1 | W40/L0.5, W40/L0.5 | none | 1 x 1000/0.5 | 4 in series | 3.92 V | 1.46 V (G 0.52 V) |
+| c4 | W40/L0.5, W40/L0.5 | none | 2 x 1000/0.5 | 4 in series | 4.02 V | 1.30 V (G 0.50 V) |
+| c2 | W100/L0.5, W100/L0.5 | none | 1 x 1000/0.5 | 4 in series | 3.71 V | 1.37 V (G 0.53 V) |
+| c5 | W200/L0.5, W200/L0.5 | none | 1 x 1000/0.5 | 4 in series | 3.59 V | 1.33 V (G 0.54 V) |
+| k1 | current comparator (below) | 10 pF | 2 x 1000/0.5 | 2 in series | 4.45 V | not run |
+
+At tt the same kind of change gave 4.41 V with W100/L1 diodes and the 10 pF capacitor kept, 3.92 V with the
+capacitor removed and 3.71 V with W200/L0.5 diodes. Every stack strong enough to come near 3.6 V at ss
+compresses the weak field at ff 85 C by a quarter or more.
+
+Attempt k1 took the stack out of the G path. The stack (peak diode, PMOS diode, NMOS diode to VSS) fed a
+PMOS mirror whose current was compared with 1 uA of NB5 sinks, and the comparator output charged G through a
+PMOS mirror with a gain of 4. Its threshold no longer carries the shunt's threshold, but G became an
+integrator with no proportional path. It overshot to 1.1 V at the first crossing, and the held current
+sinks then pulled the antenna down to 0.1 to 0.4 V, where the 1.5 ms release would keep it. At ss it still
+let the field-on peak reach 4.45 V.
+
+## 5. Status
+
+The limiter is left as the first cut. clamp.peak_v stays unmet with 7.78 V at ss_1v62_m20C as its figure,
+and the first cut keeps the weak field and the hold budget. A fix needs a change of the limiter's
+architecture, which then needs a review of its own. A threshold taken from a current reference rather than
+from the stack, with a proportional path so that G can never run past the level the antenna supports,
+would remove the corner spread of the stack from the window. A larger droop budget would also help,
+because the attack-to-bleed ratio falls with it.
