@@ -52,6 +52,7 @@ The table below gives both figures. Bleed is two or four 0.42/20 devices in seri
 | c2 | W100/L0.5, W100/L0.5 | none | 1 x 1000/0.5 | 4 in series | 3.71 V | 1.37 V (G 0.53 V) |
 | c5 | W200/L0.5, W200/L0.5 | none | 1 x 1000/0.5 | 4 in series | 3.59 V | 1.33 V (G 0.54 V) |
 | k1 | current comparator (below) | 10 pF | 2 x 1000/0.5 | 2 in series | 4.45 V | not run |
+| cb3 | first cut, plus a crowbar (below) | 10 pF | 2 x 1000/0.5, plus 2 x 1000/0.5 | 2 in series | 3.63 V | 1.84 V at 40 us, against 2.09 V for the first cut |
 
 At tt the same kind of change gave 4.41 V with W100/L1 diodes and the 10 pF capacitor kept, 3.92 V with the
 capacitor removed and 3.71 V with W200/L0.5 diodes. Every stack strong enough to come near 3.6 V at ss
@@ -63,6 +64,12 @@ PMOS mirror with a gain of 4. Its threshold no longer carries the shunt's thresh
 integrator with no proportional path. It overshot to 1.1 V at the first crossing, and the held current
 sinks then pulled the antenna down to 0.1 to 0.4 V, where the 1.5 ms release would keep it. At ss it still
 let the field-on peak reach 4.45 V.
+
+Attempt cb3 kept the first cut and added a crowbar with no hold. Its own W200/L0.5 peak diodes and PMOS
+diode drove a gate node F with a 300 kohm pull-down (an ideal resistor in the scratch run) and a second
+pair of 2 x 1000/0.5 shunts. F releases within a microsecond, so it cannot collapse the antenna. It came
+within 30 mV of the limit at ss, but at ff 85 C its threshold already compresses the weak field by 12%,
+so the same window problem applies to it.
 
 ## 5. Status
 
