@@ -52,6 +52,8 @@ The table below gives both figures. Bleed is two or four 0.42/20 devices in seri
 | c2 | W100/L0.5, W100/L0.5 | none | 1 x 1000/0.5 | 4 in series | 3.71 V | 1.37 V (G 0.53 V) |
 | c5 | W200/L0.5, W200/L0.5 | none | 1 x 1000/0.5 | 4 in series | 3.59 V | 1.33 V (G 0.54 V) |
 | k1 | current comparator (below) | 10 pF | 2 x 1000/0.5 | 2 in series | 4.45 V | not run |
+| g1 | first cut, plus a gated strong path (below) | 10 pF | 2 x 1000/0.5 | 2 in series | 4.60 V | 2.09 V at 40 us, against 2.09 V for the first cut |
+| g5 | as g1, with the strong path after the gate | 10 pF | 2 x 1000/0.5 | 2 in series | 4.05 V | 2.04 V at 40 us |
 | cb3 | first cut, plus a crowbar (below) | 10 pF | 2 x 1000/0.5, plus 2 x 1000/0.5 | 2 in series | 3.63 V | 1.84 V at 40 us, against 2.09 V for the first cut |
 
 At tt the same kind of change gave 4.41 V with W100/L1 diodes and the 10 pF capacitor kept, 3.92 V with the
@@ -70,6 +72,15 @@ diode drove a gate node F with a 300 kohm pull-down (an ideal resistor in the sc
 pair of 2 x 1000/0.5 shunts. F releases within a microsecond, so it cannot collapse the antenna. It came
 within 30 mV of the limit at ss, but at ff 85 C its threshold already compresses the weak field by 12%,
 so the same window problem applies to it.
+
+Attempts g1 and g5 also kept the first cut and added a strong path (W200 or W400 peak diodes to a node PS,
+then a PMOS diode and a PMOS mirror output to G) that a comparator opens only above a threshold. The
+comparator compares a PMOS from PS with its gate on VSS against about 10 uA of NB5 sinks, and a mirror
+turns its output into the gate drive of the strong path. Below the threshold the weak field is left as it
+was. At ss the comparator fires only on the half-cycle that peaks at 3.3 V, one half-cycle too late, and
+in g1 the PMOS diode ahead of the mirror output left too little gate drive to charge G at all. In g5 G then
+overshot to 1.0 V with the antenna at 4.05 V, and the held shunts pulled the antenna down to 1.3 to 1.7 V.
+A lower threshold would let the comparator fire at ff 85 C, where it already takes 2% off the weak field.
 
 ## 5. Status
 
