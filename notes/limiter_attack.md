@@ -81,6 +81,8 @@ was. At ss the comparator fires only on the half-cycle that peaks at 3.3 V, one 
 in g1 the PMOS diode ahead of the mirror output left too little gate drive to charge G at all. In g5 G then
 overshot to 1.0 V with the antenna at 4.05 V, and the held shunts pulled the antenna down to 1.3 to 1.7 V.
 A lower threshold would let the comparator fire at ff 85 C, where it already takes 2% off the weak field.
+Note that the 50 um NB5 sink of this comparator coupled its swing into NB5, which rose from 1.00 to 1.18 V
+at ss, and NB5 also sets the rectifier's discharge current.
 
 ## 5. Status
 
@@ -89,4 +91,7 @@ and the first cut keeps the weak field and the hold budget. A fix needs a change
 architecture, which then needs a review of its own. A threshold taken from a current reference rather than
 from the stack, with a proportional path so that G can never run past the level the antenna supports,
 would remove the corner spread of the stack from the window. A larger droop budget would also help,
-because the attack-to-bleed ratio falls with it.
+because the attack-to-bleed ratio falls with it. A fast clamp of diode-connected devices alone is softer
+still. Two W1000/L0.5 NMOS diodes in series pass 10 uA at 0.99 V at ff 85 C and 20 mA at 2.64 V at
+ss -20 C (scratch DC sweep), so a stack tall enough to leave 2.1 V alone at ff 85 C would need more than
+5 V for 20 mA at ss -20 C.
