@@ -47,6 +47,9 @@ The table below gives both figures. Bleed is two or four 0.42/20 devices in seri
 | attempt | peak diodes and level shift | hold capacitor | shunts per side | bleed | peak at field on, ss | weak field at ff 85 C |
 |---|---|---|---|---|---|---|
 | first cut | W4/L1, W4/L1 | 10 pF | 2 x 1000/0.5 | 2 in series | 7.78 V | 1.98 V (G 0.38 V, still rising at 200 us) |
+| h1 | W4/L1, W4/L1 | 10 pF | 1 x 1000/0.5 | 2 in series | 7.81 V | not run |
+| h2 | W4/L1, W4/L1 | none | 2 x 1000/0.5 | 4 in series | 5.73 V | 1.82 V (G 0.41 V) |
+| h3 | W4/L1, W4/L1 | none | 1 x 1000/0.5 | 4 in series | 5.39 V | 1.93 V (G 0.41 V) |
 | c1 | W40/L0.5, W40/L0.5 | none | 1 x 1000/0.5 | 4 in series | 3.92 V | 1.46 V (G 0.52 V) |
 | c4 | W40/L0.5, W40/L0.5 | none | 2 x 1000/0.5 | 4 in series | 4.02 V | 1.30 V (G 0.50 V) |
 | c2 | W100/L0.5, W100/L0.5 | none | 1 x 1000/0.5 | 4 in series | 3.71 V | 1.37 V (G 0.53 V) |
@@ -55,6 +58,10 @@ The table below gives both figures. Bleed is two or four 0.42/20 devices in seri
 | g1 | first cut, plus a gated strong path (below) | 10 pF | 2 x 1000/0.5 | 2 in series | 4.60 V | 2.09 V at 40 us, against 2.09 V for the first cut |
 | g5 | as g1, with the strong path after the gate | 10 pF | 2 x 1000/0.5 | 2 in series | 4.05 V | 2.04 V at 40 us |
 | cb3 | first cut, plus a crowbar (below) | 10 pF | 2 x 1000/0.5, plus 2 x 1000/0.5 | 2 in series | 3.63 V | 1.84 V at 40 us, against 2.09 V for the first cut |
+
+Halving the shunt width alone (h1) changes nothing, because the gate charge falls about as fast as the
+20 mA level of G rises. Removing the hold capacitor with the bleed halved (h2, h3) takes the field-on peak
+to 5.4 to 5.7 V and already costs 3 to 8% of the weak field at ff 85 C.
 
 At tt the same kind of change gave 4.41 V with W100/L1 diodes and the 10 pF capacitor kept, 3.92 V with the
 capacitor removed and 3.71 V with W200/L0.5 diodes. Every stack strong enough to come near 3.6 V at ss
