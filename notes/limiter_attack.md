@@ -59,8 +59,8 @@ The table below gives both figures. Bleed is two or four 0.42/20 devices in seri
 | g5 | as g1, with the strong path after the gate | 10 pF | 2 x 1000/0.5 | 2 in series | 4.05 V | 2.04 V at 40 us |
 | cb3 | first cut, plus a crowbar (below) | 10 pF | 2 x 1000/0.5, plus 2 x 1000/0.5 | 2 in series | 3.63 V | 1.84 V at 40 us, against 2.09 V for the first cut |
 
-Halving the shunt width alone (h1) changes nothing, because the gate charge falls about as fast as the
-20 mA level of G rises. Removing the hold capacitor with the bleed halved (h2, h3) takes the field-on peak
+Halving the shunt width alone (h1) changes nothing, because the hold capacitor keeps most of the charge on G
+and the 20 mA level of G rises. Removing the hold capacitor with the bleed halved (h2, h3) takes the field-on peak
 to 5.4 to 5.7 V and already costs 3 to 8% of the weak field at ff 85 C.
 
 At tt the same kind of change gave 4.41 V with W100/L1 diodes and the 10 pF capacitor kept, 3.92 V with the
