@@ -1,0 +1,15 @@
+* frame50_limiting  50 mV burst with the limiter conducting
+* CPU time about 2 min 40 s of one core at tt_1v80_27C
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+
+* 1.08 mA of drive holds the antenna at the 2.74 V clamp at tt, with about 0.5 mA
+* peak in the shunts.
+.param ipeak = 1.08m
+
+* The conducting limiter compresses the dip about fourfold, so the depth was set
+* by runs for 50 mV at the antenna at tt.
+.param depth = 0.033
+
+.include benches/frame.spice
+.end
