@@ -42,14 +42,17 @@ is listed in signoff/pending.
      - high
      - A 0.5 us limiter attack cannot hold the antenna when the strong field comes on, since the
        unloaded envelope crosses 2.4 to 3.4 V in less than a carrier half-period.
-     - G reaches its 20 mA level within half a carrier period after the antenna passes 3.0 V.
-     - clamp row at every corner.
+     - G reaches its 20 mA level within half a carrier period after the antenna passes 3.0 V. Not met
+       by the first cut. A stack of diodes strong enough to catch field-on at ss -20 C compresses the
+       weak field at ff 85 C, so the fix needs a limiter whose threshold comes from a reference.
+     - clamp row: unmet, 7.27 V at tt, 7.78 V at ss and 6.40 V at ff (clamp bench, signoff sim). The
+       attempts are recorded in the notes, and the row is listed in signoff/pending.
    * - R4
      - high
      - A 100 us release heals a strong-field pause in about 4 us, so FMI rises mid-pause.
      - Release time constant at least 1.5 ms, on a MIM hold capacitor; the clamp bench adds a 100% pause.
-     - frame400 rows and clamp row. Second-review case S1 shows that the droop budget alone does not
-       hold the dip; it stays open.
+     - frame400 rows: met at tt, ss and ff, FMI low for 8.24 to 9.54 us (signoff sim). clamp row:
+       unmet, see R3.
    * - R5
      - medium
      - The limiter window (idle at 2.4 V at ff 85 C, clamp 3.4 V at ss -20 C) is too narrow for the
@@ -108,18 +111,20 @@ shortest run that shows it, where the part exists.
      - With the limiter conducting and G held, the shunts are current sinks, so the antenna sees only the
        coil's 5.11 kohm. A droop of G of a millivolt or so during a pause restores the dip, and FMI rises
        early. A minimum depth alone lets a strong-field pause that collapses the antenna pass.
-     - Still open. The hold capacitor keeps the droop within its budget, but the budget is not the right
-       measure; the antenna's recovery within a pause has to be held instead, which needs a lower-gain
-       shunt.
-     - frame50_limiting bench with the shunts carrying about 0.5 mA; frame400 depth set for about 420 mV,
-       and an own row holding frame400 modulation to 440 mV. Results in the README and signoff/pending.
+     - Not borne out by the first cut. With 1.08 mA of drive the shunts carry about 0.5 mA, and the dip
+       at the antenna is a quarter of what ideal current sinks would give, because the held shunts load
+       the antenna with about three times the coil's conductance. FMI stays low for the whole pause.
+       The rows suggested by the case are kept as guards.
+     - frame50_limiting rows: met at tt, ss and ff, FMI low for 8.42 to 9.66 us (signoff sim).
+       frame400 depth 0.193 gives 406 to 433 mV, and the own row frame400_mod_max holds it to 440 mV.
    * - S2
      - high
      - At strong-field turn-on successive antenna peaks alternate in sign, so the largest LA - LB can miss
        a higher negative peak on LB.
      - The clamp bench reports the largest magnitude of LA - LB and runs with the carrier starting at
        0 and at 180 degrees.
-     - clamp row at every corner.
+     - clamp bench at tt, ss and ff (signoff sim): both polarities give the same peak, because the
+       limiter, rectifier and power path are symmetric in LA and LB. The row is unmet, see R3.
    * - S3
      - medium
      - With an idle window from 150 us, the filter still holds tens of millivolts from field-on at the slow
@@ -127,7 +132,9 @@ shortest run that shows it, where the part exists.
      - Start-up runs to 350 us, the idle window is 350 to 450 us, and the burst starts at 450 us. The
        frame benches print the filter lead A - VB at 150, 250 and 350 us.
      - frame50 at ss_1v62_m20C (signoff sim): lead 27.4 mV at 150 us, 2.3 mV at 250 us, 0.009 mV at
-       350 us. Own rows frame50_settled and frame400_settled hold it under 1 mV at every corner.
+       350 us. Own rows frame50_settled and frame400_settled hold it under 1 mV at every corner. With the
+       strong field at ff 85 C, ENV wanders by about 1 mV as the limiter gate charges and bleeds, and
+       frame400_settled reads 1.27 mV (signoff sim), listed in signoff/pending.
    * - S4
      - medium
      - Entering test mode with TIN still parked at 1.4 V steps VB up by 0.9 V while A lags, so FMI shows
