@@ -26,7 +26,10 @@ at tt and 433 mV at ss -20 C, with four pauses and FMI low for 8.24 to 9.54 us a
 
 ## 3. Filter not settled at the strong field
 
-The same frame400 runs show the filter lead A - VB at 1.12 mV (ss -20 C) and 1.14 mV (ff 85 C) when the idle
-window opens at 350 us, so the own row frame400_settled (1 mV) is missed at both. At ss the lead falls from
--73 mV at 150 us to -7.1 mV at 250 us, close to the filter's own time constant, from a start-up step larger
-than the weak field's. This is independent of the depth and is left open.
+The first frame400 runs at depth 0.193 read the filter lead A - VB at 350 us as 1.12 mV (ss -20 C) and
+1.14 mV (ff 85 C), against the 1 mV of the own row frame400_settled. Those readings were single points and
+carried the carrier ripple that ENV passes to A. Taken as a 5 us mean, the lead is 0.94 mV at ss and
+1.27 mV at ff (signoff sim). At ss it is the filter's own decay from a start-up step larger than the weak
+field's, falling from -75 mV at 150 us to -7.2 mV at 250 us. At ff the lead is already -0.46 mV at 250 us,
+but ENV then wanders by about 1 mV with a period of some 50 us through the idle window, as the limiter gate
+charges in bursts and bleeds, and the comparator input follows it. The row stays open with the limiter.
