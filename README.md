@@ -22,8 +22,9 @@ from one 1 uA reference current.
 ```
 
 This is a first cut. Every block is drawn as a schematic and simulated as transistors. CORE is not drawn in
-layout yet, and the Verilog-A model and the self-test counter are not built. What is open is listed in
-signoff/pending, which CI prints.
+layout yet, and the Verilog-A model and the self-test counter are not built. The limiter holds the steady
+strong field but is too slow when that field comes on, so the clamp limit is missed (section 1). What is
+open is listed in signoff/pending, which CI prints.
 
 ## 1. Results
 
