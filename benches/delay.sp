@@ -9,28 +9,11 @@ NUTASK comparator delay in test mode
 
 .param ipeak = 0
 
-.include benches/fixture.spice
+.include benches/servo.spice
 
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
-
-* Ramp of the filter lead A - VB (V), as in the trip bench
-.param rest    = 0.5
-.param lead    = 26m
-.param below   = -35m
-.param slope   = 200
-.param t_step  = 5u
-.param t_ramp  = 25u
-.param t_low   = {t_ramp + (lead - below) / slope}
-.param t_back  = {t_low + 10u}
-.param t_high  = {t_back + (lead - below) / slope}
-.param t_stop  = {t_high + 10u}
-.csparam ramp_start = {t_ramp}
-.csparam ramp_stop  = {t_stop}
-
-vramp   RAMP  0 pwl(0 0 {t_step} 0 {t_step + 1u} {lead} {t_ramp} {lead}
-+ {t_low} {below} {t_back} {below} {t_high} {lead})
 
 * Steps of the lead (V), set from the ramp's trip points before the second run:
 * beyond the falling trip, beyond the rising trip, rest, then just beyond the
@@ -55,14 +38,6 @@ vsteps  STEPS 0 pwl(0 0 {t_fall} 0 {t_fall + edge} {fall_step}
 
 .param stepping = 0
 bset    DSET  0 v = (1 - {stepping}) * v(RAMP) + {stepping} * v(STEPS)
-
-* TIN servoes A - VB to DSET, since A follows VB with the 32 us filter time
-* constant. The small pull towards rest gives the operating point a common mode.
-.param anchor  = 0.02
-btin    TSRC  0 v = v(xdut.xcore.a) - v(DSET) + {anchor} * ({rest} - v(xdut.xcore.a))
-
-vtest   TEN   0 {vdd}
-bfield  DRIVE 0 v = 0
 
 * ------------------------------------------------------------------------------
 * Run

@@ -9,38 +9,13 @@ NUTASK comparator trip points in test mode
 
 .param ipeak = 0
 
-.include benches/fixture.spice
+.include benches/servo.spice
 
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
 
-* Filter lead A - VB (V): rest, a lead that sets FMI high whatever the offset,
-* a slow fall past the trip, and back. Halving the slope (V/s) moves either trip
-* by at most 0.16 mV.
-.param rest    = 0.5
-.param lead    = 26m
-.param below   = -35m
-.param slope   = 200
-.param t_step  = 5u
-.param t_ramp  = 25u
-.param t_low   = {t_ramp + (lead - below) / slope}
-.param t_back  = {t_low + 10u}
-.param t_high  = {t_back + (lead - below) / slope}
-.param t_stop  = {t_high + 10u}
-.csparam ramp_start = {t_ramp}
-.csparam stop = {t_stop}
-
-vset    DSET  0 pwl(0 0 {t_step} 0 {t_step + 1u} {lead} {t_ramp} {lead}
-+ {t_low} {below} {t_back} {below} {t_high} {lead})
-
-* TIN servoes A - VB to DSET, since A follows VB with the 32 us filter time
-* constant. The small pull towards rest gives the operating point a common mode.
-.param anchor  = 0.02
-btin    TSRC  0 v = v(xdut.xcore.a) - v(DSET) + {anchor} * ({rest} - v(xdut.xcore.a))
-
-vtest   TEN   0 {vdd}
-bfield  DRIVE 0 v = 0
+vset    DSET  RAMP 0
 
 * ------------------------------------------------------------------------------
 * Run
@@ -50,7 +25,7 @@ bfield  DRIVE 0 v = 0
 
 .control
 set num_threads=1
-tran 0.1u $&stop 0 0.2u
+tran 0.1u $&ramp_stop 0 0.2u
 
 let half = v(vdd)[0] / 2
 let input = (v(xdut.xcore.inp) - v(xdut.xcore.inn)) * 1000

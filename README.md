@@ -99,7 +99,7 @@ The project is organised as follows.
 |-----------------|----------------------------------------------------------------------|
 | xschem/         | leaf blocks: limiter, rectifier, bias, hpf, follower_pair, comparator, testmux |
 | spice/          | CORE and the channel NUTASK, hand-written above the leaf blocks      |
-| benches/        | ngspice decks, the coil fixture and the frame timeline               |
+| benches/        | ngspice decks, the coil fixture, the frame timeline and the test-mode ramp |
 | nutask/         | frame measurement and plotting (Python)                              |
 | tests/          | pytest tests of the measurement, planted faults                      |
 | signoff/        | sign-off configuration, locked limits, pending list                  |
