@@ -10,9 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
+from nutask.wrdata import DataError, check_samples, read_columns
+
 COLUMNS        = ("time", "drive", "fmi", "antenna")
 FILE_NAME      = "frame.txt"
-STEP_SPREAD    = 0.01      # allowed step variation, fraction of the median step
 DIP_FLOOR      = 1e-6      # smallest drive dip taken as modulation
 REGION_LEVEL   = 0.1       # dip fraction that bounds a pause region
 FLAT_LEVEL     = 0.9       # dip fraction that marks a pause's flat part
@@ -21,8 +22,7 @@ MIN_PEAKS      = 10        # carrier peaks needed in each amplitude window
 PEAK_SHARE     = 0.5       # and this share of the half cycles there
 
 
-class FrameError(Exception):
-    pass
+FrameError = DataError
 
 
 @dataclass
@@ -38,85 +38,8 @@ class Pause:
 # Reading
 # ------------------------------------------------------------------------------
 
-def _column_name(name):
-    name = name.lower()
-    if name.startswith("v(") and name.endswith(")"):
-        return name[2:-1]
-    return name
-
-
-def _is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
-
-
 def read_frame(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise FrameError(f"{path}: no such file") from None
-    except OSError as error:
-        raise FrameError(f"{path}: cannot read ({error.strerror})") from None
-
-    lines = text.splitlines()
-    first = next((number for number, line in enumerate(lines) if line.strip()), None)
-    if first is None:
-        raise FrameError(f"{path}: empty file")
-    names = [_column_name(name) for name in lines[first].split()]
-    if all(_is_number(name) for name in names):
-        raise FrameError(f"{path}: no header line of column names (the deck needs set wr_vecnames)")
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise FrameError(f"{path}: no column {', '.join(missing)} (columns are {' '.join(names)})")
-
-    body = lines[first + 1:]
-    try:
-        data = np.loadtxt(body, ndmin=2)
-    except ValueError:
-        raise FrameError(f"{path}: {_first_bad_line(body, len(names), first + 2)}") from None
-    if data.shape[0] == 0:
-        raise FrameError(f"{path}: no rows")
-    if data.shape[1] != len(names):
-        raise FrameError(f"{path}: rows hold {data.shape[1]} values for {len(names)} names")
-    if not np.isfinite(data).all():
-        row = int(np.flatnonzero(~np.isfinite(data).all(axis=1))[0])
-        raise FrameError(f"{path}: value not finite in row {row + 1}")
-    return {name: data[:, names.index(name)] for name in COLUMNS}
-
-
-# Only on failure, so the loop over lines costs nothing in a good run.
-def _first_bad_line(body, width, line_number):
-    for offset, line in enumerate(body):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != width:
-            return f"line {line_number + offset} holds {len(fields)} values, not {width}"
-        if not all(_is_number(field) for field in fields):
-            return f"line {line_number + offset} cannot be read as numbers: {line.strip()[:60]!r}"
-    return "data cannot be read as numbers"
-
-
-def check_samples(path, time, need_from, need_to):
-    if time.size < 3:
-        raise FrameError(f"{path}: too short ({time.size} rows)")
-    step = np.diff(time)
-    if (step <= 0).any():
-        row = int(np.flatnonzero(step <= 0)[0]) + 2
-        raise FrameError(f"{path}: time does not increase at row {row}")
-    median = float(np.median(step))
-    worst = float(np.abs(step - median).max())
-    if worst > STEP_SPREAD * median:
-        raise FrameError(f"{path}: samples are not uniform (step {median * 1e9:.3f} ns varies by "
-                         f"{worst * 1e9:.3f} ns; the deck needs linearize)")
-    if time[0] > need_from + median or time[-1] < need_to:
-        raise FrameError(f"{path}: too short (data cover {time[0] * 1e6:.2f} to {time[-1] * 1e6:.2f} us, "
-                         f"the windows need {need_from * 1e6:.2f} to {need_to * 1e6:.2f} us)")
-    return median
+    return read_columns(path, COLUMNS)
 
 
 # ------------------------------------------------------------------------------

@@ -7,7 +7,7 @@
 .subckt nutask LA LB VDD VSS IREF TEST_EN TIN FMI FMI_PAD
 
 * coil side
-xlimiter   LA LB NB5 VSS                        limiter
+xlimiter   LA LB NB5 VDD VSS                    limiter
 xrectifier LA LB ENV NB5 VSS                    rectifier
 
 * bias and test access

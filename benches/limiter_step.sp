@@ -1,0 +1,62 @@
+* limiter_step  held limiter loop under drive steps at the strong field
+* CPU time about 8 min of one core at tt_1v80_27C
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+
+* strong field, 20 mA above the 0.70 mA that gives 3.6 V unloaded
+.param ipeak = 20.7m
+
+.include benches/fixture.spice
+
+* ------------------------------------------------------------------------------
+* Tester pins
+* ------------------------------------------------------------------------------
+
+vtest   TEN   0 0
+vtin    TSRC  0 0.5
+
+* ------------------------------------------------------------------------------
+* Field
+* ------------------------------------------------------------------------------
+
+* No field to 20 us, then the strong field with a 0.5 us time constant. The
+* drive steps by +10% at 150 us and by -10% of that level at 300 us, each step
+* with a 0.5 us edge; quiet windows of 50 us precede both steps.
+.param on    = 20u
+.param up    = 150u
+.param down  = 300u
+.param edge  = 0.5u
+
+vstep   STEP  0 pwl(0 1 {up} 1 {up + edge} 1.1 {down} 1.1 {down + edge} 0.99)
+bfield  DRIVE 0 v = (time > {on} ? 1 - exp(-(time - {on}) / 0.5u) : 0) * v(STEP)
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+* The loop's wander is a fraction of a millivolt on ENV, below what the default
+* tolerance resolves on the rectifier's peak charge, so reltol is tightened.
+.options reltol=1e-4
+
+.save v(LA) v(LB) v(xdut.env) v(xdut.xlimiter.g) v(xdut.xlimiter.fa) v(xdut.xlimiter.fb)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 1n 400u 0 1n
+
+* gates with no field
+meas tran g_idle max v(xdut.xlimiter.g) from=1u to=19u
+meas tran fa_idle max v(xdut.xlimiter.fa) from=1u to=19u
+meas tran fb_idle max v(xdut.xlimiter.fb) from=1u to=19u
+let g_idle_mv = g_idle * 1000
+let f_idle_mv = fa_idle * 1000 * (fa_idle ge fb_idle) + fb_idle * 1000 * (fb_idle gt fa_idle)
+print g_idle_mv f_idle_mv
+
+linearize v(la) v(lb) v(xdut.env)
+let antenna = v(la) - v(lb)
+let env = v(xdut.env)
+wrdata limiter_step.txt antenna env
+.endc
+.end
