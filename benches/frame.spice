@@ -46,6 +46,7 @@ bfield  DRIVE 0 v = (1 - exp(-time / 0.5u)) * v(PAUSE)
 .save v(DRIVE) v(FMI) v(LA) v(LB) v(xdut.env) v(xdut.xcore.inp) v(xdut.xcore.inn) v(xdut.xcore.a) v(xdut.vb)
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2n 740u 0 2n

@@ -14,6 +14,7 @@ bfield  DRIVE 0 v = 1 - exp(-time / 0.5u)
 .save v(VDD) i(vdd)
 
 .control
+set num_threads=1
 tran 2n 450u 0 2n
 let power = -v(vdd) * i(vdd) * 1e6
 meas tran rail_uw avg power from=350u to=450u

@@ -18,6 +18,7 @@ vtest   TEN   0 pwl(0 0 50u 0 {50u + 20n} {vdd} 350u {vdd} {350u + 20n} 0
 .save v(FMI) v(VDD)
 
 .control
+set num_threads=1
 tran 10n 1300u 0 100n
 linearize v(fmi) v(vdd)
 let high = v(fmi) gt (v(vdd) / 2)
