@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {rectifier.sch  peak detector from the coil onto 5 pF} 0 -120 0 0 0.4 0.4 {}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=LA}
 C {devices/iopin.sym} 0 20 0 0 {name=p2 lab=LB}
 C {devices/opin.sym} 0 40 0 0 {name=p3 lab=ENV}
