@@ -10,7 +10,7 @@ NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists demo test clean
+.PHONY: all netlists demo test crossings clean
 
 all: netlists
 
@@ -40,6 +40,25 @@ test: netlists
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# ------------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------------
+
+# Each block's shortest bench at the four crossing corners, outside CI. Every
+# bench runs to the end, and the target fails if any row is missed.
+CROSSINGS        := ss_1v98_m20C,ff_1v62_85C,ss_1v62_m20C_rc_low,ff_1v98_85C_rc_high
+CROSSING_BENCHES := trip delay testmux clamp power frame50
+CROSSING_JOBS    ?= 2
+
+crossings: netlists
+	@mkdir -p build/crossings
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	    signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
+	        -j $(CROSSING_JOBS) --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 \
+	        || status=1; \
+	    cat build/crossings/$$bench.log; \
+	done; exit $$status
 
 clean:
 	rm -rf build
