@@ -7,9 +7,10 @@
 * peak in the shunts.
 .param ipeak = 1.08m
 
-* The conducting limiter compresses the dip about fourfold, so the depth was set
-* by runs for 50 mV at the antenna at tt.
-.param depth = 0.033
+* The held shunts sit in weak inversion here, and the droop of G through a pause
+* takes back part of the dip, so the depth was set by runs for 50 mV at the
+* antenna at tt.
+.param depth = 0.050
 
 .include benches/frame.spice
 .end

@@ -1,5 +1,5 @@
 * limiter_step  held limiter loop under drive steps at the strong field
-* CPU time about 8 min of one core at tt_1v80_27C
+* CPU time about 10 min of one core at tt_1v80_27C
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
@@ -20,11 +20,12 @@ vtin    TSRC  0 0.5
 * ------------------------------------------------------------------------------
 
 * No field to 20 us, then the strong field with a 0.5 us time constant. The
-* drive steps by +10% at 150 us and by -10% of that level at 300 us, each step
-* with a 0.5 us edge; quiet windows of 50 us precede both steps.
+* drive steps by +10% at 420 us and by -10% of that level at 570 us, each step
+* with a 0.5 us edge. Quiet windows of 50 us precede both steps; the first one
+* opens 350 us after field on, once the filter's load on ENV has settled.
 .param on    = 20u
-.param up    = 150u
-.param down  = 300u
+.param up    = 420u
+.param down  = 570u
 .param edge  = 0.5u
 
 vstep   STEP  0 pwl(0 1 {up} 1 {up + edge} 1.1 {down} 1.1 {down + edge} 0.99)
@@ -44,14 +45,15 @@ bfield  DRIVE 0 v = (time > {on} ? 1 - exp(-(time - {on}) / 0.5u) : 0) * v(STEP)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 400u 0 1n
+tran 1n 670u 0 1n
 
-* gates with no field
-meas tran g_idle max v(xdut.xlimiter.g) from=1u to=19u
-meas tran fa_idle max v(xdut.xlimiter.fa) from=1u to=19u
-meas tran fb_idle max v(xdut.xlimiter.fb) from=1u to=19u
+* gates with no field, as magnitudes
+let gate = abs(v(xdut.xlimiter.g))
+let fast = abs(v(xdut.xlimiter.fa)) + abs(v(xdut.xlimiter.fb))
+meas tran g_idle max gate from=1u to=19u
+meas tran f_idle max fast from=1u to=19u
 let g_idle_mv = g_idle * 1000
-let f_idle_mv = fa_idle * 1000 * (fa_idle ge fb_idle) + fb_idle * 1000 * (fb_idle gt fa_idle)
+let f_idle_mv = f_idle * 1000
 print g_idle_mv f_idle_mv
 
 linearize v(la) v(lb) v(xdut.env)

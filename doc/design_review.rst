@@ -42,23 +42,22 @@ is listed in signoff/pending.
      - high
      - A 0.5 us limiter attack cannot hold the antenna when the strong field comes on, since the
        unloaded envelope crosses 2.4 to 3.4 V in less than a carrier half-period.
-     - G reaches its 20 mA level within half a carrier period after the antenna passes 3.0 V. Not met
-       by the first cut. A stack of diodes strong enough to catch field-on at ss -20 C compresses the
-       weak field at ff 85 C, so the fix needs a limiter whose threshold comes from a reference.
-     - clamp row: unmet, 7.27 V at tt, 7.78 V at ss and 6.40 V at ff (clamp bench, signoff sim). The
-       attempts are recorded in the notes, and the row is listed in signoff/pending.
+     - The first cut, a diode stack charging G, reached 6.40 to 7.78 V. The limiter was rebuilt with a
+       fast path whose gates FA and FB are driven from the coil within the rising quarter cycle (see R12).
+     - clamp row: met, 3.18 V at ss, 3.27 V at tt and 3.35 V at ff (clamp bench, signoff sim, schematic).
    * - R4
      - high
      - A 100 us release heals a strong-field pause in about 4 us, so FMI rises mid-pause.
      - Release time constant at least 1.5 ms, on a MIM hold capacitor; the clamp bench adds a 100% pause.
-     - frame400 rows: met at tt, ss and ff, FMI low for 8.24 to 9.54 us (signoff sim). clamp row:
-       unmet, see R3.
+     - frame400 rows: met at tt, ss and ff, FMI low for 8.62 to 9.66 us (signoff sim, schematic). clamp
+       row: met, see R3.
    * - R5
      - medium
      - The limiter window (idle at 2.4 V at ff 85 C, clamp 3.4 V at ss -20 C) is too narrow for the
        threshold spread of diodes and shunts.
-     - Idle at 2.1 V at ff 85 C, steady clamp at most 3.2 V at ss -20 C, 0.4 V kept for attack.
-     - clamp row; frame50_mod at ff 85 C.
+     - Idle at 2.1 V at ff 85 C, steady clamp at most 3.2 V at ss -20 C, 0.4 V kept for attack. The
+       revised limiter takes its thresholds from PMOS sense devices (see R11).
+     - clamp row and frame50_mod: met. frame50 carrier rows (limiter against no limiter): met, see R11.
    * - R6
      - high
      - Fault F1 would give no figure: with a negative offset FMI is low at rest and a falling ramp never
@@ -123,8 +122,8 @@ shortest run that shows it, where the part exists.
        a higher negative peak on LB.
      - The clamp bench reports the largest magnitude of LA - LB and runs with the carrier starting at
        0 and at 180 degrees.
-     - clamp bench at tt, ss and ff (signoff sim): both polarities give the same peak, because the
-       limiter, rectifier and power path are symmetric in LA and LB. The row is unmet, see R3.
+     - clamp bench at tt, ss and ff (signoff sim, schematic): the two polarities agree within 6 mV,
+       because the limiter, rectifier and power path are symmetric in LA and LB. The row is met, see R3.
    * - S3
      - medium
      - With an idle window from 150 us, the filter still holds tens of millivolts from field-on at the slow
@@ -133,8 +132,8 @@ shortest run that shows it, where the part exists.
        frame benches print the filter lead A - VB at 150, 250 and 350 us.
      - frame50 at ss_1v62_m20C (signoff sim): lead 27.4 mV at 150 us, 2.3 mV at 250 us, 0.009 mV at
        350 us. Own rows frame50_settled and frame400_settled hold it under 1 mV at every corner. With the
-       strong field at ff 85 C, ENV wanders by about 1 mV as the limiter gate charges and bleeds, and
-       frame400_settled reads 1.27 mV (signoff sim), listed in signoff/pending.
+       first-cut limiter frame400_settled read 1.27 mV at ff 85 C; with the revised limiter frame400 gives
+       0.09 to 0.47 mV (signoff sim, schematic), met.
    * - S4
      - medium
      - Entering test mode with TIN still parked at 1.4 V steps VB up by 0.9 V while A lags, so FMI shows
@@ -143,3 +142,69 @@ shortest run that shows it, where the part exists.
        gets a clear that the tester applies once FMI has settled in test mode.
      - testmux bench at tt (signoff sim): two edges on entry with TIN at 1.4 V, none on entry with TIN at
        0.4 V; own row testmux_entry. Counter clear: not built, listed.
+
+3. Review of the revised limiter
+--------------------------------
+
+The first cut missed the clamp row by volts, and the limiter was revised into a held path and a fast path.
+The revision was read by one reviewer with no part in it, and its first form (a mirror of gain N after the
+stack, and a resistor in series with the hold capacitor) did not survive. The table gives the cases found
+and the runs that now cover them. Every result is from the schematic, by `signoff sim` on
+signoff/nutask.toml at tt_1v80_27C, ss_1v62_m20C and ff_1v98_85C, and at the crossings from
+`signoff sim crossings/crossings.toml`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 27 25
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by, result now
+   * - R11
+     - high
+     - A threshold set where N times the stack current equals the 8 nA bleed runs the stack at 80 to
+       400 pA, where its corner spread is widest, so a stack that trips at 2.2 V at ff 85 C trips at
+       3.4 V or more at ss -20 C.
+     - The threshold compares a sense current with IH from IREF (1.4 to 1.8 uA). The DC sweep of the
+       limiter threshold note showed that a stack still spreads by 0.53 V at 1 uA, while a 5 V PMOS with
+       its gate on VDD spreads by 0.06 V over the corners, so both paths use such sense devices.
+     - limiter_dc: held threshold 2.48 to 2.67 V at the corners and 2.31 to 2.84 V at the crossings, rows
+       limiter_held_threshold (2.2 to 2.9 V) met. frame50 carrier against a scratch run with no limiter:
+       +1.4% at tt, +2.0% at ss, +0.6% at ff, rows frame50_carrier_* (3%) met. clamp met.
+   * - R12
+     - high
+     - A mirror of gain N scales threshold and attack current alike, so the attack still needs four
+       decades over the bleed; and at field on the envelope grows 1.2 to 1.4 V between half-cycle peaks,
+       so a path that reacts at the next peak is a volt late.
+     - A fast path of its own: a 200/1 sense PMOS on each side drives a fast gate into 5 kohm within the
+       rising quarter cycle, with the same kind of sense device as the held path so that the two track.
+     - limiter_dc: fast threshold 0.12 to 0.14 V above the held one at every corner and crossing, 20 mA
+       point at most 3.04 V (ss 1.98 V -20 C), rows met. clamp with both carrier polarities: 3.18 to
+       3.35 V, met.
+   * - R13
+     - high
+     - A resistor in series with the hold capacitor cannot give a lift that vanishes: small, the hold
+       follows G within 15 ns; large, G integrates the burst on its own gate capacitance and keeps it for
+       hundreds of microseconds.
+     - The fast shunts sit on their own gates with a 5 kohm res_high_po pull-down and no hold, so they
+       fall within about 30 ns; G takes only the integral part.
+     - frame400 rows met (FMI low 8.62 to 9.66 us); clamp met; limiter_step with no field: G and the fast
+       gates at femtovolts, rows limiter_gate_idle and limiter_fast_idle (50 mV) met.
+   * - R14
+     - medium
+     - A step row that asks the held loop to settle within 10 us cannot pass, since the loop is an
+       integrator and a -10% step is followed only at the bleed's rate.
+     - The plan's settling limit was dropped, not any row of the specification. limiter_step prints both
+       settling times and the antenna peak; stability is judged by the absence of a limit cycle.
+     - limiter_step: peak 3.18 to 3.34 V (row limiter_step_peak, 3.6 V, met), ENV settled within 1 mV
+       2.2 to 2.9 us after the +10% step and 22.9 to 28.7 us after the -10% step (printed).
+   * - R15
+     - medium
+     - A 0.3 mV wander limit on raw ENV fails everywhere, because the rectifier's own ripple is 1.5 mV
+       peak to peak.
+     - ENV is averaged over whole carrier periods before the wander is read. The quiet windows open
+       350 us after field on, since the filter's load on ENV settles over the first 250 us.
+     - limiter_step: wander 0.06 to 0.12 mV, row limiter_step_wander (0.3 mV) met. frame400_settled
+       0.09 to 0.47 mV, met.

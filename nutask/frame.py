@@ -228,6 +228,7 @@ def measure(path, frame, pauses_expected, depth="largest", startup=(0.0, 350e-6)
         figures["low_min_us"] = float(widths.min()) * 1e6
         figures["low_max_us"] = float(widths.max()) * 1e6
     figures["mod_mv"] = (max(depths) if depth == "largest" else min(depths)) * 1e3
+    figures["carrier_v"] = level
     figures["idle_edges"] = int(((edges >= idle[0]) & (edges <= idle[1])).sum())
     figures["startup_edges"] = int(((edges >= startup[0]) & (edges <= startup[1])).sum())
     return figures

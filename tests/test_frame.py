@@ -138,13 +138,15 @@ def test_known_answer_from_command(full_folder):
     result = run_command("--pauses", "4", "--depth", "largest", folder=full_folder)
     assert result.returncode == 0, result.stderr
     assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == [
-        "pauses_seen", "fmi_lows", "low_min_us", "low_max_us", "mod_mv", "idle_edges", "startup_edges"]
+        "pauses_seen", "fmi_lows", "low_min_us", "low_max_us", "mod_mv", "carrier_v", "idle_edges",
+        "startup_edges"]
     figures = printed(result.stdout)
     assert figures["pauses_seen"] == 4
     assert figures["fmi_lows"] == 4
     assert figures["low_min_us"] == pytest.approx(8.3, abs=STEP * 1e6)
     assert figures["low_max_us"] == pytest.approx(9.9, abs=STEP * 1e6)
     assert figures["mod_mv"] == pytest.approx(25.0, abs=0.05)
+    assert figures["carrier_v"] == pytest.approx(PEAK, abs=0.005)
     assert figures["idle_edges"] == 0
     assert figures["startup_edges"] == 1
 

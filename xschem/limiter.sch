@@ -57,10 +57,10 @@ C {devices/lab_pin.sym} 580 900 0 0 {name=l30 lab=HB}
 C {devices/lab_pin.sym} 620 930 0 1 {name=l31 lab=G}
 C {devices/lab_pin.sym} 620 900 0 1 {name=l32 lab=VSS}
 T {hold and bleed} 960 100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=C1 model=cap_mim_m3_1 W=50 L=50 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=C1 model=cap_mim_m3_1 W=50 L=50 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 170 0 0 {name=l33 lab=G}
 C {devices/lab_pin.sym} 1000 230 0 0 {name=l34 lab=VSS}
-T {10 pF} 1020 210 0 0 0.2 0.2 {}
+T {20 pF: with 8 nA of bleed G droops 4 mV in 12 us, a few % of the shunt current where it is in weak inversion} 1020 210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 340 0 0 {name=M9 W=0.42 L=20 nf=1 mult=1 ad=0.21 pd=1.84 as=0.21 ps=1.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 310 0 1 {name=l35 lab=G}
 C {devices/lab_pin.sym} 980 340 0 0 {name=l36 lab=NB5}

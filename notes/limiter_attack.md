@@ -93,12 +93,7 @@ at ss, and NB5 also sets the rectifier's discharge current.
 
 ## 5. Status
 
-The limiter is left as the first cut. clamp.peak_v stays unmet with 7.78 V at ss_1v62_m20C as its figure,
-and the first cut keeps the weak field and the hold budget. A fix needs a change of the limiter's
-architecture, which then needs a review of its own. A threshold taken from a current reference rather than
-from the stack, with a proportional path so that G can never run past the level the antenna supports,
-would remove the corner spread of the stack from the window. A larger droop budget would also help,
-because the attack-to-bleed ratio falls with it. A fast clamp of diode-connected devices alone is softer
-still. Two W1000/L0.5 NMOS diodes in series pass 10 uA at 0.99 V at ff 85 C and 20 mA at 2.64 V at
-ss -20 C (scratch DC sweep), so a stack tall enough to leave 2.1 V alone at ff 85 C would need more than
-5 V for 20 mA at ss -20 C.
+The first cut stays recorded here with its figures. The limiter was rebuilt as a held path and a fast path
+whose thresholds come from 5 V PMOS sense devices with their gates on VDD, chosen from the DC sweep in the
+limiter threshold note. The attempts on the way and the built sizes are in the revised limiter note, and the
+clamp row is met with it.
