@@ -24,13 +24,14 @@ C {devices/lab_pin.sym} 480 170 0 1 {name=l5 lab=MIRROR}
 C {devices/lab_pin.sym} 440 200 0 0 {name=l6 lab=INN}
 C {devices/lab_pin.sym} 480 230 0 1 {name=l7 lab=LEG}
 C {devices/lab_pin.sym} 480 200 0 1 {name=l8 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 720 200 0 0 {name=R1 W=1 L=9.8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 200 0 0 {name=R1 W=1.41 L=14.265 model=res_high_po spiceprefix=X mult=1}
 T {offset resistors} 680 120 0 0 0.3 0.3 {}
 T {R1 + R2 with the body effect set the 10 mV falling trip} 740 250 0 0 0.2 0.2 {}
+T {W=1.41, the generator's nearest width above the former W=1; lengths keep each value (3.57 and 3.63 kohm at tt)} 740 270 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 720 170 0 0 {name=l9 lab=LEG}
 C {devices/lab_pin.sym} 720 230 0 0 {name=l10 lab=HYST}
 C {devices/lab_pin.sym} 700 200 0 0 {name=l11 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 980 200 0 0 {name=R2 W=1 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 980 200 0 0 {name=R2 W=1.41 L=14.545 model=res_high_po spiceprefix=X mult=1}
 T {shorted by M3 while FMI is low, 4 mV hysteresis} 1000 250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 980 170 0 0 {name=l12 lab=HYST}
 C {devices/lab_pin.sym} 980 230 0 0 {name=l13 lab=TAIL}
@@ -95,14 +96,3 @@ C {devices/lab_pin.sym} 480 570 0 1 {name=l51 lab=FMI}
 C {devices/lab_pin.sym} 440 600 0 0 {name=l52 lab=FMI_B}
 C {devices/lab_pin.sym} 480 630 0 1 {name=l53 lab=VSS}
 C {devices/lab_pin.sym} 480 600 0 1 {name=l54 lab=VSS}
-C {devices/parax_cap.sym} 720 600 0 0 {name=C1 gnd=VSS value=5f m=1}
-T {estimated wire loads} 680 540 0 0 0.3 0.3 {}
-C {devices/lab_pin.sym} 720 590 0 0 {name=l55 lab=OUT1}
-C {devices/parax_cap.sym} 980 600 0 0 {name=C2 gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 980 590 0 0 {name=l56 lab=MIRROR}
-C {devices/parax_cap.sym} 1240 600 0 0 {name=C3 gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 1240 590 0 0 {name=l57 lab=TAIL}
-C {devices/parax_cap.sym} 1500 600 0 0 {name=C4 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 1500 590 0 0 {name=l58 lab=OUT2}
-C {devices/parax_cap.sym} 200 800 0 0 {name=C5 gnd=VSS value=2f m=1}
-C {devices/lab_pin.sym} 200 790 0 0 {name=l59 lab=FMI_B}

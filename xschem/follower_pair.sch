@@ -37,8 +37,3 @@ C {devices/lab_pin.sym} 1000 230 0 1 {name=l13 lab=INN}
 C {devices/lab_pin.sym} 960 200 0 0 {name=l14 lab=PBIAS}
 C {devices/lab_pin.sym} 1000 170 0 1 {name=l15 lab=VDD}
 C {devices/lab_pin.sym} 1000 200 0 1 {name=l16 lab=VDD}
-C {devices/parax_cap.sym} 1240 200 0 0 {name=C1 gnd=VSS value=5f m=1}
-T {wire to the comparator, estimated} 1280 250 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1240 190 0 0 {name=l17 lab=INP}
-C {devices/parax_cap.sym} 1500 200 0 0 {name=C2 gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 1500 190 0 0 {name=l18 lab=INN}
