@@ -331,42 +331,42 @@ gds write $out/follower_pair.gds
 newcell comparator
 
 # ------------------------------------------------------------------------------
-# Input pair, common centroid: dummy M1 M2 M2 M1 dummy
+# Input pair, common centroid: dummy M2 M1 M1 M2 dummy
 # ------------------------------------------------------------------------------
 
+# OUT1 is charged by a few tens of nA near the trip, so M1 sits in the middle
+# with its drains together under the OUT1 trunk, and only the outer ring sides
+# get metal1.
 set pitch [expr {2 * [ring_x 3 1]}]
 set yg [gate 0 10 n]
 set index 0
-foreach name {D1 M1a M2a M2b M1b D2} {
+foreach {name ring} {D1 {viagl 100} M2a {} M1a {} M1b {} M2b {} D2 {viagr 100}} {
     set xc($name) [expr {($index - 2.5) * $pitch}]
-    device $name nfet_01v8 $xc($name) 0 w 10 l 3 nf 1 viagl 100 viagr 100
+    device $name nfet_01v8 $xc($name) 0 w 10 l 3 nf 1 {*}$ring
     set sl($name) [strip $xc($name) 3 1 0]
     set sr($name) [strip $xc($name) 3 1 1]
     incr index
 }
 
-# dummies: gate, source and drain on the ring
+# dummies: gate, source and drain on the outer ring side
 foreach {name side} {D1 -1 D2 1} {
     set ring [expr {$xc($name) + $side * $pitch / 2.0}]
-    set inner [expr {$xc($name) - $side * $pitch / 2.0}]
     bar m1 $ring [expr {$xc($name) + $side * 1.48}] $yg 0.23
-    bar m1 [expr {$side < 0 ? $sl($name) : $sr($name)}] $ring 0 1.0
-    bar m1 [expr {$side < 0 ? $sr($name) : $sl($name)}] $inner 0 1.0
+    bar m1 $ring [expr {$side < 0 ? $sr($name) : $sl($name)}] 0 1.0
 }
 
-# drains: OUT1 from M1, MIRROR from M2
-foreach {name side net y} {M1a sl OUT1 3.6 M1b sr OUT1 3.6 M2a sl MIRROR 2.4 M2b sr MIRROR 2.4} {
-    set xs [set ${side}($name)]
-    via1 $xs $y
-}
-wire m2 $sl(M1a) 3.6 $sr(M1b) 3.6 0.4
-wire m2 $sl(M2a) 2.4 $sr(M2b) 2.4 0.4
+# drains on the inner strips: OUT1 from M1, MIRROR from M2
+foreach xv [list $sr(M1a) $sl(M1b)] { via1 $xv 2.4 }
+wire m2 $sr(M1a) 2.4 $sl(M1b) 2.4 0.4
+foreach xv [list $sr(M2a) $sl(M2b)] { via1 $xv 3.6 }
+wire m2 $sr(M2a) 3.6 $sl(M2b) 3.6 0.4
 
 # sources: TAIL from M1, LEG (the offset leg, on to R1) from M2
-set tail [list $sr(M1a) $sl(M1b)]
-set leg  [list $sr(M2a) $sl(M2b)]
+set tail [list $sl(M1a) $sr(M1b)]
+set leg  [list $sl(M2a) $sr(M2b)]
 foreach xv $tail { via1 $xv -2.4 }
-wire m2 [lindex [lsort -real $tail] 0] -2.4 6.0 -2.4 0.4
+set ends [lsort -real [concat $tail 6.0]]
+wire m2 [lindex $ends 0] -2.4 [lindex $ends end] -2.4 0.4
 foreach xv $leg { via1 $xv -3.6 }
 set ends [lsort -real [concat $leg -1.6]]
 wire m2 [lindex $ends 0] -3.6 [lindex $ends end] -3.6 0.4
@@ -392,10 +392,17 @@ foreach name {D1 D2} {
 # Mirror load
 # ------------------------------------------------------------------------------
 
-set yl 13.0
+set yl 16.0
 set xl [ring_x 11 1]
-device M5 pfet_01v8_lvt -$xl $yl w 8 l 11 nf 1 viagl 100 viagr 100
-device M6 pfet_01v8_lvt $xl $yl w 8 l 11 nf 1 viagl 100 viagr 100
+device M5 pfet_01v8_lvt -$xl $yl w 8 l 11 nf 1 viagl 100 viagb 100
+device M6 pfet_01v8_lvt $xl $yl w 8 l 11 nf 1 viagr 100 viagb 100
+
+# bottom ring sides joined, corners filled
+set yb [expr {$yl - [ring_y 8 p]}]
+bar m1 -0.3 0.3 $yb 0.23
+foreach xv [list [expr {-2 * $xl}] [expr {2 * $xl}]] {
+    pad m1 $xv $yb 0.115
+}
 
 # sources on the outer ring sides, drains in the middle
 bar m1 [expr {-2 * $xl}] [strip -$xl 11 1 0] $yl 1.0
@@ -407,19 +414,42 @@ set do [strip $xl 11 1 0]
 set ygb [gate_bottom $yl 8 p]
 rect m1 [expr {$dm - 0.23}] [expr {$ygb - 0.115}] [expr {$dm + 0.115}] [expr {$yl - 3.95}]
 set ygt [gate $yl 8 p]
+set ym [expr {$yl + 5.9}]
 foreach xg [list -$xl $xl] {
-    vbar m1 $xg $ygt 18.9 0.3
-    via1 $xg 18.9
+    vbar m1 $xg $ygt $ym 0.3
+    via1 $xg $ym
 }
-wire m2 -$xl 18.9 $xl 18.9 0.4
+wire m2 -$xl $ym $xl $ym 0.4
 
-# MIRROR and OUT1 trunks down to the pair
-stack $dm 10.0
-wire m3 $dm 10.0 $dm 2.4
-via2 $dm 2.4
-stack $do 10.0
-wire m3 $do 10.0 $do 3.6
-via2 $do 3.6
+# MIRROR and OUT1 trunks down to the pair, apart
+set ytop [expr {$yl - 3.0}]
+via1 $dm $ytop
+wire m2 $dm $ytop -3.0 $ytop 0.4
+via2 -3.0 $ytop
+wire m3 -3.0 $ytop -3.0 3.6
+via2 -3.0 3.6
+stack $do $ytop
+wire m3 $do $ytop $do 2.4
+via2 $do 2.4
+
+# ------------------------------------------------------------------------------
+# Second stage, beside the OUT1 trunk
+# ------------------------------------------------------------------------------
+
+# M7 shares the load's n-well and reaches VDD through the load's ring.
+set x7 3.5
+set y7 9.3
+device M7 pfet_01v8_lvt $x7 $y7 w 0.42 l 1 nf 1 viagl 100
+rect nwell [expr {$x7 - 1.48}] [expr {$y7 + 1.2}] [expr {$x7 + 1.48}] [expr {$yl - 4.9}]
+set xr [expr {$x7 - [ring_x 1 1]}]
+bar m1 $xr [strip $x7 1 1 0] $y7 0.42
+vbar m1 $xr [expr {$y7 + [ring_y 0.42 p] - 0.3}] [expr {$yl - [ring_y 8 p]}]
+
+# OUT1 from the trunk to the gate
+set yg7 [gate $y7 0.42 p]
+via2 $do $yg7
+wire m2 $do $yg7 $x7 $yg7 0.4
+via1 $x7 $yg7
 
 # ------------------------------------------------------------------------------
 # Offset resistors beside the M2 sources, hysteresis switch and tail
@@ -484,7 +514,6 @@ vbar m1 [expr {$xt + [ring_x 4 1]}] [expr {$yt + 0.3 - [ring_y 4 n]}] -31.0
 set c1 17.5
 set c2 22.5
 set c3 26.0
-device M7  pfet_01v8_lvt $c1 $yl w 0.42 l 1 nf 1 viagl 100
 device M9  pfet_01v8 $c2 $yl w 1 l 0.15 nf 1 viagl 100
 device M11 pfet_01v8 $c3 $yl w 4 l 0.15 nf 1 viagl 100
 device M8  nfet_01v8 $c1 0 w 1 l 4 nf 1 viagr 100
@@ -499,18 +528,11 @@ foreach {xg y w kind dir} [list $c2 $yl 1 p 1 $c3 $yl 4 p 1 $c2 0 0.5 n -1 $c3 0
 }
 
 # sources on the rings
-bar m1 [expr {$c1 - [ring_x 1 1]}] [strip $c1 1 1 0] $yl 0.42
 bar m1 [expr {$c2 - [ring_x 0.15 1]}] [strip $c2 0.15 1 0] $yl 0.6
 bar m1 [expr {$c3 - [ring_x 0.15 1]}] [strip $c3 0.15 1 0] $yl 1.0
 bar m1 [strip $c1 4 1 1] [expr {$c1 + [ring_x 4 1]}] 0 0.6
 bar m1 [expr {$c2 - [ring_x 0.15 1]}] [strip $c2 0.15 1 0] 0 0.4
 bar m1 [expr {$c3 - [ring_x 0.15 1]}] [strip $c3 0.15 1 0] 0 1.0
-
-# OUT1 from the M6 drain to the M7 gate
-via1 $do 16.0
-wire m2 $do 16.0 $c1 16.0 0.4
-via1 $c1 16.0
-vbar m1 $c1 16.0 [gate $yl 0.42 p] 0.3
 
 # NBIAS to M8
 vbar m1 $c1 [gate_bottom 0 1 n] -10.0 0.3
@@ -518,12 +540,12 @@ via1 $c1 -10.0
 
 # OUT2: M7 and M8 drains to the M9 and M10 gates
 vbar m1 $c2 [gate 0 0.5 n] [gate_bottom $yl 1 p] 0.29
+set xd [strip $x7 1 1 1]
+via1 $xd $y7
+wire m2 $xd $y7 $c2 $y7 0.3
+via1 $c2 $y7
 via1 [strip $c1 4 1 0] 0
-wire m2 [strip $c1 4 1 0] 0 [strip $c1 4 1 0] 4.0 0.3
-via1 [strip $c1 1 1 1] $yl
-wire m2 [strip $c1 1 1 1] $yl [strip $c1 1 1 1] 4.0 0.3
-wire m2 [strip $c1 4 1 0] 4.0 $c2 4.0 0.3
-via1 $c2 4.0
+wire m2 [strip $c1 4 1 0] 0 [strip $c1 4 1 0] $y7 0.3
 
 # FMI_B: M9 and M10 drains to the M11 and M12 gates and to M3
 vbar m1 $c3 [gate 0 2 n] [gate_bottom $yl 4 p] 0.29
@@ -555,14 +577,14 @@ pin FMI metal2 27.3 6.5
 # Supply rails
 # ------------------------------------------------------------------------------
 
+set yv [expr {$yl + 7.3}]
 foreach xv [list [expr {-2 * $xl}] [expr {2 * $xl}]] {
-    vbar m1 $xv [expr {$yl - 0.3 + [ring_y 8 p]}] 20.3
+    vbar m1 $xv [expr {$yl - 0.3 + [ring_y 8 p]}] $yv
 }
-vbar m1 [expr {$c1 - [ring_x 1 1]}] [expr {$yl - 0.3 + [ring_y 0.42 p]}] 20.3
-vbar m1 [expr {$c2 - [ring_x 0.15 1]}] [expr {$yl - 0.3 + [ring_y 1 p]}] 20.3
-vbar m1 [expr {$c3 - [ring_x 0.15 1]}] [expr {$yl - 0.3 + [ring_y 4 p]}] 20.3
-wire m1 [expr {-2 * $xl}] 20.3 [expr {$c3 - [ring_x 0.15 1]}] 20.3 0.6
-pin VDD metal1 0 20.3
+vbar m1 [expr {$c2 - [ring_x 0.15 1]}] [expr {$yl - 0.3 + [ring_y 1 p]}] $yv
+vbar m1 [expr {$c3 - [ring_x 0.15 1]}] [expr {$yl - 0.3 + [ring_y 4 p]}] $yv
+wire m1 [expr {-2 * $xl}] $yv [expr {$c3 - [ring_x 0.15 1]}] $yv 0.6
+pin VDD metal1 0 $yv
 
 vbar m1 [expr {$c1 + [ring_x 4 1]}] [expr {0.3 - [ring_y 1 n]}] -31.0
 vbar m1 [expr {$c2 - [ring_x 0.15 1]}] [expr {0.3 - [ring_y 0.5 n]}] -2.2
