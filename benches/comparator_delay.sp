@@ -3,6 +3,8 @@ NUTASK comparator delay at 10 mV overdrive
 * comparator_delay.sp  comparator trip points and delay, driven by the followers
 * ==============================================================================
 
+* CPU time at tt_1v80_27C: 1.3 s on one thread
+
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 * ------------------------------------------------------------------------------

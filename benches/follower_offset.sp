@@ -3,6 +3,8 @@ NUTASK follower pair offset with A equal to VB
 * follower_offset.sp  follower pair systematic offset and gain
 * ==============================================================================
 
+* CPU time at tt_1v80_27C: 0.3 s on one thread
+
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 * ------------------------------------------------------------------------------

@@ -3,6 +3,8 @@ NUTASK filter corner from ENV to A
 * hpf_corner.sp  filter corner frequency and time constant
 * ==============================================================================
 
+* CPU time at tt_1v80_27C: 0.2 s on one thread
+
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 * ------------------------------------------------------------------------------

@@ -46,11 +46,6 @@ proc bar {layer x1 x2 y h} {
     rect $layer $x1 [expr {$y - $h / 2.0}] $x2 [expr {$y + $h / 2.0}]
 }
 
-proc mcon {x y} {
-    pad m1 $x $y 0.145
-    pad viali $x $y 0.085
-}
-
 # horizontal substrate tap, from x1 to x2
 proc ptap {x1 x2 y} {
     rect psubdiff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
@@ -113,7 +108,7 @@ proc strip {x l nf k} {
     return [expr {$x + ($k - $nf / 2.0) * ($l + 0.29)}]
 }
 
-# y of the top gate contact, bottom one at -this; pfets sit 45 nm further out
+# y of the top and bottom gate contacts; a pfet's sit 45 nm further out
 proc gate {y w kind} {
     set offset [expr {$kind eq "p" ? 0.32 : 0.275}]
     return [expr {$y + $w / 2.0 + $offset}]
@@ -203,7 +198,6 @@ set xr [expr {$rx + 8.625}]
 wire m1 $xr -23.0 $xr -38.1 0.23
 wire m1 24.0 -38.1 $xr -38.1 0.6
 pin VSS metal1 24.5 -38.1
-
 
 gds write $out/hpf.gds
 
@@ -368,7 +362,8 @@ foreach xv $tail { via1 $xv -2.4 }
 set ends [lsort -real [concat $tail 6.0]]
 wire m2 [lindex $ends 0] -2.4 [lindex $ends end] -2.4 0.4
 foreach xv $leg { via1 $xv -3.6 }
-set ends [lsort -real [concat $leg -1.6]]
+set xr1 $sl(M2a)
+set ends [lsort -real [concat $leg $xr1]]
 wire m2 [lindex $ends 0] -3.6 [lindex $ends end] -3.6 0.4
 
 # gates: INP to M1, INN to M2
@@ -436,7 +431,7 @@ via2 $do 2.4
 # Second stage, beside the OUT1 trunk
 # ------------------------------------------------------------------------------
 
-# M7 shares the load's n-well and reaches VDD through the load's ring.
+# M7 shares the load's n-well, and its ring joins the load's bottom ring.
 set x7 3.5
 set y7 9.3
 device M7 pfet_01v8_lvt $x7 $y7 w 0.42 l 1 nf 1 viagl 100
@@ -452,33 +447,33 @@ wire m2 $do $yg7 $x7 $yg7 0.4
 via1 $x7 $yg7
 
 # ------------------------------------------------------------------------------
-# Offset resistors beside the M2 sources, hysteresis switch and tail
+# Offset resistors under the M2a source, hysteresis switch and tail
 # ------------------------------------------------------------------------------
 
 set yr -17.5
-set xr 1.6
-device R1 res_high_po_1p41 -$xr $yr l 14.265 viagl 100
-device R2 res_high_po_1p41 $xr $yr l 14.545 viagr 100
+set xr2 [expr {$xr1 + 3.2}]
+device R1 res_high_po_1p41 $xr1 $yr l 14.265 viagl 100
+device R2 res_high_po_1p41 $xr2 $yr l 14.545 viagr 100
 set r1top [expr {$yr + 14.265 / 2.0 + 0.9975}]
 set r2top [expr {$yr + 14.545 / 2.0 + 0.9975}]
 
 # R1 up to LEG, R2 across to the TAIL trunk
-via1 -$xr $r1top
-wire m2 -$xr $r1top -$xr -3.6 0.4
-via1 $xr $r2top
-wire m2 $xr $r2top 6.0 $r2top 0.4
+via1 $xr1 $r1top
+wire m2 $xr1 $r1top $xr1 -3.6 0.4
+via1 $xr2 $r2top
+wire m2 $xr2 $r2top 6.0 $r2top 0.4
 via2 6.0 $r2top
 
 # HYST at the far ends
-bar m1 -$xr $xr -25.7 0.6
-via1 $xr -26.0
+bar m1 $xr1 $xr2 -25.7 0.6
+via1 $xr2 -26.0
 
 # switch M3 shorts R2 while FMI is low
 set xs 4.5
 set ys -25.7
 device M3 nfet_01v8 $xs $ys w 2 l 0.15 nf 1 viagr 100
 via1 [strip $xs 0.15 1 0] -26.0
-wire m2 $xr -26.0 [strip $xs 0.15 1 0] -26.0 0.4
+wire m2 $xr2 -26.0 [strip $xs 0.15 1 0] -26.0 0.4
 via1 [strip $xs 0.15 1 1] -25.2
 wire m2 [strip $xs 0.15 1 1] -25.2 6.0 -25.2 0.4
 
@@ -502,13 +497,13 @@ wire m2 $xt -10.0 17.5 -10.0 0.4
 pin NBIAS metal2 13.0 -10.0
 
 # rings down to the VSS rail
-vbar m1 [expr {-$xr - 1.27}] [expr {$yr - 9.5}] -31.0
-vbar m1 [expr {$xr + 1.27}] [expr {$yr - 9.5}] -31.0
+vbar m1 [expr {$xr1 - 1.27}] [expr {$yr - 9.5}] -31.0
+vbar m1 [expr {$xr2 + 1.27}] [expr {$yr - 9.5}] -31.0
 vbar m1 [expr {$xs + [ring_x 0.15 1]}] [expr {$ys + 0.3 - [ring_y 2 n]}] -31.0
 vbar m1 [expr {$xt + [ring_x 4 1]}] [expr {$yt + 0.3 - [ring_y 4 n]}] -31.0
 
 # ------------------------------------------------------------------------------
-# Second stage and output inverters
+# Second-stage load and output inverters
 # ------------------------------------------------------------------------------
 
 set c1 17.5
