@@ -4,15 +4,19 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON   ?= python3
+PYTHON_EXE ?= $(PYTHON)
 BLOCKS   := limiter rectifier bias hpf follower_pair comparator testmux
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
+DRAWN    := hpf follower_pair comparator
+LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists demo test crossings clean
+.PHONY: all netlists layout plot demo test crossings clean
 
-all: netlists
+all: netlists layout
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -28,6 +32,26 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+layout: $(LAYOUTS)
+
+# One Magic run draws the three cells of CORE. Magic exits 0 after a script
+# error, so every GDS is removed first and must exist afterwards.
+$(LAYOUTS) &: layout/core.tcl
+	@mkdir -p build/layout
+	rm -f $(LAYOUTS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+	@for gds in $(LAYOUTS); do test -s $$gds || { echo "missing $$gds"; exit 1; }; done
+
+# Picture of the drawn core for the documents
+plot: doc/core_layout.png
+
+doc/core_layout.png: layout/plot.py $(LAYOUTS)
+	$(PYTHON_EXE) layout/plot.py $@ $(LAYOUTS)
+
+# ------------------------------------------------------------------------------
 # Demo and tests
 # ------------------------------------------------------------------------------
 
@@ -36,7 +60,7 @@ demo: netlists
 	signoff sim signoff/nutask.toml frame25 --corner tt_1v80_27C
 	$(PYTHON) -m nutask.plot build/signoff/nutask.sim.frame25/spec/frame25/tt_1v80_27C build/demo/frame25_tt.png
 
-test: netlists
+test: netlists layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
@@ -48,10 +72,10 @@ test: netlists
 # Each block's shortest bench at the four crossing corners, outside CI. Every
 # bench runs to the end, and the target fails if any row is missed.
 CROSSINGS        := ss_1v98_m20C,ff_1v62_85C,ss_1v62_m20C_rc_low,ff_1v98_85C_rc_high
-CROSSING_BENCHES := trip delay testmux clamp power frame50
+CROSSING_BENCHES := trip delay testmux limiter_dc clamp power frame50
 CROSSING_JOBS    ?= 2
 
-crossings: netlists
+crossings: netlists layout
 	@mkdir -p build/crossings
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 	    signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
