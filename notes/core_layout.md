@@ -77,5 +77,7 @@ One run of frame50 at ff_1v98_85C on the extracted core (`signoff sim signoff/nu
 ff_1v98_85C`) met every locked row (4 pauses, lows 8.83 to 9.87 us, 44.7 mV, no idle edge), but the own row
 frame50_settled gave 1.28 mV against 1 mV. The same run on the schematic without wire estimates gave
 0.90 mV. The lead at 150, 250 and 350 us was -3.40, -2.51 and -1.28 mV extracted against -4.26, -2.76 and
--0.90 mV on the schematic, so the lead does not simply scale with the 5% longer time constant. No fix has been
-tried, and the row stays open.
+-0.90 mV on the schematic. The cause was the first-cut limiter, whose held gate charged from 0.24 to 0.33 V
+under the weak field at ff 85 C and pulled the antenna down by about 90 mV over 350 us, a slope that the
+filter passes as a lead (found at the crossings, see the crossings note). With the revised limiter G carries
+only carrier ripple at the weak field, and the same run on the extracted core gives 0.14 mV, met.
