@@ -7,8 +7,8 @@
 .param ipeak = 20.7m
 
 * The limiter compresses the dip, so the depth was set by runs for 400 to 440 mV
-* at the antenna: 406 mV at ff 85 C, 424 mV at tt and 433 mV at ss -20 C.
-.param depth = 0.193
+* at the antenna: 421 mV at tt, 426 mV at ss -20 C and 423 mV at ff 85 C.
+.param depth = 0.150
 
 .include benches/frame.spice
 .end
