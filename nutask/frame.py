@@ -6,11 +6,10 @@ import argparse
 import os
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-from nutask.wrdata import DataError, check_samples, read_columns
+from nutask.wrdata import DataError, check_samples, data_path, read_columns
 
 COLUMNS        = ("time", "drive", "fmi", "antenna")
 FILE_NAME      = "frame.txt"
@@ -274,12 +273,7 @@ def parse(argv):
 def main(argv=None):
     options = parse(argv)
     try:
-        if options.file:
-            path = Path(options.file)
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = Path(os.environ["SIGNOFF_DIR"]) / FILE_NAME
-        else:
-            raise FrameError("no data file: give --file or set SIGNOFF_DIR")
+        path = data_path(options.file, FILE_NAME)
         if options.vdd is not None:
             vdd = _supply(options.vdd, "--vdd")
         elif os.environ.get("SIGNOFF_VDD"):

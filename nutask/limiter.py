@@ -3,13 +3,11 @@
 # ==============================================================================
 
 import argparse
-import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from nutask.wrdata import DataError, check_samples, read_columns
+from nutask.wrdata import DataError, check_samples, data_path, read_columns
 
 COLUMNS   = ("time", "antenna", "env")
 FILE_NAME = "limiter_step.txt"
@@ -101,12 +99,7 @@ def parse(argv):
 def main(argv=None):
     options = parse(argv)
     try:
-        if options.file:
-            path = Path(options.file)
-        elif os.environ.get("SIGNOFF_DIR"):
-            path = Path(os.environ["SIGNOFF_DIR"]) / FILE_NAME
-        else:
-            raise DataError("no data file: give --file or set SIGNOFF_DIR")
+        path = data_path(options.file, FILE_NAME)
         if not options.quiet:
             raise DataError("no quiet window: give --quiet FROM TO")
         if not options.band > 0:

@@ -2,6 +2,7 @@
 # wrdata.py  columns of an ngspice wrdata file
 # ==============================================================================
 
+import os
 from pathlib import Path
 
 import numpy as np
@@ -96,3 +97,12 @@ def check_samples(path, time, need_from, need_to):
         raise DataError(f"{path}: too short (data cover {time[0] * 1e6:.2f} to {time[-1] * 1e6:.2f} us, "
                          f"the windows need {need_from * 1e6:.2f} to {need_to * 1e6:.2f} us)")
     return median
+
+
+def data_path(given, file_name):
+    # the --file option, else the run folder that signoff names
+    if given:
+        return Path(given)
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]) / file_name
+    raise DataError("no data file: give --file or set SIGNOFF_DIR")
