@@ -447,6 +447,26 @@ wire m2 $do $yg7 $x7 $yg7 0.4
 via1 $x7 $yg7
 
 # ------------------------------------------------------------------------------
+# OUT1 clamp, between the MIRROR and OUT1 trunks
+# ------------------------------------------------------------------------------
+
+# M13 is a regular-Vt device, so it is kept out of M7's lvt row and gets its
+# own n-well bridge up to the load.
+set x13 -1.5
+device M13 pfet_01v8 $x13 $y7 w 0.42 l 1 nf 1 viagl 100
+rect nwell [expr {$x13 - 1.48}] [expr {$y7 + 1.2}] [expr {$x13 + 1.48}] [expr {$yl - 4.9}]
+set xr13 [expr {$x13 - [ring_x 1 1]}]
+bar m1 $xr13 [strip $x13 1 1 0] $y7 0.42
+vbar m1 $xr13 [expr {$y7 + [ring_y 0.42 p] - 0.3}] [expr {$yl - [ring_y 8 p]}]
+
+# drain up to its own gate, and on to the OUT1 line of M7
+set xd13 [strip $x13 1 1 1]
+rect m1 [expr {$xd13 - 0.115}] $y7 [expr {$xd13 + 0.115}] [expr {$yg7 + 0.115}]
+rect m1 $x13 [expr {$yg7 - 0.115}] [expr {$xd13 + 0.115}] [expr {$yg7 + 0.115}]
+via1 $x13 $yg7
+wire m2 $x13 $yg7 $do $yg7 0.4
+
+# ------------------------------------------------------------------------------
 # Offset resistors under the M2a source, hysteresis switch and tail
 # ------------------------------------------------------------------------------
 

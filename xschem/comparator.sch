@@ -96,3 +96,11 @@ C {devices/lab_pin.sym} 480 570 0 1 {name=l51 lab=FMI}
 C {devices/lab_pin.sym} 440 600 0 0 {name=l52 lab=FMI_B}
 C {devices/lab_pin.sym} 480 630 0 1 {name=l53 lab=VSS}
 C {devices/lab_pin.sym} 480 600 0 1 {name=l54 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 720 600 0 0 {name=M13 W=0.42 L=1 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {OUT1 clamp} 680 520 0 0 0.3 0.3 {}
+T {regular Vt, W=0.42 L=1: at rest holds OUT1 about 0.5 V below the M7 trip, so M1 stays out of triode and OUT1 swings 0.5 V, not 1.3 V, at ff} 740 650 0 0 0.2 0.2 {}
+T {off at the M7 trip, so the trip point and its spread stay put; L=0.5 starts to move the trip, L=0.15 breaks it} 740 670 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 740 630 0 1 {name=l55 lab=OUT1}
+C {devices/lab_pin.sym} 700 600 0 0 {name=l56 lab=OUT1}
+C {devices/lab_pin.sym} 740 570 0 1 {name=l57 lab=VDD}
+C {devices/lab_pin.sym} 740 600 0 1 {name=l58 lab=VDD}

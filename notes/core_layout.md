@@ -40,9 +40,9 @@ now taken as A over ENV.
 
 ## 4. Comparator delay at 3 mV overdrive on the extracted core
 
-With the extracted core, the own row delay_fall3 (at most 0.5 us) is missed at ff_1v98_85C. Near the trip, a
+With the extracted core, the own row delay_fall3 (at most 0.5 us) was missed at ff_1v98_85C. Near the trip, a
 3 mV overdrive leaves about 0.09 uA to charge OUT1, and a run with the extracted capacitances edited by hand
-showed about 16 ns of delay for each fF on OUT1. The table gives the attempts, all from
+showed about 16 ns of delay for each fF on OUT1. The table gives the layout attempts, all from
 `signoff sim signoff/nutask.toml delay --corner ff_1v98_85C` on the extracted core.
 
 | layout | wiring on OUT1 | fall3_us at ff |
@@ -56,10 +56,9 @@ The rest of the wiring on OUT1 lies inside the generated devices: the drain stri
 (1.9 fF), beside the VSS ring (2.1 fF), and the M5 and M6 drains across the shared ring (1.8 fF). The
 fingers of M1 are separate devices, so M1 has twice the schematic's drain junction, which costs 0.03 us
 (found by removing one of them from the netlist). With no wiring at all on OUT1, the first layout gave 0.426 us.
-The same bench on the schematic, which no longer carries wire estimates, gives 0.375 us. The figures at the
-other corners and the 10 mV rows are in the table below, from `signoff sim signoff/nutask.toml trip` and
-`... delay` on the final layout. The trip figures are nominal. The 30 mismatch samples a corner gave 6.78 to
-13.74 mV for fall_mv.
+The same bench on the schematic, which no longer carries wire estimates, gives 0.375 us. The last layout gave
+the figures below, from `signoff sim signoff/nutask.toml trip` and `... delay` at each corner. The trip
+figures are nominal, and the 30 mismatch samples a corner gave 6.37 to 14.96 mV for fall_mv.
 
 | corner | trip fall_mv | rise_mv | fall_us | rise_us | fall3_us |
 |---|---|---|---|---|---|
@@ -67,9 +66,63 @@ other corners and the 10 mV rows are in the table below, from `signoff sim signo
 | ss_1v62_m20C | 11.30 | 7.16 | 0.172 | 0.190 | 0.331 |
 | ff_1v98_85C | 9.09 | 5.63 | 0.302 | 0.178 | 0.570 |
 
-Meeting the row at ff needs less capacitance on OUT1 than the generated devices allow, or more current in
-the first stage. A larger tail current was tried on the schematic before the layout (0.52 us at ff for
-2.5 uA) and not kept. The row stays open.
+### 4.1 Cause
+
+Most of the delay is spent before OUT1 reaches the M7 trip, and the layout was not its main cause. At rest
+the input sits 10 mV beyond the falling trip, so M1 asks for about a quarter more current than M6 gives, and
+OUT1 falls until M1 is in triode (0.28 V on OUT1 against 0.22 V on TAIL at ff_1v98_85C). After the 3 mV
+step, the first 0.1 us goes into lifting M1 out of triode, while the pair's gate charge lifts INP by up
+to 3.5 mV through the follower's 70 kohm and takes most of the overdrive. OUT1 must then climb from 0.33 V
+to 1.65 V, where M7 turns off at ff, with about 0.06 uA into 22 fF. At the trip, that is 8.5 fF of wiring,
+6.5 fF of M1 drain junction, 5.7 fF of M6 drain and 1.9 fF of M7 gate.
+
+### 4.2 Fix
+
+M13, a regular-Vt pfet_01v8 of W=0.42 and L=1, is diode-connected from VDD to OUT1. At rest it holds OUT1
+0.5 to 0.6 V below the M7 trip (1.14 V at ff, 0.81 V at tt, and 0.52 V at ss, where it hardly acts). M1 then
+stays out of triode and OUT1 swings 0.5 V instead of 1.3 V at ff. Its threshold is higher than that of the
+lvt M7, so it is off at the M7 trip, and the trip point, the hysteresis and the mismatch spread stay put. The
+current it carries at rest is part of the tail current, so the supply current does not change (2.64 to
+2.69 uA with FMI high, from a transient of the extracted comparator and followers in a deck run by hand). M13 is
+placed between the MIRROR and OUT1 trunks beside M7, and its connection adds 1.0 fF of wiring to OUT1
+(9.5 fF in all).
+
+The table gives the figures with M13, from `signoff sim signoff/nutask.toml delay --corner NAME` and
+`... trip --corner NAME -j 3` on the extracted core.
+
+| corner | fall_mv | rise_mv | hyst_mv | fall_us | rise_us | fall3_us | fall_mv over 30 samples |
+|---|---|---|---|---|---|---|---|
+| tt_1v80_27C | 10.18 | 6.03 | 4.15 | 0.166 | 0.194 | 0.321 | 6.97 to 13.31 (sigma 1.54) |
+| ss_1v62_m20C | 11.27 | 7.12 | 4.16 | 0.155 | 0.195 | 0.289 | 8.02 to 14.48 (sigma 1.58) |
+| ff_1v98_85C | 9.07 | 5.59 | 3.48 | 0.196 | 0.182 | 0.383 | 5.83 to 12.19 (sigma 1.54) |
+
+The mismatch range moved from 6.37 to 14.96 mV to 5.83 to 14.48 mV. M13 is a new instance, so every device
+after it in the netlist takes a different mismatch draw. The same 90 sample decks, rerun by hand with the
+gate of M13 tied to VDD so that it never conducts, gave the same ranges within 0.04 mV, so the wider spread
+comes from the new draws and not from the clamp. The lowest sample (5.83 mV at ff, sample 17) meets the
+specification's 5 mV but lies 0.17 mV under the 6 mV that the comparator is sized for. The offset resistors
+were left as they were, because raising them would move the 10 mV falling trip at tt.
+
+At the four crossings (`signoff sim crossings/crossings.toml delay` and `... trip`, `--samples 0`), fall3_us is
+0.267, 0.378, 0.266 and 0.406 us at ss_1v98_m20C, ff_1v62_85C, ss_1v62_m20C_rc_low and ff_1v98_85C_rc_high,
+and fall_mv is 11.20, 9.07, 8.57 and 11.86 mV. With M13, `signoff sim signoff/nutask.toml frame25 --corner
+tt_1v80_27C` saw 4 pauses with lows of 8.23 to 9.17 us at 23.5 mV, and `... power --corner ff_1v98_85C`
+gave 12.06 uW. `signoff run signoff/core.toml` passes, with comparator_delay at 0.155 to 0.195 us.
+
+### 4.3 Other changes tried
+
+The changes below were tried before M13 by editing the extracted netlist by hand and rerunning the delay and
+trip decks that signoff generates at the three corners.
+
+| change | fall3_us at ff | reason it was not kept |
+|---|---|---|
+| tail at 4 uA, R1 and R2 halved | 0.432 | the comparator would draw about 4.8 uA against its 3 uA budget |
+| M1 as one two-finger device with a shared drain, M6 as two fingers | 0.521 | too little alone |
+| lvt cascodes of W=4, L=0.5 over M1 and M2, gates on INP and INN | 0.462 | M1 is left with 45 to 65 mV across it, and no node lies above INP for a true cascode gate |
+| shorter or narrower lvt cascodes | 0.25 to 0.35 | M1 goes into triode and the cascodes become the input pair, with a mismatch sigma of 4 to 10 mV at ss |
+| CMOS inverter as the second stage, without the M8 current | 0.376 | the OUT1 trip falls from 1.65 to 1.21 V at ff, and the first stage's gain of about 115 there moves fall_mv from 9.1 to 5.2 mV |
+| nfet_01v8 from VDD to OUT1, gate on VDD | 0.327 | still on at the M7 trip at ss, with a mismatch sigma of 3.1 mV and one sample at 0.9 mV |
+| M13 with L=0.5 or L=0.15 | 0.343, none | L=0.15 conducts at the trip and fall_mv drops to 0.5 mV at ff |
 
 ## 5. Filter lead at the idle window, ff_1v98_85C
 
@@ -79,3 +132,13 @@ frame50_settled gave 1.28 mV against 1 mV. The same run on the schematic without
 0.90 mV. The lead at 150, 250 and 350 us was -3.40, -2.51 and -1.28 mV extracted against -4.26, -2.76 and
 -0.90 mV on the schematic, so the lead does not simply scale with the 5% longer time constant. No fix has been
 tried, and the row stays open.
+
+## 6. Planted fault F1 on the extracted core
+
+F1 patched only the comparator schematic. Since the channel simulates the comparator as extracted from its
+layout, the patched schematic never reached the trip bench. `signoff run signoff/nutask.toml --only faults`
+reported that no trip item went from pass to fail, and fall_mv stayed at 9.07 to 11.27 mV under the fault.
+F1 now moves the offset resistors to the M1 source in both the schematic and the layout script, as a slip
+drawn the same way in both would, and its build remakes the layout (`make -B netlists layout`). LVS then
+passes, and the trip row catches the fault. In a patched copy, `signoff sim signoff/nutask.toml trip
+--samples 0` gave fall_mv of -8.72, -10.19 and -6.83 mV at tt_1v80_27C, ss_1v62_m20C and ff_1v98_85C.
