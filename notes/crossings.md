@@ -2,15 +2,15 @@
 
 The three locked corners pair the slow process with low supply and cold, and the fast process with high
 supply and heat. The channel was also run once at the four crossings that the specification's ranges allow,
-with each block's shortest bench. Every figure below comes from the schematic (xschem netlists with junction
-areas and estimated wire loads, no layout) with the first-cut limiter, and from `make crossings`, which runs
-for each bench
+with each block's shortest bench. Every figure below comes from the channel with the drawn core extracted
+(filter, followers and comparator from their layouts, the other blocks from their schematics), with the
+revised limiter, from `make crossings CROSSING_JOBS=6`, which runs for each bench
 
-    signoff sim crossings/crossings.toml BENCH --corner ss_1v98_m20C,ff_1v62_85C,ss_1v62_m20C_rc_low,ff_1v98_85C_rc_high --samples 0 -j 2 --out build/crossings/BENCH
+    signoff sim crossings/crossings.toml BENCH --corner ss_1v98_m20C,ff_1v62_85C,ss_1v62_m20C_rc_low,ff_1v98_85C_rc_high --samples 0 -j 6 --out build/crossings/BENCH
 
-and leaves its log in build/crossings/BENCH.log. The target fails when any row is missed. One run took
-10 min 14 s of wall time and 20 min of CPU time on the shared 8-core machine, and a second run gave the
-same figures.
+and leaves its log in build/crossings/BENCH.log. The target fails when any row is missed. The run took
+9 min 59 s of wall time and 37.6 min of CPU time on 8 cores. An earlier run with the first-cut limiter and
+the core on its schematics is summarised in section 5.3.
 
 ## 1. Corners
 
@@ -40,7 +40,7 @@ Each block was given the shortest bench that exercises it, as listed below.
 
 | block         | bench       | reason                                                                                    |
 |---------------|-------------|-------------------------------------------------------------------------------------------|
-| limiter       | clamp       | the limiter's own row, 70 us twice                                                        |
+| limiter       | limiter_dc, clamp | the DC thresholds, and the limiter's own row, 70 us twice                           |
 | rectifier     | frame50     | the shortest bench whose figures depend on ENV, weak field at every corner                |
 | bias          | power       | its VDD current and VBI in normal mode make up most of the rail figure                    |
 | hpf           | frame50     | the filter corner and clamps act only with a carrier; the trip and delay servo hides them |
@@ -53,19 +53,20 @@ frame50_limiting were not run either, since frame50 is the shorter bench for the
 
 ## 4. Results
 
-The figures are given in the tables below, each with the row that holds it.
+The figures are given in the tables below, each with the row that holds it. Rows written with `at`
+(clamp_high_supply, limiter_held_threshold_low_supply) were also run at the crossings and are left out here.
 
 | trip    | ss_1v98_m20C | ff_1v62_85C | ss_1v62_m20C_rc_low | ff_1v98_85C_rc_high | row, limit       | status |
 |---------|--------------|-------------|---------------------|---------------------|------------------|--------|
-| fall_mv | 11.165       | 9.058       | 8.561               | 11.860              | trip, 5 to 30 mV | met    |
-| rise_mv | 6.463        | 5.913       | 6.187               | 7.069               | none             |        |
-| hyst_mv | 4.702        | 3.144       | 2.375               | 4.790               | none             |        |
+| fall_mv | 11.204       | 9.065       | 8.569               | 11.859              | trip, 5 to 30 mV | met    |
+| rise_mv | 6.372        | 5.833       | 6.066               | 6.961               | none             |        |
+| hyst_mv | 4.832        | 3.232       | 2.503               | 4.898               | none             |        |
 
 | delay    | ss_1v98_m20C | ff_1v62_85C | ss_1v62_m20C_rc_low | ff_1v98_85C_rc_high | row, limit                  | status |
 |----------|--------------|-------------|---------------------|---------------------|-----------------------------|--------|
-| fall_us  | 0.170        | 0.225       | 0.137               | 0.261               | delay_fall, at most 1 us    | met    |
-| rise_us  | 0.153        | 0.152       | 0.154               | 0.159               | delay_rise, at most 1 us    | met    |
-| fall3_us | 0.315        | 0.417       | 0.270               | 0.467               | delay_fall3, at most 0.5 us | met    |
+| fall_us  | 0.143        | 0.191       | 0.140               | 0.212               | delay_fall, at most 1 us    | met    |
+| rise_us  | 0.191        | 0.182       | 0.194               | 0.190               | delay_rise, at most 1 us    | met    |
+| fall3_us | 0.267        | 0.378       | 0.266               | 0.406               | delay_fall3, at most 0.5 us | met    |
 
 | testmux              | ss_1v98_m20C | ff_1v62_85C | ss_1v62_m20C_rc_low | ff_1v98_85C_rc_high | row, limit               | status |
 |----------------------|--------------|-------------|---------------------|---------------------|--------------------------|--------|
@@ -74,62 +75,65 @@ The figures are given in the tables below, each with the row that holds it.
 | entry_edges_tin_high | 2            | 2           | 2                   | 2                   | none                     |        |
 | exit_edges_tin_low   | 2            | 2           | 2                   | 2                   | none                     |        |
 
+| limiter_dc (V) | ss_1v98_m20C | ff_1v62_85C | ss_1v62_m20C_rc_low | ff_1v98_85C_rc_high | row, limit                              | status |
+|----------------|--------------|-------------|---------------------|---------------------|-----------------------------------------|--------|
+| held_v         | 2.841        | 2.312       | 2.482               | 2.671               | limiter_held_threshold, 2.2 to 2.9 V    | met    |
+| fast_margin_v  | 0.120        | 0.137       | 0.121               | 0.122               | limiter_fast_above_held, at least 0 V   | met    |
+| fast_20ma_v    | 3.041        | 2.557       | 2.715               | 2.881               | limiter_fast_20ma, at most 3.4 V        | met    |
+
 | clamp and power  | ss_1v98_m20C | ff_1v62_85C | ss_1v62_m20C_rc_low | ff_1v98_85C_rc_high | row, limit           | status |
 |------------------|--------------|-------------|---------------------|---------------------|----------------------|--------|
-| clamp peak_v (V) | 7.796        | 6.402       | 7.559               | 6.844               | clamp, at most 3.6 V | missed |
-| power rail_uw    | 12.28        | 9.62        | 9.92                | 11.93               | power, at most 30 uW | met    |
+| clamp peak_v (V) | 3.558        | 3.013       | 3.205               | 3.383               | clamp, at most 3.6 V | met    |
+| power rail_uw    | 12.39        | 9.72        | 10.00               | 12.06               | power, at most 30 uW | met    |
 
 The power bench runs at 27 C at every corner, as its row asks, so only the process, the supply and the
 passives of each crossing apply to it.
 
-| frame50     | ss_1v98_m20C | ff_1v62_85C | ss_1v62_m20C_rc_low | ff_1v98_85C_rc_high | row, limit                        | status                        |
-|-------------|--------------|-------------|---------------------|---------------------|-----------------------------------|-------------------------------|
-| pauses_seen | 4            | 4           | 4                   | 4                   | frame50_pauses, at least 4        | met                           |
-| fmi_lows    | 4            | 4           | 4                   | 4                   | frame50_lows, at most 4           | met                           |
-| low_min_us  | 9.404        | 8.873       | 9.235               | 8.948               | frame50_low_min, at least 7.94 us | met                           |
-| low_max_us  | 10.164       | 9.840       | 10.011              | 10.024              | frame50_low_max, at most 10.94 us | met                           |
-| mod_mv      | 49.13        | 44.31       | 49.28               | 44.73               | frame50_mod, at most 50 mV        | met                           |
-| idle_edges  | 0            | 0           | 0                   | 0                   | frame50_idle, at most 0           | met                           |
-| settle_mv   | 0.210        | 0.787       | 0.012               | 2.347               | frame50_settled, at most 1 mV     | missed at ff_1v98_85C_rc_high |
+| frame50     | ss_1v98_m20C | ff_1v62_85C | ss_1v62_m20C_rc_low | ff_1v98_85C_rc_high | row, limit                        | status                 |
+|-------------|--------------|-------------|---------------------|---------------------|-----------------------------------|------------------------|
+| pauses_seen | 4            | 4           | 4                   | 4                   | frame50_pauses, at least 4        | met                    |
+| fmi_lows    | 4            | 4           | 4                   | 4                   | frame50_lows, at most 4           | met                    |
+| low_min_us  | 9.457        | 9.143       | 9.257               | 9.286               | frame50_low_min, at least 7.94 us | met                    |
+| low_max_us  | 10.220       | 10.024      | 10.026              | 10.068              | frame50_low_max, at most 10.94 us | met                    |
+| mod_mv      | 46.85        | 46.37       | 44.77               | 46.67               | frame50_mod, at most 50 mV        | met                    |
+| idle_edges  | 0            | 0           | 0                   | 0                   | frame50_idle, at most 0           | met                    |
+| carrier_v   | 1.965        | 1.947       | 1.964               | 1.946               | frame50_carrier_*, 1.878 to 1.984 V | met                  |
+| settle_mv   | 1.074        | 0.088       | 0.075               | 0.173               | frame50_settled, at most 1 mV     | missed at ss_1v98_m20C |
 
-## 5. Misses
+## 5. Misses and what became of them
 
-### 5.1 Clamp
+### 5.1 Clamp at ss 1.98 V -20 C
 
-The clamp row is missed at every crossing, by 2.8 to 4.2 V, as at the locked corners (6.40 to 7.78 V). The
-cause is the first-cut limiter's slow attack at field on (Limiter attack at field on, section 2). These
-figures are the first cut's and must be taken again with the revised limiter. The worst, 7.80 V at
-ss_1v98_m20C, is within 0.02 V of the figure at ss_1v62_m20C, because the limiter is powered from the field
-and not from VDD.
+The clamp row is met at every crossing. The worst figure, 3.558 V at ss_1v98_m20C, leaves 42 mV, because
+the sense threshold of the limiter rises with VDD. The case is kept as the own row clamp_high_supply (the
+ss corner run at 1.98 V). The held threshold at ff 1.62 V 85 C, 2.31 V against at least 2.2 V, is kept as
+the own row limiter_held_threshold_low_supply.
 
-### 5.2 Filter lead at ff_1v98_85C_rc_high
+### 5.2 Filter lead at ss_1v98_m20C
 
-frame50_settled reads 2.35 mV at ff_1v98_85C_rc_high against its 1 mV limit. The lead is negative (-3.33 mV at
-250 us, -2.35 mV at 350 us), so it is not the tail of the field-on step. ENV itself falls through the settling
-time, from 1.118 V at 50 us to 1.065 V at 350 us (5 us means, read from the frame.txt of that frame50 run),
-and the filter passes the slope to A.
+frame50_settled reads 1.074 mV at ss_1v98_m20C against its own 1 mV limit. The lead follows the filter's
+time constant to 250 us (32.5 mV at 150 us, 3.27 mV at 250 us) and then lingers. ENV itself moves by about
+2 mV between 250 and 400 us (5 us means of 887.3, 889.1, 888.7 and 887.6 mV at 250, 300, 350 and 400 us,
+read from that run's frame.txt), with the antenna's peak moving by 2 to 3 mV. The locked ss corner at 1.62 V
+shows the same wander of the antenna and of ENV (frame50, `signoff sim signoff/nutask.toml frame50`), where it
+happened to leave 0.20 mV at 350 us. With the weak field the limiter draws no current, so the loop is not the
+source. The limiter step bench showed the same millivolt wander of ENV with the default tolerance, which fell
+to 0.1 mV with reltol tightened to 1e-4, so a numerical origin in the rectifier's peak charge is likely. This
+has not been run with the tighter tolerance on frame50, and the case is listed in signoff/pending.
 
-A scratch deck shows the cause. It is the power bench cut to 360 us with the limiter's gate G saved, run by
-signoff sim from a scratch configuration that includes crossings/crossings.toml, at ff_1v98_85C_rc_high,
-ff_1v98_85C and tt_1v80_27C. Under the 2.0 V weak field, G charges from 0.24 V at 50 us to 0.33 V at 350 us at
-both ff corners, and the antenna falls from 2.01 V at 20 us to 1.92 V at 350 us. At tt_1v80_27C, G stays near
-0.1 V and the antenna holds 2.02 V. The first-cut diode stack passes 1 uA at 1.93 V at ff 85 C (Limiter attack
-at field on, section 3), so it lifts G under the weak field and the held shunts slowly compress it. The same
-slope gives only 0.91 mV at ff_1v98_85C in the CI run of the channel, because low res and cap make the filter
-faster there, and 0.79 mV at ff_1v62_85C.
+### 5.3 First run, with the first-cut limiter
 
-No mend was made. The cause lies in the limiter, which must keep G near VSS under the weak field at ff 85 C,
-and the filter's RC is set by the burst. The case stays open until the revised limiter is run at this
-crossing.
+The first run of `make crossings` used the first-cut limiter and the core on its schematics. It missed the
+clamp row at every crossing (6.40 to 7.80 V), as at the locked corners, and frame50_settled at
+ff_1v98_85C_rc_high (2.35 mV). The lead came from the first-cut limiter's held gate, which charged from 0.24 to
+0.33 V under the weak field at ff 85 C and pulled the antenna down from 2.01 to 1.92 V over 350 us (a scratch
+deck of the power bench, cut to 360 us with G saved). The revised limiter keeps G at carrier ripple under the
+weak field, and the lead there is now 0.17 mV.
 
 ## 6. Margins without a row
 
-The hysteresis is the drop across a resistor that FMI switches, and it is smallest where res is low: 3.14 mV
-at ff_1v62_85C and 2.37 mV at ss_1v62_m20C_rc_low, against 3.35 to 4.04 mV at the locked corners. The falling
-trip at those two crossings is still 9.06 and 8.56 mV. The locked-corner figures come from
-
-    signoff sim signoff/nutask.toml trip --corner tt_1v80_27C,ss_1v62_m20C,ff_1v98_85C --samples 0
-
-fall3_us at ff_1v98_85C_rc_high is 0.467 us, within 7% of its 0.5 us limit. The two edges in
-entry_edges_tin_high and exit_edges_tin_low are the false pause of a wrong-order test-mode step, which the
-tester procedure avoids.
+The hysteresis is the drop across a resistor that FMI switches, and it is smallest where res is low: 3.23 mV
+at ff_1v62_85C and 2.50 mV at ss_1v62_m20C_rc_low, against about 3.5 to 4.2 mV at the locked corners. The
+falling trip at those two crossings is still 9.07 and 8.57 mV. fall3_us at ff_1v98_85C_rc_high is 0.406 us,
+within 19% of its 0.5 us limit. The two edges in entry_edges_tin_high and exit_edges_tin_low are the false
+pause of a wrong-order test-mode step, which the tester procedure avoids.
