@@ -44,13 +44,12 @@ is listed in signoff/pending.
        unloaded envelope crosses 2.4 to 3.4 V in less than a carrier half-period.
      - The first cut, a diode stack charging G, reached 6.40 to 7.78 V. The limiter was rebuilt with a
        fast path whose gates FA and FB are driven from the coil within the rising quarter cycle (see R12).
-     - clamp row: met, 3.18 V at ss, 3.27 V at tt and 3.35 V at ff (clamp bench, signoff sim, schematic).
+     - clamp row: met, 3.19 V at ss, 3.29 V at tt and 3.38 V at ff (CI run of signoff run).
    * - R4
      - high
      - A 100 us release heals a strong-field pause in about 4 us, so FMI rises mid-pause.
      - Release time constant at least 1.5 ms, on a MIM hold capacitor; the clamp bench adds a 100% pause.
-     - frame400 rows: met at tt, ss and ff, FMI low for 8.62 to 9.66 us (signoff sim, schematic). clamp
-       row: met, see R3.
+     - frame400 rows: met at tt, ss and ff, FMI low for 8.71 to 9.75 us (CI run). clamp row: met, see R3.
    * - R5
      - medium
      - The limiter window (idle at 2.4 V at ff 85 C, clamp 3.4 V at ss -20 C) is too narrow for the
@@ -114,15 +113,16 @@ shortest run that shows it, where the part exists.
        at the antenna is a quarter of what ideal current sinks would give, because the held shunts load
        the antenna with about three times the coil's conductance. FMI stays low for the whole pause.
        The rows suggested by the case are kept as guards.
-     - frame50_limiting rows: met at tt, ss and ff, FMI low for 8.42 to 9.66 us (signoff sim).
-       frame400 depth 0.193 gives 406 to 433 mV, and the own row frame400_mod_max holds it to 440 mV.
+     - frame50_limiting rows: met at tt, ss and ff, FMI low for 9.02 to 9.47 us (CI run), with the depth
+       set again for 50 mV at the antenna for the revised limiter (revised limiter note). frame400 depth
+       0.150 gives 422 to 426 mV, and the own row frame400_mod_max holds it to 440 mV.
    * - S2
      - high
      - At strong-field turn-on successive antenna peaks alternate in sign, so the largest LA - LB can miss
        a higher negative peak on LB.
      - The clamp bench reports the largest magnitude of LA - LB and runs with the carrier starting at
        0 and at 180 degrees.
-     - clamp bench at tt, ss and ff (signoff sim, schematic): the two polarities agree within 6 mV,
+     - clamp bench at tt, ss and ff (CI run): the two polarities agree within 3 mV,
        because the limiter, rectifier and power path are symmetric in LA and LB. The row is met, see R3.
    * - S3
      - medium
@@ -132,8 +132,8 @@ shortest run that shows it, where the part exists.
        frame benches print the filter lead A - VB at 150, 250 and 350 us.
      - frame50 at ss_1v62_m20C (signoff sim): lead 27.4 mV at 150 us, 2.3 mV at 250 us, 0.009 mV at
        350 us. Own rows frame50_settled and frame400_settled hold it under 1 mV at every corner. With the
-       first-cut limiter frame400_settled read 1.27 mV at ff 85 C; with the revised limiter frame400 gives
-       0.09 to 0.47 mV (signoff sim, schematic), met.
+       first-cut limiter frame400_settled read 1.27 mV at ff 85 C; with the revised limiter it reads 0.03
+       to 0.44 mV (CI run), met.
    * - S4
      - medium
      - Entering test mode with TIN still parked at 1.4 V steps VB up by 0.9 V while A lags, so FMI shows
@@ -149,9 +149,9 @@ shortest run that shows it, where the part exists.
 The first cut missed the clamp row by volts, and the limiter was revised into a held path and a fast path.
 The revision was read by one reviewer with no part in it, and its first form (a mirror of gain N after the
 stack, and a resistor in series with the hold capacitor) did not survive. The table gives the cases found
-and the runs that now cover them. Every result is from the schematic, by `signoff sim` on
-signoff/nutask.toml at tt_1v80_27C, ss_1v62_m20C and ff_1v98_85C, and at the crossings from
-`signoff sim crossings/crossings.toml`.
+and the runs that now cover them. Every result comes from the CI run of `signoff run
+signoff/nutask.toml` at tt_1v80_27C, ss_1v62_m20C and ff_1v98_85C (the limiter, rectifier, bias and test
+mux from their schematics, the core extracted), and at the crossings from `make crossings`.
 
 .. list-table::
    :header-rows: 1
@@ -181,8 +181,8 @@ signoff/nutask.toml at tt_1v80_27C, ss_1v62_m20C and ff_1v98_85C, and at the cro
      - A fast path of its own: a 200/1 sense PMOS on each side drives a fast gate into 5 kohm within the
        rising quarter cycle, with the same kind of sense device as the held path so that the two track.
      - limiter_dc: fast threshold 0.12 to 0.14 V above the held one at every corner and crossing, 20 mA
-       point at most 3.04 V (ss 1.98 V -20 C), rows met. clamp with both carrier polarities: 3.18 to
-       3.35 V, met.
+       point at most 3.04 V (ss 1.98 V -20 C), rows met. clamp with both carrier polarities: 3.19 to
+       3.38 V, and 3.56 V at ss 1.98 V (own row clamp_high_supply), met.
    * - R13
      - high
      - A resistor in series with the hold capacitor cannot give a lift that vanishes: small, the hold
@@ -190,7 +190,7 @@ signoff/nutask.toml at tt_1v80_27C, ss_1v62_m20C and ff_1v98_85C, and at the cro
        hundreds of microseconds.
      - The fast shunts sit on their own gates with a 5 kohm res_high_po pull-down and no hold, so they
        fall within about 30 ns; G takes only the integral part.
-     - frame400 rows met (FMI low 8.62 to 9.66 us); clamp met; limiter_step with no field: G and the fast
+     - frame400 rows met (FMI low 8.71 to 9.75 us); clamp met; limiter_step with no field: G and the fast
        gates at femtovolts, rows limiter_gate_idle and limiter_fast_idle (50 mV) met.
    * - R14
      - medium
@@ -198,13 +198,13 @@ signoff/nutask.toml at tt_1v80_27C, ss_1v62_m20C and ff_1v98_85C, and at the cro
        integrator and a -10% step is followed only at the bleed's rate.
      - The plan's settling limit was dropped, not any row of the specification. limiter_step prints both
        settling times and the antenna peak; stability is judged by the absence of a limit cycle.
-     - limiter_step: peak 3.18 to 3.34 V (row limiter_step_peak, 3.6 V, met), ENV settled within 1 mV
-       2.2 to 2.9 us after the +10% step and 22.9 to 28.7 us after the -10% step (printed).
+     - limiter_step: peak 3.19 to 3.37 V (row limiter_step_peak, 3.6 V, met), ENV settled within 1 mV
+       2.6 to 3.6 us after the +10% step and 36.6 to 46.5 us after the -10% step (printed).
    * - R15
      - medium
      - A 0.3 mV wander limit on raw ENV fails everywhere, because the rectifier's own ripple is 1.5 mV
        peak to peak.
      - ENV is averaged over whole carrier periods before the wander is read. The quiet windows open
        350 us after field on, since the filter's load on ENV settles over the first 250 us.
-     - limiter_step: wander 0.06 to 0.12 mV, row limiter_step_wander (0.3 mV) met. frame400_settled
-       0.09 to 0.47 mV, met.
+     - limiter_step: wander 0.10 to 0.15 mV, row limiter_step_wander (0.3 mV) met. frame400_settled
+       0.03 to 0.44 mV, met.

@@ -21,38 +21,47 @@ from one 1 uA reference current.
                                               FMI ─────────┴── TESTMUX ── FMI_PAD
 ```
 
-This is a first cut. Every block is drawn as a schematic and simulated as transistors. CORE is not drawn in
-layout yet, and the Verilog-A model and the self-test counter are not built. The limiter holds the steady
-strong field but is too slow when that field comes on, so the clamp limit is missed (section 1). What is
-open is listed in signoff/pending, which CI prints.
+The limiter has a held path and a fast path. A 5 V PMOS sense device on each coil terminal, with its gate on
+VDD, compares the antenna with VDD + |Vtp|. The held path passes only the excess of its sense current over
+a reference IH into a 20 pF hold capacitor on the gate G of the main shunts, which is bled by about 8 nA, so
+G holds through a pause. The fast path drives its own shunts from a larger sense device into 5 kohm with no
+hold, takes the field-on transient within a quarter carrier cycle and falls back within about 30 ns. Both
+thresholds come from the same kind of device and track over corners (notes/limiter_threshold.md).
+
+CORE (filter, followers and comparator) is drawn in Magic and extracted, and every bench of the channel
+simulates it from its layout. The limiter, rectifier, bias and test mux are simulated from their
+schematics. The Verilog-A model, the self-test counter, the noise estimate and the datasheet are not built
+yet. What is open is listed in signoff/pending, which CI prints.
 
 ## 1. Results
 
-The table below gives the figures of the locked rows. Every figure comes from
-the schematic (xschem netlists with junction areas and estimated wire loads, no layout). The run that made
-each one is the CI run of `make test` (`signoff run signoff/nutask.toml`) on a clean clone on
-22 December 2026, at the three corners tt_1v80_27C, ss_1v62_m20C and ff_1v98_85C unless a row names one.
+The table below gives the figures of the locked rows. They come from the CI run of `make test`
+(`signoff run signoff/nutask.toml`) on a clean clone on 23 December 2026, at the three corners tt_1v80_27C,
+ss_1v62_m20C and ff_1v98_85C unless a row names one. In that run the filter, the followers and the comparator
+are extracted from their layouts (capacitance only), and the limiter, rectifier, bias and test mux are
+simulated from their schematics with junction areas and estimated wire loads; signoff's table calls this
+"on the schematic" because not every block is drawn.
 
 | row | limit | figure (least to greatest over the corners) | worst at | status |
 |---|---|---|---|---|
 | frame25_pauses, frame25_lows | 4 of 4, at most 4 | 4, 4 | tt only | met |
-| frame25_low_min | at least 7.94 us | 8.38 us | tt only | met |
-| frame25_low_max | at most 10.94 us | 9.23 us | tt only | met |
-| frame25_mod | at most 25 mV | 24.48 mV | tt only | met |
+| frame25_low_min | at least 7.94 us | 8.23 us | tt only | met |
+| frame25_low_max | at most 10.94 us | 9.17 us | tt only | met |
+| frame25_mod | at most 25 mV | 23.51 mV | tt only | met |
 | frame50_pauses, frame50_lows, frame50_idle | 4, at most 4, no edge | 4, 4, 0 | every corner | met |
-| frame50_low_min | at least 7.94 us | 8.84 to 9.37 us | ff | met |
-| frame50_low_max | at most 10.94 us | 9.88 to 10.12 us | ss | met |
-| frame50_mod | at most 50 mV | 44.5 to 49.1 mV | ss | met |
+| frame50_low_min | at least 7.94 us | 9.20 to 9.35 us | ff | met |
+| frame50_low_max | at most 10.94 us | 10.03 to 10.16 us | ss | met |
+| frame50_mod | at most 50 mV | 46.1 to 46.8 mV | tt | met |
 | frame400_pauses, frame400_lows, frame400_idle | 4, at most 4, no edge | 4, 4, 0 | every corner | met |
-| frame400_low_min | at least 7.94 us | 8.39 to 8.50 us | ff | met |
-| frame400_low_max | at most 10.94 us | 9.56 to 9.58 us | ff | met |
-| frame400_mod | at least 400 mV | 408 to 433 mV | ff | met |
-| trip (falling, with sign) | 5 to 30 mV | 9.06 to 11.24 mV | ff | met |
-| trip_mismatch (30 samples a corner) | 5 to 30 mV | 6.60 to 13.16 mV | ff, sample 15 | met |
-| delay_fall (10 mV overdrive) | at most 1 us | 0.146 to 0.242 us | ff | met |
-| delay_rise (10 mV overdrive) | at most 1 us | 0.152 to 0.159 us | ss | met |
-| clamp | at most 3.6 V | 6.40 to 7.78 V | ss | missed, pending (limiter attack) |
-| power (27 C) | at most 30 uW | 9.9 to 11.9 uW | ff_1v98_85C, run at 27 C | met |
+| frame400_low_min | at least 7.94 us | 8.71 to 8.82 us | ff | met |
+| frame400_low_max | at most 10.94 us | 9.67 to 9.75 us | ff | met |
+| frame400_mod | at least 400 mV | 422 to 426 mV | tt | met |
+| trip (falling, with sign) | 5 to 30 mV | 9.07 to 11.27 mV | ff | met |
+| trip_mismatch (30 samples a corner) | 5 to 30 mV | 5.83 to 14.48 mV | ff, sample 17 | met |
+| delay_fall (10 mV overdrive) | at most 1 us | 0.155 to 0.196 us | ff | met |
+| delay_rise (10 mV overdrive) | at most 1 us | 0.182 to 0.195 us | ss | met |
+| clamp (both carrier polarities) | at most 3.6 V | 3.19 to 3.38 V | ff | met |
+| power (27 C) | at most 30 uW | 10.0 to 12.1 uW | ff_1v98_85C, run at 27 C | met |
 | model_trip, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built | | pending |
 | frame20_pauses (stretch) | 4 of 4 | 4 | tt only | met |
 
@@ -60,18 +69,43 @@ The project's own rows are in the next table, from the same run.
 
 | own row | limit | figure | worst at | status |
 |---|---|---|---|---|
-| delay_fall3 (3 mV overdrive) | at most 0.5 us | 0.281 to 0.442 us | ff | met |
-| frame50_settled (lead A - VB at 350 us) | at most 1 mV | 0.04 to 0.91 mV | ff | met |
-| frame400_settled | at most 1 mV | 0.10 to 1.27 mV | ff | missed, pending |
+| delay_fall3 (3 mV overdrive) | at most 0.5 us | 0.289 to 0.383 us | ff | met |
+| frame50_settled (lead A - VB at 350 us) | at most 1 mV | 0.06 to 0.52 mV | tt | met |
+| frame400_settled | at most 1 mV | 0.03 to 0.44 mV | ss | met |
 | frame50_limiting pauses, lows | 4, at most 4 | 4, 4 | every corner | met |
-| frame50_limiting low_min, low_max | 7.94 to 10.94 us | 8.50 to 9.54 us | ss, tt | met |
-| frame400_mod_max | at most 440 mV | 432.8 mV | ss | met |
+| frame50_limiting low_min, low_max | 7.94 to 10.94 us | 9.02 to 9.47 us | ff | met |
+| frame400_mod_max | at most 440 mV | 425.8 mV | ff | met |
+| frame50_carrier_tt, _ss, _ff (3% of the level with no limiter) | 1.873 to 1.988 V, 1.869 to 1.984 V, 1.878 to 1.993 V | 1.957, 1.964, 1.947 V | each at its corner | met |
+| limiter_held_threshold (DC) | 2.2 to 2.9 V | 2.48 to 2.67 V | ff | met |
+| limiter_held_threshold_low_supply (ff at 1.62 V) | 2.2 to 2.9 V | 2.31 V | ff only | met |
+| limiter_fast_above_held (DC) | at least 0 V | 0.121 to 0.135 V | ss | met |
+| limiter_fast_20ma (DC) | at most 3.4 V | 2.68 to 2.91 V | ff | met |
+| clamp_high_supply (ss at 1.98 V) | at most 3.6 V | 3.56 V | ss only | met |
+| limiter_step_peak | at most 3.6 V | 3.19 to 3.37 V | ff | met |
+| limiter_step_wander (ENV, carrier-period means) | at most 0.3 mV | 0.10 to 0.15 mV | ff | met |
+| limiter_gate_idle, limiter_fast_idle (no field) | at most 50 mV | under 1e-10 mV | | met |
 | testmux_entry (TIN at 0.4 V) | no edge | 0 | tt | met |
 | testmux_exit (TIN at 1.4 V) | no edge | 0 | tt | met |
 
-The planted fault F1, the offset resistor moved into the other source leg, is caught by the trip row in the
-same run. The verdict of that run is SIGNOFF OPEN: everything that failed is on the pending list, and the
-channel is not signed off. CI took 6 min 42 s of wall time on 8 cores.
+limiter_step also prints the settling of ENV to within 1 mV after each drive step: 2.6 to 3.6 us after the
++10% step and 36.6 to 46.5 us after the -10% step, where G follows at the bleed's rate.
+
+The drawn core is signed off by `signoff run signoff/core.toml` in the same CI run, with SIGNOFF PASS:
+zero DRC errors in KLayout's deck and Magic's rules, an LVS match and a capacitance extraction for hpf,
+follower_pair and comparator, and the rows in the table below, each on its block alone and extracted.
+
+| core row | limit | figure (tt, ss, ff) | status |
+|---|---|---|---|
+| hpf_rc (time constant from the -3 dB frequency) | 20.8 to 46 us | 25.7 to 43.6 us | met |
+| follower_offset (INP - INN with A at VB) | at most 0.5 mV | 0 mV (no wire resistance is extracted, and both sides are drawn alike) | met |
+| follower_gain | at least 0.95 | 0.993 to 0.994 | met |
+| comparator_delay (10 mV overdrive, falling) | at most 1 us | 0.155 to 0.195 us | met |
+
+The planted fault F1, the offset resistors moved into the other source leg of the comparator (in its
+schematic and in its layout), is caught by the trip row, and F3, the offset resistor routed to the wrong
+source in the layout alone, is caught by LVS. The verdict of the channel's run is SIGNOFF OPEN: everything
+that failed is on the pending list (the model, the counter and its flow), and the channel is not signed off.
+CI took 20 min 20 s of wall time on 8 cores.
 
 ## 2. Pins
 
@@ -99,10 +133,12 @@ The project is organised as follows.
 |-----------------|----------------------------------------------------------------------|
 | xschem/         | leaf blocks: limiter, rectifier, bias, hpf, follower_pair, comparator, testmux |
 | spice/          | CORE and the channel NUTASK, hand-written above the leaf blocks      |
+| layout/         | Magic script that draws CORE's three cells, KLayout script for its picture |
 | benches/        | ngspice decks, the coil fixture, the frame timeline and the test-mode ramp |
-| nutask/         | frame measurement and plotting (Python)                              |
+| nutask/         | frame and limiter-step measurement, plotting (Python)                |
 | tests/          | pytest tests of the measurement, planted faults                      |
-| signoff/        | sign-off configuration, locked limits, pending list                  |
+| signoff/        | sign-off configurations (channel and drawn core), locked limits, pending list |
+| crossings/      | configuration of the crossing corners, run outside CI                |
 | doc/            | design review, plots                                                 |
 | notes/          | design failures met, with cause and fix                              |
 
@@ -113,35 +149,51 @@ requirements.txt, and the sign-off command `signoff`, which judges every figure 
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list, which is not a sign-off.
 
-| command     | what it does                                                                                  |
-|-------------|-----------------------------------------------------------------------------------------------|
-| `make demo` | simulates the 25 mV burst at tt_1v80_27C, prints its figures and writes build/demo/frame25_tt.png |
-| `make test` | builds the netlists, runs pytest, runs `signoff run` on each configuration in signoff/, prints signoff/pending |
+| command          | what it does                                                                                  |
+|------------------|-----------------------------------------------------------------------------------------------|
+| `make layout`    | draws CORE's cells in Magic into build/layout/*.gds                                           |
+| `make plot`      | redraws doc/core_layout.png from that GDS with KLayout ($PYTHON_EXE)                          |
+| `make demo`      | simulates the 25 mV burst at tt_1v80_27C, prints its figures and writes build/demo/frame25_tt.png |
+| `make test`      | builds the netlists and the layout, runs pytest, runs `signoff run` on each configuration in signoff/, prints signoff/pending |
+| `make crossings` | runs each block's shortest bench at the four crossing corners, outside CI (notes/crossings.md) |
 
-CI (.ci/run) installs what it needs and calls `make test`.
+CI (.ci/run) installs what it needs, puts the Python packages into a virtual environment (Debian's
+python3 refuses pip installs), and calls `make test`.
 
 ## 5. Run times
 
-The table below gives the CPU time of one run of each bench at one corner.
+The table below gives the time of one run of each bench at one corner.
 
-| bench            | CPU time at tt_1v80_27C | run length                          |
+| bench            | time at tt_1v80_27C     | run length                          |
 |------------------|-------------------------|-------------------------------------|
-| frame25          | about 2.5 min           | 740 us, 2 ns steps                  |
-| frame20          | about 3 min             | 740 us                              |
-| frame50          | about 3 min             | 740 us                              |
-| frame50_limiting | about 2.8 min           | 740 us                              |
-| frame400         | about 2.7 min           | 740 us                              |
-| trip             | 1.1 s                   | no carrier, servoed filter lead     |
-| delay            | 3.1 s                   | two transients                      |
-| clamp            | 47 s                    | 70 us, twice (both carrier polarities) |
-| power            | about 1.5 min           | 450 us                              |
-| testmux          | 4.6 s                   | 1.3 ms, no carrier                  |
+| frame25          | about 4 min             | 740 us, 2 ns steps                  |
+| frame20          | about 4 min             | 740 us                              |
+| frame50          | about 4 min             | 740 us                              |
+| frame50_limiting | about 5 min             | 740 us                              |
+| frame400         | about 5 min             | 740 us                              |
+| trip             | about 1 s               | no carrier, servoed filter lead     |
+| delay            | about 3 s               | two transients                      |
+| clamp            | about 1.2 min           | 70 us, twice (both carrier polarities) |
+| power            | about 2.5 min           | 450 us                              |
+| testmux          | about 5 s               | 1.3 ms, no carrier                  |
+| limiter_dc       | under 1 s               | DC sweep of LA                      |
+| limiter_step     | about 11 min            | 670 us, 1 ns steps, reltol 1e-4     |
+| hpf_corner, follower_offset, comparator_delay | 0.2 s, 0.3 s, 1.3 s | core blocks alone (signoff/core.toml) |
 
-Each time is that of one run on one thread (wall time of `signoff sim` on a shared 8-core machine, so
-approximate), taken while the blocks were sized. The trip row also runs 30 mismatch samples at each corner.
+Each time is the wall time of one `signoff sim` run on one thread on a shared 8-core machine, so it is
+approximate. The trip row also runs 30 mismatch samples at each corner. `make crossings` took 10 min of wall
+time with six runs at a time.
+
+![Drawn core: filter, follower pair and comparator](doc/core_layout.png)
+
+The picture shows the three drawn cells of CORE, from left to right the filter (four 25 um MIM units and
+the res_xhigh_po snake), the follower pair over its interdigitated current sources, and the comparator with
+its common-centroid input pair and the offset resistors beside the INN-side source. It is generated by
+`make plot` (layout/plot.py with KLayout) from the GDS that `make layout` draws.
 
 ![25 mV burst at tt_1v80_27C](doc/frame25_tt.png)
 
-The plot shows the burst of the 25 mV frame at tt_1v80_27C on the schematic: the antenna, ENV, the
-comparator input and FMI. It was drawn by `make demo`'s plot step from a `signoff sim` run of frame25 that
-gave the same figures as CI (shortest low 8.38 us, modulation 24.48 mV).
+The plot shows the burst of the 25 mV frame at tt_1v80_27C with the extracted core: the antenna, ENV, the
+comparator input and FMI. It was drawn by `make demo`'s plot step (nutask.plot) from a `signoff sim` run of
+frame25 before the comparator's OUT1 clamp was added (shortest low 8.22 us, modulation 23.57 mV, against
+8.23 us and 23.51 mV in CI).
