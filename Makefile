@@ -14,7 +14,7 @@ LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout plot demo test crossings clean
+.PHONY: all netlists layout plot demo trip-plot test crossings clean
 
 all: netlists layout
 
@@ -59,6 +59,12 @@ doc/core_layout.png: layout/plot.py $(LAYOUTS)
 demo: netlists
 	signoff sim signoff/nutask.toml frame25 --corner tt_1v80_27C
 	$(PYTHON) -m nutask.plot build/signoff/nutask.sim.frame25/spec/frame25/tt_1v80_27C build/demo/frame25_tt.png
+
+# The trip over corners and samples, from the values of the last channel run
+TRIP_VALUES ?= build/signoff/nutask/spec/values.csv
+
+trip-plot:
+	$(PYTHON) -m nutask.plot_trip $(TRIP_VALUES) doc/trip_spread.png
 
 test: netlists layout
 	$(PYTHON) -m pytest -q tests
