@@ -10,7 +10,7 @@ import numpy as np
 
 REGISTERS   = ("pauses", "last", "shortest", "longest")
 RESET       = {"pauses": 0, "last": 0, "shortest": 255, "longest": 0}
-PINS        = ("carrier", "gated", "cut", "test_en_d", "clear_d")
+PINS        = ("carrier", "gated", "cut", "test_en_d", "clear_d", "tin_d")
 UNKNOWN     = -1
 SCALES      = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
 SETTLE      = 1e-6      # after exit, outputs must be at reset and still
@@ -175,6 +175,12 @@ def check(signals, window, path="run"):
     cleared = _first(signals["clear_d"].edges(False), entry, "CLEAR pulse in test mode")
     if cleared > exit_time:
         raise LogicError("CLEAR ends after test mode is left")
+
+    # The counts are read before TIN moves up for exit, because VB then steps
+    # above A and FMI falls until test mode is left.
+    read_time = _first(signals["tin_d"].edges(True), entry, "TIN rise after entry")
+    if not cleared < read_time <= exit_time:
+        raise LogicError(f"TIN rises at {read_time * 1e6:.3f} us, not between CLEAR and exit")
     end = max(float(signal.times[-1]) for signal in signals.values() if signal.times.size)
 
     # Carrier period from its rising edges
@@ -183,19 +189,19 @@ def check(signals, window, path="run"):
         raise LogicError(f"only {carrier.size} carrier edges")
     period = float(np.median(np.diff(carrier)))
 
-    # Pauses that the stimulus holds, between CLEAR and exit
+    # Pauses that the stimulus holds, between CLEAR and the read
     cut = signals["cut"]
     starts = cut.edges(False)
     ends = cut.edges(True)
     held = []
-    for start in starts[(starts > cleared) & (starts < exit_time)]:
+    for start in starts[(starts > cleared) & (starts < read_time)]:
         later = ends[ends > start]
-        if not later.size or later[0] > exit_time:
-            raise LogicError(f"the pause from {start * 1e6:.3f} us does not end before exit")
+        if not later.size or later[0] > read_time:
+            raise LogicError(f"the pause from {start * 1e6:.3f} us does not end before the read")
         cycles = int(((carrier >= start) & (carrier < later[0])).sum())
         held.append((float(start), float(later[0]), cycles))
     if not held:
-        raise LogicError("the stimulus holds no pause between CLEAR and exit")
+        raise LogicError("the stimulus holds no pause between CLEAR and the read")
     allowance = int(np.ceil(window / period)) + 1
     last_held = held[-1][2]
     shortest_held = min(cycles for _, _, cycles in held)
@@ -208,10 +214,10 @@ def check(signals, window, path="run"):
     elif before != 0:
         failures.append(f"{before} pauses counted between CLEAR and the burst")
 
-    # Counts at the end of test mode
+    # Counts read at the end of the burst
     figures = {"pauses_held": len(held), "cycles_shortest_held": shortest_held,
                "cycles_longest_held": longest_held}
-    read = {name: register(signals, name, exit_time) for name in REGISTERS}
+    read = {name: register(signals, name, read_time) for name in REGISTERS}
     expected = {"pauses": (len(held), len(held)),
                 "last": (last_held - allowance, last_held + allowance),
                 "shortest": (shortest_held - allowance, shortest_held + allowance),
@@ -219,7 +225,7 @@ def check(signals, window, path="run"):
     for name in REGISTERS:
         value = read[name]
         if value is None:
-            failures.append(f"{name} unknown at exit")
+            failures.append(f"{name} unknown when read")
             continue
         figures["pauses_seen" if name == "pauses" else f"width_{name}"] = value
         low, high = expected[name]
@@ -275,7 +281,7 @@ def main(argv=None):
         print(f"logic: error: {error}", file=sys.stderr)
         return 1
     for failure in failures:
-        print(f"logic: failed: {failure}")
+        print(f"logic: failed: {failure}", file=sys.stderr)
     for name, value in figures.items():
         print(f"{name} = {value}")
     print(f"failures = {len(failures)}")

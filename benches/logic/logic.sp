@@ -78,11 +78,14 @@ nchannel LA LB TEST_EN TIN FMI A VB channel
 * ------------------------------------------------------------------------------
 
 * The carrier becomes the clock at its zero crossings. CUT marks each pause at
-* its half-depth points, for the checker's expected counts.
+* its half-depth points, for the checker's expected counts, and TIN_D marks
+* TIN at 1.4 V.
 aclock  [%vd(LA LB)] [CARRIER] zero_cross
 .model zero_cross adc_bridge in_low=0 in_high=0
 apins   [%v(TEST_EN) %v(FMI) %v(CLEAR)] [TEST_EN_D FMI_D CLEAR_D] half_rail
 .model half_rail adc_bridge in_low={vdd / 2} in_high={vdd / 2}
+atin    [%v(TIN)] [TIN_D] tin_level
+.model tin_level adc_bridge in_low=0.9 in_high=0.9
 acut    [%v(PAUSE)] [CUT] half_depth
 .model half_depth adc_bridge in_low={1 - depth / 2} in_high={1 - depth / 2}
 
@@ -106,7 +109,7 @@ acounter [CLEAR_D TEST_EN_D FMI_D CARRIER] [
 .control
 set num_threads=1
 run
-eprvcd CARRIER GATED CUT TEST_EN_D FMI_D CLEAR_D
+eprvcd CARRIER GATED CUT TEST_EN_D FMI_D CLEAR_D TIN_D
 + pauses7 pauses6 pauses5 pauses4 pauses3 pauses2 pauses1 pauses0
 + last7 last6 last5 last4 last3 last2 last1 last0
 + shortest7 shortest6 shortest5 shortest4 shortest3 shortest2 shortest1 shortest0
