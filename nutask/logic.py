@@ -207,6 +207,19 @@ def check(signals, window, path="run"):
     shortest_held = min(cycles for _, _, cycles in held)
     longest_held = max(cycles for _, _, cycles in held)
 
+    # Held in reset before entry, and known when CLEAR arrives
+    for name in REGISTERS:
+        value = register(signals, name, entry)
+        if value != RESET[name]:
+            failures.append(f"{name} reads {'unknown' if value is None else value} before entry, "
+                            f"not {RESET[name]}")
+    rises = signals["clear_d"].edges(True)
+    rises = rises[(rises > entry) & (rises < cleared)]
+    clear_start = float(rises[-1]) if rises.size else entry
+    unknown = [name for name in REGISTERS if register(signals, name, clear_start) is None]
+    if unknown:
+        failures.append(f"{', '.join(unknown)} unknown when CLEAR arrives")
+
     # No pause counted between CLEAR and the burst
     before = register(signals, "pauses", held[0][0])
     if before is None:
@@ -248,12 +261,15 @@ def check(signals, window, path="run"):
 
     gated = signals["gated"].edges(True)
     running = int(((gated > entry) & (gated < exit_time)).sum())
-    stray = int((gated > exit_time + 2 * period).sum())
+    early = int((gated < entry).sum())
+    late = int((gated > exit_time + 2 * period).sum())
     if running == 0:
         failures.append("the gated clock never ran in test mode")
-    if stray:
-        failures.append(f"the gated clock rises {stray} times after exit")
-    figures["gated_edges_after_exit"] = stray
+    if early:
+        failures.append(f"the gated clock rises {early} times before entry")
+    if late:
+        failures.append(f"the gated clock rises {late} times after exit")
+    figures["gated_edges_outside"] = early + late
 
     return failures, figures
 

@@ -6,6 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from nutask.logic import LogicError, check, read_vcd
@@ -28,11 +29,11 @@ RESET   = {"pauses": 0, "last": 0, "shortest": 255, "longest": 0}
 # ------------------------------------------------------------------------------
 
 def cycles(start, end):
-    first = int(start / PERIOD) + 1
-    return sum(1 for number in range(first, int(end / PERIOD) + 2) if start <= number * PERIOD < end)
+    rises = (np.arange(int(END / PERIOD) + 1) + 0.5) * PERIOD
+    return int(((rises >= start) & (rises < end)).sum())
 
 
-def run(lengths=(WIDTH, WIDTH), report=None, clock_after_exit=False, unknown_at_read=False):
+def run(lengths=(WIDTH, WIDTH), report=None, clock_outside=False, unknown_at_read=False):
     """Events of one bench run; report maps a pause's true width in cycles to the counter's."""
     report = report or (lambda held: held)
     events = {name: [(0.0, value)] for name, value in
@@ -43,7 +44,7 @@ def run(lengths=(WIDTH, WIDTH), report=None, clock_after_exit=False, unknown_at_
     time = PERIOD / 2
     while time < END:
         events["carrier"].append((time, edge))
-        if ENTRY < time < EXIT or clock_after_exit:
+        if ENTRY < time < EXIT or clock_outside:
             events["gated"].append((time, edge))
         edge ^= 1
         time += PERIOD / 2
@@ -149,10 +150,12 @@ def test_swapped_shortest_and_longest_fail(tmp_path, lengths):
     assert any("exceeds" in failure for failure in failures)
 
 
-def test_clock_after_exit_fails(tmp_path):
-    failures, figures = checked(tmp_path, run(clock_after_exit=True))
-    assert figures["gated_edges_after_exit"] > 100
-    assert failures == [f"the gated clock rises {figures['gated_edges_after_exit']} times after exit"]
+def test_clock_outside_test_mode_fails(tmp_path):
+    failures, figures = checked(tmp_path, run(clock_outside=True))
+    early = cycles(0, ENTRY)
+    assert figures["gated_edges_outside"] > early > 60
+    assert failures == [f"the gated clock rises {early} times before entry",
+                        f"the gated clock rises {figures['gated_edges_outside'] - early} times after exit"]
 
 
 def test_unknown_register_fails(tmp_path):
