@@ -82,7 +82,7 @@ def read_vcd(path):
                     number += 1
                 fields = line.replace("$timescale", "").replace("$end", "").split()
                 spec = "".join(fields)
-                digits = spec.rstrip("munpfs")
+                digits = spec.rstrip("mupnfs")
                 unit = spec[len(digits):]
                 if not digits.isdigit() or unit not in SCALES:
                     raise LogicError(f"{path}: line {number}: timescale {spec!r} not understood")
