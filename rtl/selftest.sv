@@ -68,7 +68,9 @@ module selftest (
     // ---------------------------------------------------------------------------
 
     // Widths count the carrier cycles in which FMI was sampled low. Both counts
-    // saturate at 255 rather than wrap.
+    // saturate at 255 rather than wrap. A width of zero marks a low whose start
+    // was not seen, such as one under way when the clear is released; it is
+    // neither timed nor recorded.
     logic [7:0] width;
     logic       pause_starts;
     logic       pause_ends;
@@ -97,11 +99,11 @@ module selftest (
             if (pause_starts) begin
                 width <= 8'd1;
                 if (pauses != 8'hff) pauses <= pauses + 8'd1;
-            end else if (!fmi_high && width != 8'hff) begin
+            end else if (!fmi_high && width != 8'd0 && width != 8'hff) begin
                 width <= width + 8'd1;
             end
 
-            if (pause_ends) begin
+            if (pause_ends && width != 8'd0) begin
                 width_last <= width;
                 if (width < width_shortest) width_shortest <= width;
                 if (width > width_longest)  width_longest  <= width;
