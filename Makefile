@@ -86,3 +86,21 @@ crossings: netlists layout
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Self-test counter flow
+# ------------------------------------------------------------------------------
+
+# The stock ORFS flow on sky130hd in build/flow, on two threads, then the
+# routed counter's slacks at the slow and fast corners and the routing count.
+SELFTEST_GDS := build/flow/results/sky130hd/selftest/base/6_final.gds
+
+.PHONY: flow plot-selftest
+
+flow:
+	bash flow/run_flow.sh
+
+# Picture of the routed counter for the documents
+plot-selftest:
+	@test -s $(SELFTEST_GDS) || { echo "missing $(SELFTEST_GDS): run make flow first"; exit 1; }
+	$(PYTHON_EXE) flow/plot_layout.py doc/selftest_layout.png $(SELFTEST_GDS)
