@@ -40,6 +40,11 @@ export PLACE_DENSITY    = 0.60
 # Clock tree
 # ------------------------------------------------------------------------------
 
+# The tree is built behind the clock gate only (net clock of the RTL). The
+# carrier net itself reaches just the enable latch and the AND gate, and any
+# buffer there would switch at 13.56 MHz outside test mode as well.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clock
+
 # Timing is repaired after the tree in post_cts.tcl, which reads the SDC again
 # once the tree exists. SDC_FILE is no longer set in that step, so the path
 # goes under a name of its own.

@@ -53,3 +53,19 @@ puts $out "setup_slack_ns = [format %.4f [expr {$setup * 1e9}]]"
 puts $out "hold_slack_ns = [format %.4f [expr {$hold * 1e9}]]"
 puts $out "untimed_registers = $untimed"
 close $out
+
+# ------------------------------------------------------------------------------
+# Power
+# ------------------------------------------------------------------------------
+
+# Test mode first, with the tool's default activity on the data inputs. Then
+# outside test mode: the latch holds TEST_EN low, so nothing behind the AND
+# gate switches and only the carrier's own two pins remain.
+puts "power in test mode, carrier at 13.56 MHz"
+report_power
+
+puts "power outside test mode"
+set_power_activity -input -activity 0
+set_power_activity -pins [get_pins -of_objects [get_cells -filter "ref_name =~ sky130_fd_sc_hd__dlxtn*" *] -filter "direction == output"] -activity 0 -duty 0
+set_power_activity -pins [get_pins -of_objects [get_nets clock] -filter "direction == output"] -activity 0 -duty 0
+report_power
