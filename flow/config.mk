@@ -31,10 +31,10 @@ export TNS_END_PERCENT   = 100
 # Floorplan and placement
 # ------------------------------------------------------------------------------
 
-export CORE_UTILIZATION = 40
+export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
-export CORE_MARGIN      = 2
-export PLACE_DENSITY    = 0.60
+export CORE_MARGIN       = 2
+export PLACE_DENSITY     = 0.60
 
 # ------------------------------------------------------------------------------
 # Clock tree
