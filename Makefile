@@ -86,3 +86,20 @@ crossings: netlists layout
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+
+OSDI := build/model/nutask.osdi
+
+.PHONY: model
+
+all: model
+test: model
+
+model: $(OSDI)
+
+$(OSDI): model/nutask.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@

@@ -1,0 +1,185 @@
+# ==============================================================================
+# extract.py  block figures for the channel model
+# ==============================================================================
+
+import numpy as np
+from scipy.optimize import brentq
+
+from nutask.wrdata import DataError
+
+LOOKBACK_FAR  = 4e-6       # input read this long before an FMI edge
+LOOKBACK_NEAR = 2e-6       # and this long, for the straight-line extrapolation
+
+
+# ------------------------------------------------------------------------------
+# Waveform helpers
+# ------------------------------------------------------------------------------
+
+def crossings(time, values, level):
+    """Times of every crossing of level, and +1 for rising or -1 for falling."""
+    above = values > level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    low, high = values[index], values[index + 1]
+    fraction = (level - low) / (high - low)
+    times = time[index] + fraction * (time[index + 1] - time[index])
+    return times, np.where(above[index + 1], 1, -1)
+
+
+def value_at(name, time, values, when):
+    if when < time[0] or when > time[-1]:
+        raise DataError(f"{name}: no sample at {when * 1e6:.2f} us "
+                        f"(data cover {time[0] * 1e6:.2f} to {time[-1] * 1e6:.2f} us)")
+    return float(np.interp(when, time, values))
+
+
+def first_edge(name, time, fmi, level, direction, after):
+    times, senses = crossings(time, fmi, level)
+    chosen = times[(senses == direction) & (times > after)]
+    if chosen.size == 0:
+        kind = "rise" if direction > 0 else "fall"
+        raise DataError(f"{name}: no FMI {kind} after {after * 1e6:.2f} us")
+    return float(chosen[0])
+
+
+# The comparator's hysteresis switch kicks its input at the edge, so the input
+# at the edge is extrapolated from the two points before it.
+def input_before(name, time, values, edge):
+    far = value_at(name, time, values, edge - LOOKBACK_FAR)
+    near = value_at(name, time, values, edge - LOOKBACK_NEAR)
+    return 2 * near - far
+
+
+# ------------------------------------------------------------------------------
+# Trip points on a slow ramp
+# ------------------------------------------------------------------------------
+
+def trip_points(name, time, values, fmi, vdd, rest_at, ramp_start):
+    """Falling and rising trip points (V): value at rest less value at the edge."""
+    level = vdd / 2
+    rest = value_at(name, time, values, rest_at)
+    if value_at(name, time, fmi, ramp_start) < level:
+        raise DataError(f"{name}: FMI is low when the ramp starts at {ramp_start * 1e6:.2f} us")
+    fall = first_edge(name, time, fmi, level, -1, ramp_start)
+    rise = first_edge(name, time, fmi, level, +1, fall)
+    fall_trip = rest - input_before(name, time, values, fall)
+    rise_trip = rest - input_before(name, time, values, rise)
+    return fall_trip, rise_trip
+
+
+# ------------------------------------------------------------------------------
+# Comparator delay
+# ------------------------------------------------------------------------------
+
+def delays(name, time, fmi, vdd, steps):
+    """Time from each (step time, direction) to the next FMI edge of that direction."""
+    level = vdd / 2
+    results = []
+    for when, direction in steps:
+        edge = first_edge(name, time, fmi, level, direction, when)
+        later = [other for other, _ in steps if other > when]
+        if later and edge > min(later):
+            raise DataError(f"{name}: no FMI edge between the step at {when * 1e6:.2f} us and the next")
+        results.append(edge - when)
+    return results
+
+
+# The output state y of the model swings from near 1 to the middle at a rate
+# comp_rate * tanh(overdrive / comp_slope), so each delay is swing over that rate.
+# Two delays at two overdrives give both constants.
+def fit_integrator(delay_large, delay_small, large=10e-3, small=3e-3, swing=0.48):
+    if not (delay_large > 0 and delay_small > 0):
+        raise DataError(f"comparator delays must be positive (got {delay_large:.3g} s and {delay_small:.3g} s)")
+    ratio = delay_small / delay_large
+    if not 1 < ratio < large / small:
+        raise DataError(f"comparator delays at {large * 1e3:g} and {small * 1e3:g} mV have a ratio of "
+                        f"{ratio:.3f}, outside 1 to {large / small:.3f}, which a tanh cannot fit")
+
+    def mismatch(log_slope):
+        slope = np.exp(log_slope)
+        return np.tanh(large / slope) / np.tanh(small / slope) - ratio
+
+    slope = float(np.exp(brentq(mismatch, np.log(small * 1e-3), np.log(large * 1e3))))
+    rate = swing / (delay_large * np.tanh(large / slope))
+    return rate, slope
+
+
+# On a slow ramp the state leaves its wall only once the overdrive changes sign,
+# and reaches the middle after rate * slope_in * t**2 / (2 * slope) = swing, so
+# the trip read at the FMI edge lies beyond the threshold by this much (V).
+def ramp_lag(rate, slope, ramp, swing=0.48):
+    return float(np.sqrt(2 * swing * slope * ramp / rate))
+
+
+# ------------------------------------------------------------------------------
+# Follower gain
+# ------------------------------------------------------------------------------
+
+def follower_figures(name, time, a, vb, inp, inn, rest_at, a_at, vb_at):
+    """Gain A to INP and VB to INN from steps, INN at rest and the offset at rest."""
+    def at(values, when):
+        return value_at(name, time, values, when)
+
+    a_step = at(a, a_at) - at(a, rest_at)
+    vb_step = at(vb, vb_at) - at(vb, a_at)
+    if abs(a_step) < 1e-4 or abs(vb_step) < 1e-4:
+        raise DataError(f"{name}: the A or VB step is missing ({a_step * 1e3:.3f} and {vb_step * 1e3:.3f} mV)")
+    gain_a = (at(inp, a_at) - at(inp, rest_at)) / a_step
+    gain_b = (at(inn, vb_at) - at(inn, a_at)) / vb_step
+    return {
+        "gain_a": gain_a,
+        "gain_b": gain_b,
+        "inn_level": at(inn, rest_at),
+        "offset": at(inp, rest_at) - at(inn, rest_at),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Filter corner
+# ------------------------------------------------------------------------------
+
+def filter_corner(name, frequency, gain, band_at=1e6):
+    """Passband gain at band_at and time constant from the -3 dB frequency (s)."""
+    if frequency.size < 3 or (np.diff(frequency) <= 0).any():
+        raise DataError(f"{name}: frequencies do not increase")
+    band = float(np.interp(np.log(band_at), np.log(frequency), gain))
+    edge = band / np.sqrt(2)
+    below = np.flatnonzero(gain < edge)
+    if below.size == 0 or below[-1] + 1 >= frequency.size or gain[0] >= edge:
+        raise DataError(f"{name}: the gain never crosses {edge:.3f} from below")
+    index = below[-1]
+    fraction = (edge - gain[index]) / (gain[index + 1] - gain[index])
+    corner = float(np.exp(np.log(frequency[index]) + fraction *
+                          (np.log(frequency[index + 1]) - np.log(frequency[index]))))
+    return band, 1 / (2 * np.pi * corner)
+
+
+# ------------------------------------------------------------------------------
+# Rectifier
+# ------------------------------------------------------------------------------
+
+def rectifier_figures(name, time, antenna, env, low, high, droop_window):
+    """Incremental gain and offset between two carrier levels, and the droop (V/s).
+
+    low and high are (start, stop) windows of settled carrier, each many carrier
+    periods long; droop_window lies after the carrier stops."""
+    levels = []
+    for start, stop in (low, high):
+        inside = (time >= start) & (time <= stop)
+        if inside.sum() < 10:
+            raise DataError(f"{name}: too few samples from {start * 1e6:.2f} to {stop * 1e6:.2f} us")
+        peak = float(np.abs(antenna[inside]).max())
+        levels.append((peak, float(env[inside].mean())))
+    (peak_low, env_low), (peak_high, env_high) = levels
+    if peak_high - peak_low < 1e-3:
+        raise DataError(f"{name}: the two carrier levels differ by {(peak_high - peak_low) * 1e3:.3f} mV")
+    gain = (env_high - env_low) / (peak_high - peak_low)
+    offset = gain * peak_high - env_high
+
+    start, stop = droop_window
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 10:
+        raise DataError(f"{name}: too few samples from {start * 1e6:.2f} to {stop * 1e6:.2f} us")
+    if np.abs(antenna[inside]).max() > 0.1:
+        raise DataError(f"{name}: the carrier is still on in the droop window")
+    slope = np.polyfit(time[inside], env[inside], 1)[0]
+    return {"gain": gain, "offset": offset, "droop": -slope, "peak": peak_high, "env": env_high}

@@ -1,0 +1,272 @@
+# ==============================================================================
+# model.py  block runs, model card and trip check of the channel model
+# ==============================================================================
+
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+from nutask import extract
+from nutask.wrdata import DataError, read_columns
+
+ROOT      = Path(__file__).resolve().parents[1]
+DECKS     = ROOT / "benches" / "model"
+OSDI      = ROOT / "build" / "model" / "nutask.osdi"
+CARD_FILE = "model_card.json"
+
+# ------------------------------------------------------------------------------
+# Bench settings
+# ------------------------------------------------------------------------------
+
+VBI        = 0.5         # V, VB level of the follower run
+REST_AT    = 4e-6        # s, rest sample of every ramp
+RAMP_START = 25e-6       # s, ramp start of the ramp benches
+STEP_EDGE  = 20e-9       # s, step edge of comparator_step.sp
+PEAKS      = (1.95, 2.05)                 # V, carrier peaks of rectifier.sp
+LEVELS     = ((10e-6, 15e-6), (20e-6, 25e-6))
+DROOP      = (26e-6, 28e-6)
+OVERDRIVES = (10e-3, 3e-3)
+RAMP_SLOPE = 200         # V/s, ramp of comparator_ramp.sp and of the servo
+C_ENV      = 5e-12       # F, hold capacitor, as drawn
+C_HPF      = 5e-12       # F, filter capacitor, as drawn
+RECT_IS    = 1e-6        # A, model diode, as in nutask.va
+RECT_SLOPE = 0.04        # V
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+
+
+# Project files are inlined, since ngspice resolves a nested include from the
+# run folder and not from the project.
+def inline(path, seen=()):
+    if path in seen:
+        raise BenchError(f"{path}: includes itself")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = INCLUDE.match(line)
+        if match and (ROOT / match.group(1)).is_file():
+            lines.append(f"* {line.strip()}")
+            lines.extend(inline(ROOT / match.group(1), seen + (path,)))
+        else:
+            lines.append(line)
+    return lines
+
+
+def assemble(name, generated, with_kit):
+    source = DECKS / name
+    if not source.is_file():
+        raise BenchError(f"{source}: no such deck")
+    body = inline(source)
+    head = [body[0]]
+    if with_kit:
+        head += [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    return "\n".join(head + generated + body[1:]) + "\n"
+
+
+def run(folder, name, generated=(), with_kit=True):
+    deck = folder / name
+    deck.write_text(assemble(name, list(generated), with_kit))
+    log = deck.with_suffix(".log")
+    with log.open("w") as output:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
+                                stderr=subprocess.STDOUT).returncode
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
+    if status != 0 or errors:
+        reason = errors[0].strip() if errors else f"exit status {status}"
+        raise BenchError(f"{deck}: ngspice failed ({reason}); see {log}")
+
+
+def params(**values):
+    return [f".param {name} = {value:.9g}" for name, value in values.items()]
+
+
+# ------------------------------------------------------------------------------
+# Block runs
+# ------------------------------------------------------------------------------
+
+def followers(folder, vdd):
+    run(folder, "follower.sp", params(vbi=VBI))
+    data = read_columns(folder / "follower.txt", ("time", "a", "vb", "inp", "inn"))
+    return extract.follower_figures("follower.txt", data["time"], data["a"], data["vb"],
+                                    data["inp"], data["inn"], 18e-6, 38e-6, 58e-6)
+
+
+def comparator(folder, vdd, vcm):
+    run(folder, "comparator_ramp.sp", params(vcm=vcm))
+    data = read_columns(folder / "comparator_ramp.txt", ("time", "input", "fmi"))
+    fall, rise = extract.trip_points("comparator_ramp.txt", data["time"], data["input"], data["fmi"],
+                                     vdd, REST_AT, RAMP_START)
+
+    large, small = OVERDRIVES
+    levels = params(vcm=vcm, fall10=-(fall + large), rise10=-rise + large, fall3=-(fall + small))
+    run(folder, "comparator_step.sp", levels)
+    data = read_columns(folder / "comparator_step.txt", ("time", "steps", "fmi"))
+    steps = [(5e-6 + STEP_EDGE / 2, -1), (10e-6 + STEP_EDGE / 2, +1), (30e-6 + STEP_EDGE / 2, -1)]
+    fall10, rise10, fall3 = extract.delays("comparator_step.txt", data["time"], data["fmi"], vdd, steps)
+    return {"fall": fall, "rise": rise, "fall10": fall10, "rise10": rise10, "fall3": fall3}
+
+
+def hpf(folder):
+    run(folder, "hpf.sp")
+    lead = read_columns(folder / "hpf_op.txt", ("lead",))["lead"]
+    if abs(lead[0]) > 1e-3:
+        raise BenchError(f"hpf_op.txt: A sits {lead[0] * 1e3:.3f} mV from VB at the operating point "
+                         "(false operating point of the xhigh_po resistor)")
+    data = read_columns(folder / "hpf_ac.txt", ("frequency", "gain"))
+    band, rc = extract.filter_corner("hpf_ac.txt", data["frequency"], data["gain"])
+    return {"band": band, "rc": rc}
+
+
+def rectifier(folder):
+    run(folder, "rectifier.sp", params(peak1=PEAKS[0], peak2=PEAKS[1]))
+    data = read_columns(folder / "rectifier.txt", ("time", "antenna", "env"))
+    return extract.rectifier_figures("rectifier.txt", data["time"], data["antenna"], data["env"],
+                                     LEVELS[0], LEVELS[1], DROOP)
+
+
+def channel(folder, vdd):
+    run(folder, "channel.sp")
+    return servo_trip(folder / "channel.txt", vdd)
+
+
+def servo_trip(path, vdd):
+    data = read_columns(path, ("time", "a", "vb", "fmi"))
+    fall, _ = extract.trip_points(path.name, data["time"], data["a"] - data["vb"], data["fmi"],
+                                  vdd, REST_AT, RAMP_START)
+    return fall
+
+
+# ------------------------------------------------------------------------------
+# Model card
+# ------------------------------------------------------------------------------
+
+# The model's diode needs some forward drive to replace the sink's charge at
+# each carrier peak, so that drive is taken off the measured offset.
+def diode_drive(gain, peak, droop):
+    import numpy as np
+    current = C_ENV * droop
+    spread = np.sqrt(np.pi * gain * peak / (2 * RECT_SLOPE))
+    return RECT_SLOPE * np.log(current * spread / RECT_IS)
+
+
+def card(vdd, blocks):
+    follower, comp, filt, rect = blocks["follower"], blocks["comparator"], blocks["hpf"], blocks["rectifier"]
+    rate, slope = extract.fit_integrator(comp["fall10"], comp["fall3"], *OVERDRIVES)
+
+    # The comparator's trip points were read on a ramp, so they hold its own lag;
+    # the model adds its own, which is taken off.
+    lag = extract.ramp_lag(rate, slope, RAMP_SLOPE)
+    return {
+        "vdd": vdd,
+        "rect_gain": rect["gain"],
+        "rect_offset": rect["offset"] - diode_drive(rect["gain"], rect["peak"], rect["droop"]),
+        "rect_is": RECT_IS,
+        "rect_slope": RECT_SLOPE,
+        "c_env": C_ENV,
+        "droop": rect["droop"],
+        "c_hpf": C_HPF,
+        "rc": filt["rc"],
+        "hpf_band": filt["band"],
+        "f_gain": (follower["gain_a"] + follower["gain_b"]) / 2,
+        "trip_fall": comp["fall"] - lag,
+        "hyst": comp["fall"] - comp["rise"],
+        "comp_rate": rate,
+        "comp_slope": slope,
+    }
+
+
+def model_lines(values):
+    card_line = ".model chan nutask_channel " + " ".join(f"{name}={value:.9g}" for name, value in values.items())
+    return [f".param vdd = {values['vdd']:.9g}", card_line, ".control", f"pre_osdi {OSDI}", ".endc"]
+
+
+def model_trip(folder, values):
+    if not OSDI.is_file():
+        raise BenchError(f"{OSDI}: no compiled model (make model)")
+    run(folder, "model.sp", model_lines(values), with_kit=False)
+    return servo_trip(folder / "model.txt", values["vdd"])
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set: run through signoff sim or signoff run")
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is not a number ({os.environ['SIGNOFF_VDD']!r})") from None
+    return Path(os.environ["SIGNOFF_DIR"]), vdd
+
+
+def measure(folder, vdd):
+    blocks = {"follower": followers(folder, vdd)}
+    blocks["comparator"] = comparator(folder, vdd, blocks["follower"]["inn_level"])
+    blocks["hpf"] = hpf(folder)
+    blocks["rectifier"] = rectifier(folder)
+    circuit = channel(folder, vdd)
+    values = card(vdd, blocks)
+    model = model_trip(folder, values)
+    return blocks, values, circuit, model
+
+
+def figures(blocks, values, circuit, model):
+    follower, comp = blocks["follower"], blocks["comparator"]
+    return {
+        "trip_err_mv": abs(model - circuit) * 1e3,
+        "circuit_trip_mv": circuit * 1e3,
+        "model_trip_mv": model * 1e3,
+        "comp_trip_mv": comp["fall"] * 1e3,
+        "comp_hyst_mv": (comp["fall"] - comp["rise"]) * 1e3,
+        "comp_delay10_us": comp["fall10"] * 1e6,
+        "comp_delay3_us": comp["fall3"] * 1e6,
+        "comp_rise10_us": comp["rise10"] * 1e6,
+        "comp_rate_per_us": values["comp_rate"] * 1e-6,
+        "comp_slope_mv": values["comp_slope"] * 1e3,
+        "follower_gain": values["f_gain"],
+        "follower_gain_a": follower["gain_a"],
+        "follower_gain_b": follower["gain_b"],
+        "follower_offset_mv": follower["offset"] * 1e3,
+        "rc_us": values["rc"] * 1e6,
+        "hpf_band": values["hpf_band"],
+        "rect_gain": values["rect_gain"],
+        "droop_mv_per_us": values["droop"] * 1e-3,
+    }
+
+
+def main():
+    try:
+        folder, vdd = environment()
+        blocks, values, circuit, model = measure(folder, vdd)
+    except (BenchError, DataError) as error:
+        print(f"error: {error}")
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    (folder / CARD_FILE).write_text(json.dumps(values, indent=2) + "\n")
+    for name, value in figures(blocks, values, circuit, model).items():
+        print(f"{name} = {value:.6g}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
