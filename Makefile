@@ -103,3 +103,21 @@ model: $(OSDI)
 $(OSDI): model/nutask.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
+
+# ------------------------------------------------------------------------------
+# Model sweep
+# ------------------------------------------------------------------------------
+
+# Depth, carrier and corner over whole reader frames, outside CI. The block runs
+# at each corner come first, through the model bench. The page and plot are
+# written with the failures too, and the target then fails if any case did.
+SWEEP_JOBS ?= 3
+
+.PHONY: sweep
+
+sweep: netlists layout model
+	@mkdir -p build/sweep && rm -f build/sweep/results.json
+	@status=0; $(PYTHON) -m nutask.sweep --jobs $(SWEEP_JOBS) --out build/sweep || status=$$?; \
+	test -s build/sweep/results.json || exit 1; \
+	$(PYTHON_EXE) -m nutask.sweep_report build/sweep/results.json doc/model_sweep.rst doc/model_sweep.png \
+	    || exit 1; exit $$status
