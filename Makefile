@@ -119,5 +119,5 @@ sweep: netlists layout model
 	@mkdir -p build/sweep && rm -f build/sweep/results.json
 	@status=0; $(PYTHON) -m nutask.sweep --jobs $(SWEEP_JOBS) --out build/sweep || status=$$?; \
 	test -s build/sweep/results.json || exit 1; \
-	$(PYTHON_EXE) -m nutask.sweep_report build/sweep/results.json doc/model_sweep.rst doc/model_sweep.png \
+	$(PYTHON) -m nutask.sweep_report build/sweep/results.json doc/model_sweep.rst doc/model_sweep.png \
 	    || exit 1; exit $$status

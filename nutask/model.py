@@ -31,6 +31,7 @@ LEVELS     = ((10e-6, 15e-6), (20e-6, 25e-6))
 DROOP      = (26e-6, 28e-6)
 OVERDRIVES = (10e-3, 3e-3)
 RAMP_SLOPE = 200         # V/s, ramp of comparator_ramp.sp and of the servo
+LAG_ROUNDS = 6
 C_ENV      = 5e-12       # F, hold capacitor, as drawn
 C_HPF      = 5e-12       # F, filter capacitor, as drawn
 RECT_IS    = 1e-6        # A, model diode, as in nutask.va
@@ -46,6 +47,7 @@ class BenchError(Exception):
 # ------------------------------------------------------------------------------
 
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+FAILED  = re.compile(r"^\s*error|timestep too small|simulations? aborted", re.IGNORECASE)
 
 
 # Project files are inlined, since ngspice resolves a nested include from the
@@ -83,7 +85,7 @@ def run(folder, name, generated=(), with_kit=True):
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
                                 stderr=subprocess.STDOUT).returncode
     text = log.read_text(errors="replace")
-    errors = [line for line in text.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
+    errors = [line for line in text.splitlines() if FAILED.search(line)]
     if status != 0 or errors:
         reason = errors[0].strip() if errors else f"exit status {status}"
         raise BenchError(f"{deck}: ngspice failed ({reason}); see {log}")
@@ -164,11 +166,15 @@ def diode_drive(gain, peak, droop):
 
 def card(vdd, blocks):
     follower, comp, filt, rect = blocks["follower"], blocks["comparator"], blocks["hpf"], blocks["rectifier"]
-    rate, slope = extract.fit_integrator(comp["fall10"], comp["fall3"], *OVERDRIVES)
-
-    # The comparator's trip points were read on a ramp, so they hold its own lag;
-    # the model adds its own, which is taken off.
-    lag = extract.ramp_lag(rate, slope, RAMP_SLOPE)
+    # The comparator's trip points were read on a ramp, so they hold its own lag.
+    # The model's threshold lies below them by the model's lag, so each step
+    # overdrives the model by that much more, and the fit is repeated until the
+    # lag settles.
+    large, small = OVERDRIVES
+    lag = 0.0
+    for _ in range(LAG_ROUNDS):
+        rate, slope = extract.fit_integrator(comp["fall10"], comp["fall3"], large + lag, small + lag)
+        lag = extract.ramp_lag(rate, slope, RAMP_SLOPE)
     return {
         "vdd": vdd,
         "rect_gain": rect["gain"],
@@ -200,6 +206,20 @@ def model_trip(folder, values):
     return servo_trip(folder / "model.txt", values["vdd"])
 
 
+# The steps are those of comparator_step.sp, less the followers' gain, so
+# that the model's comparator sees the same overdrive as the circuit's did.
+def model_delays(folder, values, comp):
+    large, small = OVERDRIVES
+    gain = values["f_gain"]
+    steps = params(fall10=-(comp["fall"] + large) / gain, rise10=(-comp["rise"] + large) / gain,
+                   fall3=-(comp["fall"] + small) / gain)
+    run(folder, "model_step.sp", model_lines(values) + steps, with_kit=False)
+    data = read_columns(folder / "model_step.txt", ("time", "fmi"))
+    steps = [(5e-6 + STEP_EDGE / 2, -1), (10e-6 + STEP_EDGE / 2, +1), (30e-6 + STEP_EDGE / 2, -1)]
+    fall10, _, fall3 = extract.delays("model_step.txt", data["time"], data["fmi"], values["vdd"], steps)
+    return fall10, fall3
+
+
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
@@ -224,6 +244,7 @@ def measure(folder, vdd):
     circuit = channel(folder, vdd)
     values = card(vdd, blocks)
     model = model_trip(folder, values)
+    blocks["model_delays"] = model_delays(folder, values, blocks["comparator"])
     return blocks, values, circuit, model
 
 
@@ -238,6 +259,8 @@ def figures(blocks, values, circuit, model):
         "comp_delay10_us": comp["fall10"] * 1e6,
         "comp_delay3_us": comp["fall3"] * 1e6,
         "comp_rise10_us": comp["rise10"] * 1e6,
+        "model_delay10_us": blocks["model_delays"][0] * 1e6,
+        "model_delay3_us": blocks["model_delays"][1] * 1e6,
         "comp_rate_per_us": values["comp_rate"] * 1e-6,
         "comp_slope_mv": values["comp_slope"] * 1e3,
         "follower_gain": values["f_gain"],

@@ -1,16 +1,17 @@
 # ==============================================================================
-# sweep_report.py  datasheet page and plot of the model sweep
+# sweep_report.py  writes the model sweep's page and plot
 # ==============================================================================
 
 import argparse
 import json
 import sys
+import textwrap
 from pathlib import Path
 
 from nutask.sweep import CORNERS, DEPTHS, EDGE, IDLE, LATE, SETTLE, TOLERANCE, WIDTH
 
 CARD_COLUMNS = (
-    ("trip_fall", "trip (mV)", 1e3),
+    ("trip_fall", "threshold (mV)", 1e3),
     ("hyst", "hysteresis (mV)", 1e3),
     ("comp_rate", "rate (1/us)", 1e-6),
     ("comp_slope", "tanh scale (mV)", 1e3),
@@ -36,6 +37,10 @@ def grid_table(header, rows):
     return out
 
 
+def paragraph(text):
+    return textwrap.wrap(text, width=96) + [""]
+
+
 def number(value, digits=2):
     return "n/a" if value is None else f"{value:.{digits}f}"
 
@@ -55,44 +60,36 @@ def page(summary):
         "Channel model sweep",
         "===================",
         "",
-        "The figures on this page come from the Verilog-A model of the channel (model/nutask.va),",
-        "run in ngspice. Its parameters are extracted at each corner by the model bench from block",
-        "runs on the transistors: the rectifier with its bias on the schematic, and the filter,",
-        "the follower pair and the comparator extracted from their layouts. The page was made by",
-        f"``{summary['command']}``.",
-        "",
-        "1. Conditions",
-        "-------------",
-        "",
-        "Each case is one ISO/IEC 15693 reader frame in 1-out-of-4 coding (start of frame, the data",
-        f"bytes {data}, end of frame) at 26.48 kbit/s. A pause is 128 carrier cycles and a symbol",
-        f"1024, counted on the case's own carrier. The antenna peak is {summary['peak_v']:.1f} V",
-        f"and falls by the depth in each pause, with {EDGE * 1e6:.1f} us edges. The frame starts",
-        f"{SETTLE * 1e6:.0f} us after the field comes on, once the filter has settled.",
-        "",
-        "A case passes when every pause of the frame gives exactly one FMI low that starts within",
-        f"the pause or {LATE * 1e6:.0f} us after it and lasts {WIDTH * 1e6:.2f} us within",
-        f"{TOLERANCE * 1e6:.1f} us, FMI is high {IDLE * 1e6:.0f} us before the first pause,",
-        "and FMI has no other edge.",
-        "",
-        "The table below gives the model parameters taken from the block runs at each corner.",
-        "",
     ]
+    lines += paragraph(
+        "The figures on this page come from the Verilog-A model of the channel (model/nutask.va), "
+        "run in ngspice. Its parameters are extracted at each corner by the model bench from block "
+        "runs on the transistors: the rectifier with its bias on the schematic, and the filter, the "
+        f"follower pair and the comparator extracted from their layouts. The page was made by ``{summary['command']}``.")
+    lines += ["1. Conditions", "-------------", ""]
+    lines += paragraph(
+        "Each case is one ISO/IEC 15693 reader frame in 1-out-of-4 coding (start of frame, the data "
+        f"bytes {data}, end of frame) at 26.48 kbit/s. A pause is 128 carrier cycles and a symbol 1024, "
+        f"counted on the case's own carrier. The antenna peak is {summary['peak_v']:.1f} V and falls by the "
+        f"depth in each pause, with {EDGE * 1e6:.1f} us edges. The frame starts {SETTLE * 1e6:.0f} us after "
+        "the field comes on, once the filter has settled.")
+    lines += paragraph(
+        "A case passes when every pause of the frame gives exactly one FMI low that starts within the "
+        f"pause or {LATE * 1e6:.0f} us after it and lasts {WIDTH * 1e6:.2f} us within {TOLERANCE * 1e6:.1f} us, "
+        f"FMI is high {IDLE * 1e6:.0f} us before the first pause, and FMI has no other edge.")
+    lines += paragraph(
+        "The table below gives the model parameters taken from the block runs at each corner. The "
+        "threshold is the comparator's falling trip point less the lag that the model itself adds on "
+        "the slow ramp of the trip measurement.")
     header = ["corner"] + [title for _, title, _ in CARD_COLUMNS]
     rows = [[corner] + [f"{summary['cards'][corner][key] * scale:.4g}" for key, _, scale in CARD_COLUMNS]
             for corner in CORNERS if corner in summary["cards"]]
     lines += grid_table(header, rows)
 
-    lines += [
-        "",
-        "2. Results",
-        "----------",
-        "",
-        f"{len(results) - len(failed)} of {len(results)} cases pass. The table below gives each case",
-        "with the count of pauses that gave one FMI low, the count of FMI lows and their shortest",
-        "and longest widths.",
-        "",
-    ]
+    lines += ["", "2. Results", "----------", ""]
+    lines += paragraph(
+        f"{len(results) - len(failed)} of {len(results)} cases pass. The table below gives each case with "
+        "the count of pauses that gave one FMI low, the count of FMI lows and their shortest and longest widths.")
     header = ["corner", "carrier (MHz)", "depth (mV)", "pauses seen", "FMI lows", "shortest (us)",
               "longest (us)", "result"]
     rows = [[r["corner"], f"{r['carrier_hz'] / 1e6:.3f}", f"{r['depth_mv']:.0f}", f"{r['seen']} of {r['pauses']}",
@@ -136,6 +133,7 @@ def plot(summary, path):
         axes.vlines(depths, lows, highs, color=f"C{index}", linewidth=2, label=corner)
         axes.plot(depths + depths, lows + highs, "_", color=f"C{index}", markersize=8)
     axes.set_xscale("log")
+    axes.minorticks_off()
     axes.set_xticks([depth * 1e3 for depth in DEPTHS])
     axes.set_xticklabels([f"{depth * 1e3:.0f}" for depth in DEPTHS])
     axes.set_xlabel("depth at the antenna (mV)")
@@ -143,7 +141,7 @@ def plot(summary, path):
     axes.set_title("Channel model: shortest and longest FMI low of each frame", fontsize=9)
     axes.legend(fontsize=7, loc="lower right")
     figure.tight_layout()
-    figure.savefig(path)
+    figure.savefig(path, metadata={"Description": "Generated by nutask/sweep_report.py under make sweep"})
     plt.close(figure)
 
 

@@ -202,6 +202,31 @@ def test_servo_trip_reports_garbled_data(tmp_path):
         model.servo_trip(path, VDD)
 
 
+def test_card_takes_the_model_lag_off_the_trip():
+    blocks = {
+        "follower": {"gain_a": 0.99, "gain_b": 0.98},
+        "comparator": {"fall": 10e-3, "rise": 6e-3, "fall10": 0.155e-6, "fall3": 0.3e-6},
+        "hpf": {"band": 0.99, "rc": 34e-6},
+        "rectifier": {"gain": 0.85, "offset": 0.6, "peak": 2.05, "droop": 50e3},
+    }
+    card = model.card(1.8, blocks)
+    lag = extract.ramp_lag(card["comp_rate"], card["comp_slope"], model.RAMP_SLOPE)
+    assert 0.3e-3 < lag < 1e-3
+    assert card["trip_fall"] == pytest.approx(10e-3 - lag)
+    assert card["hyst"] == pytest.approx(4e-3)
+    assert card["f_gain"] == pytest.approx(0.985)
+    assert 0 < card["rect_offset"] < 0.6
+
+
+def test_ngspice_failure_is_reported(tmp_path, monkeypatch):
+    deck = tmp_path / "decks"
+    deck.mkdir()
+    (deck / "broken.sp").write_text("broken deck\nv1 a 0 1\nx1 a nosuchcell\n.control\nop\n.endc\n.end\n")
+    monkeypatch.setattr(model, "DECKS", deck)
+    with pytest.raises(model.BenchError, match="ngspice failed"):
+        model.run(tmp_path, "broken.sp", with_kit=False)
+
+
 def test_bench_outside_signoff_fails_clearly():
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     done = subprocess.run([sys.executable, "-m", "nutask.model"], cwd=ROOT, env=environment,
