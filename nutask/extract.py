@@ -53,16 +53,21 @@ def input_before(name, time, values, edge):
 # Trip points on a slow ramp
 # ------------------------------------------------------------------------------
 
-def trip_points(name, time, values, fmi, vdd, rest_at, ramp_start):
-    """Falling and rising trip points (V): value at rest less value at the edge."""
+def falling_trip(name, time, values, fmi, vdd, rest_at, ramp_start):
+    """Falling trip point (V), value at rest less value at the edge, and the edge time."""
     level = vdd / 2
-    rest = value_at(name, time, values, rest_at)
     if value_at(name, time, fmi, ramp_start) < level:
         raise DataError(f"{name}: FMI is low when the ramp starts at {ramp_start * 1e6:.2f} us")
     fall = first_edge(name, time, fmi, level, -1, ramp_start)
-    rise = first_edge(name, time, fmi, level, +1, fall)
-    fall_trip = rest - input_before(name, time, values, fall)
-    rise_trip = rest - input_before(name, time, values, rise)
+    rest = value_at(name, time, values, rest_at)
+    return rest - input_before(name, time, values, fall), fall
+
+
+def trip_points(name, time, values, fmi, vdd, rest_at, ramp_start):
+    """Falling and rising trip points (V): value at rest less value at the edge."""
+    fall_trip, fall = falling_trip(name, time, values, fmi, vdd, rest_at, ramp_start)
+    rise = first_edge(name, time, fmi, vdd / 2, +1, fall)
+    rise_trip = value_at(name, time, values, rest_at) - input_before(name, time, values, rise)
     return fall_trip, rise_trip
 
 

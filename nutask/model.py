@@ -146,9 +146,9 @@ def channel(folder, vdd):
 
 def servo_trip(path, vdd):
     data = read_columns(path, ("time", "a", "vb", "fmi"))
-    fall, _ = extract.trip_points(path.name, data["time"], data["a"] - data["vb"], data["fmi"],
-                                  vdd, REST_AT, RAMP_START)
-    return fall
+    trip, _ = extract.falling_trip(path.name, data["time"], data["a"] - data["vb"], data["fmi"],
+                                   vdd, REST_AT, RAMP_START)
+    return trip
 
 
 # ------------------------------------------------------------------------------
@@ -167,9 +167,9 @@ def diode_drive(gain, peak, droop):
 def card(vdd, blocks):
     follower, comp, filt, rect = blocks["follower"], blocks["comparator"], blocks["hpf"], blocks["rectifier"]
     # The comparator's trip points were read on a ramp, so they hold its own lag.
-    # The model's threshold lies below them by the model's lag, so each step
-    # overdrives the model by that much more, and the fit is repeated until the
-    # lag settles.
+    # The model's thresholds lie inside them by the model's lag, which narrows
+    # the hysteresis by twice the lag. Each delay step then overdrives the model
+    # by the lag more, so the fit is repeated until the lag settles.
     large, small = OVERDRIVES
     lag = 0.0
     for _ in range(LAG_ROUNDS):
@@ -188,7 +188,7 @@ def card(vdd, blocks):
         "hpf_band": filt["band"],
         "f_gain": (follower["gain_a"] + follower["gain_b"]) / 2,
         "trip_fall": comp["fall"] - lag,
-        "hyst": comp["fall"] - comp["rise"],
+        "hyst": comp["fall"] - comp["rise"] - 2 * lag,
         "comp_rate": rate,
         "comp_slope": slope,
     }

@@ -195,6 +195,14 @@ def test_servo_trip_reports_a_missing_column(tmp_path):
         model.servo_trip(path, VDD)
 
 
+def test_servo_trip_reads_the_fall_at_the_filter_output(tmp_path):
+    time, values, fmi = ramp_run()
+    path = tmp_path / "channel.txt"
+    vb = np.full_like(time, 0.5)
+    np.savetxt(path, np.column_stack([time, vb + values, vb, fmi]), header="time a vb fmi", comments="")
+    assert model.servo_trip(path, VDD) == pytest.approx(10.04e-3, abs=0.05e-3)
+
+
 def test_servo_trip_reports_garbled_data(tmp_path):
     path = tmp_path / "model.txt"
     path.write_text("time a vb fmi\n0 0.5 0.5 1.8\n1e-6 0.5 nonsense 1.8\n")
@@ -213,7 +221,7 @@ def test_card_takes_the_model_lag_off_the_trip():
     lag = extract.ramp_lag(card["comp_rate"], card["comp_slope"], model.RAMP_SLOPE)
     assert 0.3e-3 < lag < 1e-3
     assert card["trip_fall"] == pytest.approx(10e-3 - lag)
-    assert card["hyst"] == pytest.approx(4e-3)
+    assert card["hyst"] == pytest.approx(4e-3 - 2 * lag)
     assert card["f_gain"] == pytest.approx(0.985)
     assert 0 < card["rect_offset"] < 0.6
 

@@ -12,7 +12,10 @@ NUTASK model block run: channel trip point at the filter output
 * ------------------------------------------------------------------------------
 
 * The ramp and servo of servo.spice at the same slope, taken to -70 mV so that a
-* trip point far from the comparator's own is still found.
+* trip point far from the comparator's own is still found. Only the falling trip
+* is read, and the run stops at the bottom of the ramp: while A - VB is held below
+* zero, A and VB drift up at about 1.5 mV/us, and the comparator's common mode
+* with them.
 .param rest    = 0.5
 .param lead    = 26m
 .param below   = -70m
@@ -20,14 +23,11 @@ NUTASK model block run: channel trip point at the filter output
 .param t_step  = 5u
 .param t_ramp  = 25u
 .param t_low   = {t_ramp + (lead - below) / slope}
-.param t_back  = {t_low + 10u}
-.param t_high  = {t_back + (lead - below) / slope}
-.param t_stop  = {t_high + 10u}
+.param t_stop  = {t_low + 10u}
 .param anchor  = 0.02
 .csparam ramp_stop = {t_stop}
 
-vramp   DSET  0 pwl(0 0 {t_step} 0 {t_step + 1u} {lead} {t_ramp} {lead}
-+ {t_low} {below} {t_back} {below} {t_high} {lead})
+vramp   DSET  0 pwl(0 0 {t_step} 0 {t_step + 1u} {lead} {t_ramp} {lead} {t_low} {below})
 
 * ------------------------------------------------------------------------------
 * Tester

@@ -19,14 +19,11 @@ NUTASK model block run: model trip point at the filter output
 .param t_step  = 5u
 .param t_ramp  = 25u
 .param t_low   = {t_ramp + (lead - below) / slope}
-.param t_back  = {t_low + 10u}
-.param t_high  = {t_back + (lead - below) / slope}
-.param t_stop  = {t_high + 10u}
+.param t_stop  = {t_low + 10u}
 .param anchor  = 0.02
 .csparam ramp_stop = {t_stop}
 
-vramp   DSET  0 pwl(0 0 {t_step} 0 {t_step + 1u} {lead} {t_ramp} {lead}
-+ {t_low} {below} {t_back} {below} {t_high} {lead})
+vramp   DSET  0 pwl(0 0 {t_step} 0 {t_step + 1u} {lead} {t_ramp} {lead} {t_low} {below})
 btin    TSRC  0 v = v(A) - v(DSET) + {anchor} * ({rest} - v(A))
 rtin    TSRC  TIN 1k
 vtest   TEN   0 {vdd}
