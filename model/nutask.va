@@ -28,7 +28,7 @@ parameter real c_hpf       = 5e-12    from (0:inf);   // F     filter capacitor,
 parameter real rc          = 34.36e-6 from (0:inf);   // s     filter time constant, loaded
 parameter real hpf_band    = 0.9907   from (0:1];     // V/V   passband gain, ENV to A
 parameter real f_gain      = 0.9938   from (0:inf);   // V/V   follower gain, A to INP and VB to INN
-parameter real trip_fall   = 9.55e-3;                 // V     INP - INN below rest at which FMI falls, static
+parameter real trip_fall   = 9.55e-3;                 // V     static INP - INN below rest where FMI falls
 parameter real hyst        = 2.98e-3  from [0:inf);   // V     falling less rising threshold
 parameter real comp_rate   = 3.439e6  from (0:inf);   // 1/s   full-scale slew of the output state
 parameter real comp_slope  = 7.211e-3 from (0:inf);   // V     overdrive that saturates the slew

@@ -80,7 +80,7 @@ def page(summary):
     lines += paragraph(
         "The table below gives the model parameters taken from the block runs at each corner. The "
         "threshold is the comparator's falling trip point less the lag that the model itself adds on "
-        "the slow ramp of the trip measurement.")
+        "the slow ramp of the trip measurement, and the hysteresis is narrowed by twice that lag.")
     header = ["corner"] + [title for _, title, _ in CARD_COLUMNS]
     rows = [[corner] + [f"{summary['cards'][corner][key] * scale:.4g}" for key, _, scale in CARD_COLUMNS]
             for corner in CORNERS if corner in summary["cards"]]

@@ -4,7 +4,12 @@ The channel model (model/nutask.va, module `nutask_channel`) is a continuous-tim
 compiled by OpenVAF (`make model`, build/model/nutask.osdi) and run in ngspice. Its parameters come from
 block runs on the transistors at each corner, which the model bench makes (`python3 -m nutask.model`, bench
 `model` in signoff/nutask.toml). The bench then runs the whole channel and the model on the same test-mode
-ramp and prints both trip points at the filter output (A - VB).
+ramp and prints both falling trip points at the filter output (A - VB).
+
+The channel's ramp (channel.sp, model.sp) follows the servo of servo.spice down to -70 mV and stops there.
+While A - VB is held below zero, A and VB drift up at about 1.5 mV/us. On a first version that ramped back up,
+the comparator's common mode had risen by 0.5 V when FMI rose, and at ss_1v62_m20C FMI rose at -44 mV. Only
+the falling trip is therefore read, which at tt comes with A 53 mV below its rest.
 
 ## 1. Ports
 
@@ -56,9 +61,11 @@ below gives each parameter with its run.
 
 The comparator's trip points are read on a ramp, so they hold the comparator's own lag, and the model would
 add its own lag of sqrt(2 * 0.48 * comp_slope * 200 V/s / comp_rate), about 0.6 mV. That lag is taken off
-trip_fall. Each delay step then overdrives the model by the lag more than its nominal 10 or 3 mV, so the fit
-of comp_rate and comp_slope uses those overdrives and is repeated until the lag settles. Before this, the
-model's trip point came out 0.5 mV above the circuit's at tt, and its 3 mV delay 15% short.
+trip_fall, and twice that lag off the hysteresis, since the rising trip is passed the other way. Each delay
+step then overdrives the model by the lag more than its nominal 10 or 3 mV, so the fit of comp_rate and
+comp_slope uses those overdrives and is repeated until the lag settles. Before this, the model's trip point
+came out 0.5 mV above the circuit's at tt, and its 3 mV delay 15% short. The model bench checks the fit by
+stepping the model as comparator_step.sp steps the comparator (model_step.sp).
 
 rect_offset is the measured offset less the forward drive that the model's diode needs to replace the sink's
 charge at each peak (about 20 mV). Only the AC part of ENV reaches A.
@@ -73,19 +80,20 @@ thread.
 | figure | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C |
 |---|---|---|---|
 | circuit trip at A - VB (mV) | 10.260 | 11.363 | 9.140 |
-| model trip at A - VB (mV) | 10.186 | 11.277 | 9.200 |
-| trip_err_mv | 0.074 | 0.086 | 0.060 |
+| model trip at A - VB (mV) | 10.186 | 11.265 | 9.205 |
+| trip_err_mv | 0.074 | 0.097 | 0.065 |
 | comparator trip (mV) | 10.18 | 11.27 | 9.23 |
 | comparator hysteresis (mV) | 4.25 | 4.52 | 3.70 |
-| delay at 10 mV, circuit and model (us) | 0.155, 0.153 | 0.145, 0.143 | 0.180, 0.176 |
-| delay at 3 mV, circuit and model (us) | 0.300, 0.291 | 0.270, 0.263 | 0.345, 0.334 |
+| model trip_fall, hyst (mV) | 9.55, 2.98 | 10.67, 3.33 | 8.54, 2.33 |
+| delay at 10 mV, circuit and model (us) | 0.155, 0.153 | 0.145, 0.144 | 0.180, 0.176 |
+| delay at 3 mV, circuit and model (us) | 0.300, 0.292 | 0.270, 0.264 | 0.345, 0.335 |
 | comp_rate (1/us) | 3.44 | 3.59 | 2.96 |
 | comp_slope (mV) | 7.21 | 6.62 | 7.23 |
 | follower gain | 0.9938 | 0.9935 | 0.9939 |
 | RC (us) | 34.36 | 43.99 | 26.12 |
 | rectifier gain | 0.850 | 0.845 | 0.853 |
 | droop (mV/us) | 53.0 | 47.6 | 59.1 |
-| CPU time (s) | 7.9 | 6.8 | 7.4 |
+| CPU time (s) | 7.4 | 6.6 | 8.0 |
 
 The rectifier gain (0.85) and droop (48 to 59 mV/us) differ from the first estimates of 0.77 and 40 mV/us.
 The sink's bias device in the bias cell (W=2, L=8 from the 0.5 uA PBIAS diode of W=2, L=4) gives about
@@ -106,7 +114,7 @@ matched, keeps the comparator's trip. The table below gives the model bench unde
 | comparator trip (mV) | 10.18 | 11.27 | 9.15 |
 | circuit trip at A - VB (mV) | 46.22 | 43.11 | 49.56 |
 | rise from the clean circuit (mV) | 35.96 | 31.75 | 40.42 |
-| trip_err_mv | 36.03 | 31.83 | 40.44 |
+| trip_err_mv | 36.03 | 31.84 | 40.43 |
 
 The figures come from `signoff sim` of the model bench on a patched copy of the project. The fault copy
 made by `signoff run signoff/nutask.toml --only faults` failed model_trip at all three corners too; that run
