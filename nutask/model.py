@@ -10,6 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from nutask import extract
 from nutask.wrdata import DataError, read_columns
 
@@ -26,16 +28,16 @@ VBI        = 0.5         # V, VB level of the follower run
 REST_AT    = 4e-6        # s, rest sample of every ramp
 RAMP_START = 25e-6       # s, ramp start of the ramp benches
 STEP_EDGE  = 20e-9       # s, step edge of comparator_step.sp
-PEAKS      = (1.95, 2.05)                 # V, carrier peaks of rectifier.sp
-LEVELS     = ((10e-6, 15e-6), (20e-6, 25e-6))
-DROOP      = (26e-6, 28e-6)
-OVERDRIVES = (10e-3, 3e-3)
+PEAKS      = (1.95, 2.05)                      # V, carrier peaks of rectifier.sp
+LEVELS     = ((10e-6, 15e-6), (20e-6, 25e-6))  # s, settled windows of the two peaks
+DROOP      = (26e-6, 28e-6)                    # s, window with the carrier off
+OVERDRIVES = (10e-3, 3e-3)                     # V, beyond the falling trip
 RAMP_SLOPE = 200         # V/s, ramp of comparator_ramp.sp and of the servo
-LAG_ROUNDS = 6
+LAG_ROUNDS = 6           # passes of the integrator fit
 C_ENV      = 5e-12       # F, hold capacitor, as drawn
 C_HPF      = 5e-12       # F, filter capacitor, as drawn
-RECT_IS    = 1e-6        # A, model diode, as in nutask.va
-RECT_SLOPE = 0.04        # V
+RECT_IS    = 1e-6        # A, model diode at zero drive
+RECT_SLOPE = 0.04        # V, model diode drive per e-fold
 
 
 class BenchError(Exception):
@@ -99,7 +101,7 @@ def params(**values):
 # Block runs
 # ------------------------------------------------------------------------------
 
-def followers(folder, vdd):
+def followers(folder):
     run(folder, "follower.sp", params(vbi=VBI))
     data = read_columns(folder / "follower.txt", ("time", "a", "vb", "inp", "inn"))
     return extract.follower_figures("follower.txt", data["time"], data["a"], data["vb"],
@@ -158,7 +160,6 @@ def servo_trip(path, vdd):
 # The model's diode needs some forward drive to replace the sink's charge at
 # each carrier peak, so that drive is taken off the measured offset.
 def diode_drive(gain, peak, droop):
-    import numpy as np
     current = C_ENV * droop
     spread = np.sqrt(np.pi * gain * peak / (2 * RECT_SLOPE))
     return RECT_SLOPE * np.log(current * spread / RECT_IS)
@@ -166,6 +167,7 @@ def diode_drive(gain, peak, droop):
 
 def card(vdd, blocks):
     follower, comp, filt, rect = blocks["follower"], blocks["comparator"], blocks["hpf"], blocks["rectifier"]
+
     # The comparator's trip points were read on a ramp, so they hold its own lag.
     # The model's thresholds lie inside them by the model's lag, which narrows
     # the hysteresis by twice the lag. Each delay step then overdrives the model
@@ -237,7 +239,7 @@ def environment():
 
 
 def measure(folder, vdd):
-    blocks = {"follower": followers(folder, vdd)}
+    blocks = {"follower": followers(folder)}
     blocks["comparator"] = comparator(folder, vdd, blocks["follower"]["inn_level"])
     blocks["hpf"] = hpf(folder)
     blocks["rectifier"] = rectifier(folder)
