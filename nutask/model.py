@@ -201,11 +201,13 @@ def model_lines(values):
     return [f".param vdd = {values['vdd']:.9g}", card_line, ".control", f"pre_osdi {OSDI}", ".endc"]
 
 
-def model_trip(folder, values):
+def model_trips(folder, values):
     if not OSDI.is_file():
         raise BenchError(f"{OSDI}: no compiled model (make model)")
     run(folder, "model.sp", model_lines(values), with_kit=False)
-    return servo_trip(folder / "model.txt", values["vdd"])
+    data = read_columns(folder / "model.txt", ("time", "a", "vb", "fmi"))
+    return extract.trip_points("model.txt", data["time"], data["a"] - data["vb"], data["fmi"],
+                               values["vdd"], REST_AT, RAMP_START)
 
 
 # The steps are those of comparator_step.sp, less the followers' gain, so
@@ -245,7 +247,7 @@ def measure(folder, vdd):
     blocks["rectifier"] = rectifier(folder)
     circuit = channel(folder, vdd)
     values = card(vdd, blocks)
-    model = model_trip(folder, values)
+    model, blocks["model_rise"] = model_trips(folder, values)
     blocks["model_delays"] = model_delays(folder, values, blocks["comparator"])
     return blocks, values, circuit, model
 
@@ -258,6 +260,7 @@ def figures(blocks, values, circuit, model):
         "model_trip_mv": model * 1e3,
         "comp_trip_mv": comp["fall"] * 1e3,
         "comp_hyst_mv": (comp["fall"] - comp["rise"]) * 1e3,
+        "model_hyst_mv": (model - blocks["model_rise"]) * values["f_gain"] * 1e3,
         "comp_delay10_us": comp["fall10"] * 1e6,
         "comp_delay3_us": comp["fall3"] * 1e6,
         "comp_rise10_us": comp["rise10"] * 1e6,

@@ -11,7 +11,8 @@ NUTASK model block run: model trip point at the filter output
 * ------------------------------------------------------------------------------
 
 * The ramp of channel.sp and the servo of servo.spice, with the model in place
-* of the channel
+* of the channel. The model's comparator has no common mode, so the ramp comes
+* back up for its rising trip.
 .param rest    = 0.5
 .param lead    = 26m
 .param below   = -70m
@@ -19,11 +20,14 @@ NUTASK model block run: model trip point at the filter output
 .param t_step  = 5u
 .param t_ramp  = 25u
 .param t_low   = {t_ramp + (lead - below) / slope}
-.param t_stop  = {t_low + 10u}
+.param t_back  = {t_low + 10u}
+.param t_high  = {t_back + (lead - below) / slope}
+.param t_stop  = {t_high + 10u}
 .param anchor  = 0.02
 .csparam ramp_stop = {t_stop}
 
-vramp   DSET  0 pwl(0 0 {t_step} 0 {t_step + 1u} {lead} {t_ramp} {lead} {t_low} {below})
+vramp   DSET  0 pwl(0 0 {t_step} 0 {t_step + 1u} {lead} {t_ramp} {lead} {t_low} {below}
++ {t_back} {below} {t_high} {lead})
 btin    TSRC  0 v = v(A) - v(DSET) + {anchor} * ({rest} - v(A))
 rtin    TSRC  TIN 1k
 vtest   TEN   0 {vdd}

@@ -65,7 +65,8 @@ trip_fall, and twice that lag off the hysteresis, since the rising trip is passe
 step then overdrives the model by the lag more than its nominal 10 or 3 mV, so the fit of comp_rate and
 comp_slope uses those overdrives and is repeated until the lag settles. Before this, the model's trip point
 came out 0.5 mV above the circuit's at tt, and its 3 mV delay 15% short. The model bench checks the fit by
-stepping the model as comparator_step.sp steps the comparator (model_step.sp).
+stepping the model as comparator_step.sp steps the comparator (model_step.sp), and checks the hysteresis on
+the model's ramp, which comes back up (model.sp).
 
 rect_offset is the measured offset less the forward drive that the model's diode needs to replace the sink's
 charge at each peak (about 20 mV). Only the AC part of ENV reaches A.
@@ -84,6 +85,7 @@ thread.
 | trip_err_mv | 0.074 | 0.097 | 0.065 |
 | comparator trip (mV) | 10.18 | 11.27 | 9.23 |
 | comparator hysteresis (mV) | 4.25 | 4.52 | 3.70 |
+| model hysteresis on the ramp, at the comparator (mV) | 4.13 | 4.38 | 3.55 |
 | model trip_fall, hyst (mV) | 9.55, 2.98 | 10.67, 3.33 | 8.54, 2.33 |
 | delay at 10 mV, circuit and model (us) | 0.155, 0.153 | 0.145, 0.144 | 0.180, 0.176 |
 | delay at 3 mV, circuit and model (us) | 0.300, 0.292 | 0.270, 0.264 | 0.345, 0.335 |
