@@ -6,10 +6,11 @@ block runs on the transistors at each corner, which the model bench makes (`pyth
 `model` in signoff/nutask.toml). The bench then runs the whole channel and the model on the same test-mode
 ramp and prints both falling trip points at the filter output (A - VB).
 
-The channel's ramp (channel.sp, model.sp) follows the servo of servo.spice down to -70 mV and stops there.
-While A - VB is held below zero, A and VB drift up at about 1.5 mV/us. On a first version that ramped back up,
-the comparator's common mode had risen by 0.5 V when FMI rose, and at ss_1v62_m20C FMI rose at -44 mV. Only
-the falling trip is therefore read, which at tt comes with A 53 mV below its rest.
+The channel's ramp (channel.sp) follows the servo of servo.spice down to -70 mV and stops there. While
+A - VB is held below zero, A and VB drift up at about 1.5 mV/us. On a first version that ramped back up, the
+comparator's common mode had risen by 0.5 V when FMI rose, and at ss_1v62_m20C FMI rose at -44 mV. Only the
+falling trip is therefore read, which at tt comes with A 53 mV below its rest. The model's comparator has no
+common mode, so its ramp (model.sp) comes back up, which gives the model's hysteresis.
 
 ## 1. Ports
 
@@ -17,7 +18,7 @@ The model has the ports in the table below, in this order. All are electrical an
 
 | port | direction | function |
 |---|---|---|
-| la, lb | input | coil ends, read as |LA - LB| only |
+| la, lb | input | coil ends, of which only the magnitude of LA - LB is used |
 | test_en | input | above vdd/2 selects TIN as the filter reference |
 | tin | input | tester pin |
 | fmi | output | 0 or vdd, low during a pause |
@@ -74,9 +75,9 @@ charge at each peak (about 20 mV). Only the AC part of ENV reaches A.
 ## 4. Figures
 
 The table below gives the figures that the model bench printed at each corner (`signoff sim
-signoff/nutask.toml model --corner ...`, under `make sweep`). Trip points are the value at rest less the
-value at the falling FMI edge. CPU time is that of the ngspice runs, about 10 s of wall time a corner on one
-thread.
+signoff/nutask.toml model --corner ...`). Trip points are the value at rest less the value at the falling FMI
+edge. CPU time is that of the ngspice runs in the block runs of `make sweep`. Repeated runs took 5 to 9 s,
+and about 10 s of wall time a corner on one thread.
 
 | figure | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C |
 |---|---|---|---|
