@@ -16,7 +16,7 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists layout plot demo trip-plot test crossings clean
 
-all: netlists layout
+all: netlists layout model
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -66,7 +66,7 @@ TRIP_VALUES ?= build/signoff/nutask/spec/values.csv
 trip-plot:
 	$(PYTHON) -m nutask.plot_trip $(TRIP_VALUES) doc/trip_spread.png
 
-test: netlists layout
+test: netlists layout model
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
@@ -110,3 +110,35 @@ flow:
 plot-selftest:
 	@test -s $(SELFTEST_GDS) || { echo "missing $(SELFTEST_GDS): run make flow first"; exit 1; }
 	$(PYTHON_EXE) flow/plot_layout.py doc/selftest_layout.png $(SELFTEST_GDS)
+
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+
+OSDI := build/model/nutask.osdi
+
+.PHONY: model
+
+model: $(OSDI)
+
+$(OSDI): model/nutask.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# ------------------------------------------------------------------------------
+# Model sweep
+# ------------------------------------------------------------------------------
+
+# Depth, carrier and corner over whole reader frames, outside CI. The block runs
+# at each corner come first, through the model bench. The page and plot are
+# written with the failures too, and the target then fails if any case did.
+SWEEP_JOBS ?= 3
+
+.PHONY: sweep
+
+sweep: netlists layout model
+	@mkdir -p build/sweep && rm -f build/sweep/results.json
+	@status=0; $(PYTHON) -m nutask.sweep --jobs $(SWEEP_JOBS) --out build/sweep || status=$$?; \
+	test -s build/sweep/results.json || exit 1; \
+	$(PYTHON) -m nutask.sweep_report build/sweep/results.json doc/model_sweep.rst doc/model_sweep.png \
+	    || exit 1; exit $$status
