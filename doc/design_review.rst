@@ -30,8 +30,9 @@ is listed in signoff/pending.
        misses the trip at tt.
      - Rectifier budgeted at 0.77; PMOS followers with each n-well on its own source (gain at least 0.95)
        into an NMOS pair; falling trip near 10 mV.
-     - frame25 rows at tt: met (see the README's results). Follower and rectifier gains in the model bench:
-       not built.
+     - frame25 rows at tt: met (see the README's results). The model bench prints the follower gain, 0.9935
+       to 0.9939, and the rectifier's incremental gain, 0.846 to 0.853, above the 0.77 of the plan (CI run,
+       filter, followers and comparator extracted).
    * - R2
      - high
      - The burst budget ignored the filter's memory of the previous pause and the coil's 0.70 us envelope,
@@ -70,7 +71,10 @@ is listed in signoff/pending.
        trip by only 2 to 3 mV, so F2 would not be caught.
      - The model carries the measured follower gain; both trips referred to A - VB; F2 halves one
        follower's current source.
-     - model row and F2: not built.
+     - model_trip: met, the model within 0.065 to 0.097 mV of the channel at A - VB (CI run, extracted
+       core). F2 (the INN follower's current source at half width, in the schematic and the layout) is
+       caught by model_trip. It moves the channel's trip by 31.8 to 40.4 mV, more than the plan's 15 to
+       21 mV, while the comparator's own trip moves by under 0.1 mV.
    * - R8
      - medium
      - Leaving test mode with TIN below VBI leaves the filter charged to TIN - VBI, and FMI shows a false
@@ -81,13 +85,20 @@ is listed in signoff/pending.
      - medium
      - A free-running self-test counter at 13.56 MHz draws about 26 uW and breaks the power limit.
      - Clock gate opened by TEST_EN; counter held in reset outside test mode.
-     - logic bench and flow power report: not built.
+     - logic bench: no edge of the gated clock once TEST_EN is low, and the counter back at its reset
+       values (logic.failures = 0). Flow power report of the routed counter outside test mode: 0.45 uW at
+       the fast Liberty corner and 2.05 uW at the slow one (100 C), mostly leakage; in test mode 26.7 to
+       37.0 uW with the tool's default activity.
    * - R10
      - medium
      - ngspice models res_xhigh_po without noise or temperature coefficient, so the filter's kT/C and its
        15% drift at 85 C are never simulated.
      - The datasheet adds the kT/C noise and the drift by hand; the burst budget uses the silicon RC.
-     - noise bench and datasheet calculation: not built.
+     - noise bench: a lone res_xhigh_po of the filter's size gives 0.6% of its thermal noise, a lone
+       res_high_po all of it, and the comparator's offset resistors give 25.7 to 28.4 uV rms at the input.
+       kT/C of 26.4 to 31.5 uV rms is added by hand, and the falling trip is 40 to 69 times the total.
+       Drift by hand (datasheet, section 5): RC of 48.7 us at ss -20 C and 22.0 us at ff 85 C on silicon,
+       against 43.6 and 25.7 us simulated, so the slow corner leaves the plan's 46 us by 2.7 us.
 
 2. Second review
 ----------------

@@ -31,6 +31,13 @@ WIDTH     = 9.44e-6    # s, nominal FMI low
 TOLERANCE = 1.5e-6     # s, allowed error of each FMI low
 LATE      = 5e-6       # s, latest FMI fall after a pause's end
 
+# ngspice's res_xhigh_po has no temperature coefficient, so the extremes are run
+# again with the filter's RC moved by the silicon's, taken from 27 C.
+XHIGH_TC  = -2.5e-3    # 1/K
+SILICON   = {"ss_1v62_m20C": -20.0, "ff_1v98_85C": 85.0}
+SUFFIX    = "_silicon_rc"
+VARIANTS  = CORNERS + tuple(corner + SUFFIX for corner in SILICON)
+
 
 # ------------------------------------------------------------------------------
 # Stimulus
@@ -130,6 +137,12 @@ def corner_card(corner, out):
     return json.loads(card.read_text())
 
 
+def silicon_card(card, celsius):
+    moved = dict(card)
+    moved["rc"] = card["rc"] * (1 + XHIGH_TC * (celsius - 27.0))
+    return moved
+
+
 def case_name(corner, carrier, depth):
     return f"{corner}_{carrier / 1e3:.0f}k_{depth * 1e3:.0f}mv"
 
@@ -152,7 +165,9 @@ def sweep(out, jobs):
     out.mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         cards = dict(zip(CORNERS, pool.map(lambda corner: corner_card(corner, out), CORNERS)))
-        cases = [(corner, carrier, depth) for corner in CORNERS for carrier in CARRIERS for depth in DEPTHS]
+        for corner, celsius in SILICON.items():
+            cards[corner + SUFFIX] = silicon_card(cards[corner], celsius)
+        cases = [(corner, carrier, depth) for corner in VARIANTS for carrier in CARRIERS for depth in DEPTHS]
         results = list(pool.map(lambda case: run_case(out, case[0], cards[case[0]], *case[1:]), cases))
     return cards, results
 

@@ -8,7 +8,8 @@ import sys
 import textwrap
 from pathlib import Path
 
-from nutask.sweep import CORNERS, DEPTHS, EDGE, IDLE, LATE, SETTLE, TOLERANCE, WIDTH
+from nutask.sweep import (DEPTHS, EDGE, IDLE, LATE, SETTLE, SILICON, SUFFIX, TOLERANCE, VARIANTS, WIDTH,
+                          XHIGH_TC)
 
 CARD_COLUMNS = (
     ("trip_fall", "threshold (mV)", 1e3),
@@ -80,10 +81,13 @@ def page(summary):
     lines += paragraph(
         "The table below gives the model parameters taken from the block runs at each corner. The "
         "threshold is the comparator's falling trip point less the lag that the model itself adds on "
-        "the slow ramp of the trip measurement, and the hysteresis is narrowed by twice that lag.")
+        "the slow ramp of the trip measurement, and the hysteresis is narrowed by twice that lag. "
+        "ngspice's res_xhigh_po has no temperature coefficient, so the cases named with the suffix "
+        f"{SUFFIX} rerun {' and '.join(SILICON)} with the filter's RC moved by {XHIGH_TC * 1e3:.1f}e-3/K "
+        "from 27 C, as on silicon; that RC is an estimate by hand, not a block run.")
     header = ["corner"] + [title for _, title, _ in CARD_COLUMNS]
     rows = [[corner] + [f"{summary['cards'][corner][key] * scale:.4g}" for key, _, scale in CARD_COLUMNS]
-            for corner in CORNERS if corner in summary["cards"]]
+            for corner in VARIANTS if corner in summary["cards"]]
     lines += grid_table(header, rows)
 
     lines += ["", "2. Results", "----------", ""]
@@ -121,13 +125,13 @@ def plot(summary, path):
     axes.axhspan((WIDTH - TOLERANCE) * 1e6, (WIDTH + TOLERANCE) * 1e6, color="0.9", label="allowed")
 
     # one bar for each corner and depth, over the three carriers
-    for index, corner in enumerate(CORNERS):
+    for index, corner in enumerate(VARIANTS):
         depths, lows, highs = [], [], []
         for depth in DEPTHS:
             cases = [r for r in summary["results"] if r["corner"] == corner
                      and abs(r["depth_mv"] - depth * 1e3) < 1e-6 and r["low_min_us"] is not None]
             if cases:
-                depths.append(depth * 1e3 * (1 + 0.06 * (index - 1)))
+                depths.append(depth * 1e3 * (1 + 0.05 * (index - 2)))
                 lows.append(min(r["low_min_us"] for r in cases))
                 highs.append(max(r["low_max_us"] for r in cases))
         axes.vlines(depths, lows, highs, color=f"C{index}", linewidth=2, label=corner)

@@ -315,3 +315,18 @@ def test_inverted_fmi_fails():
     time, fmi = frame_fmi(PAUSES, [9.44e-6] * 4)
     result = sweep.check_frame(time, VDD - fmi, VDD, PAUSES)
     assert not result["passed"]
+
+
+# ------------------------------------------------------------------------------
+# Silicon RC of the sweep
+# ------------------------------------------------------------------------------
+
+def test_silicon_rc_follows_the_resistor_drift():
+    card = {"rc": 40e-6, "f_gain": 0.99}
+    cold = sweep.silicon_card(card, -20.0)
+    hot = sweep.silicon_card(card, 85.0)
+    # -2.5e-3/K: 47 K below 27 C raises R by 11.75%, 58 K above lowers it by 14.5%
+    assert cold["rc"] == pytest.approx(44.7e-6, rel=1e-6)
+    assert hot["rc"] == pytest.approx(34.2e-6, rel=1e-6)
+    assert sweep.silicon_card(card, 27.0)["rc"] == card["rc"]
+    assert cold["f_gain"] == card["f_gain"] and card["rc"] == 40e-6
