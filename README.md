@@ -134,28 +134,40 @@ The project is organised as follows.
 | xschem/         | leaf blocks: limiter, rectifier, bias, hpf, follower_pair, comparator, testmux |
 | spice/          | CORE and the channel NUTASK, hand-written above the leaf blocks      |
 | layout/         | Magic script that draws CORE's three cells, KLayout script for its picture |
-| benches/        | ngspice decks, the coil fixture, the frame timeline and the test-mode ramp |
-| nutask/         | frame and limiter-step measurement, plotting (Python)                |
-| tests/          | pytest tests of the measurement, planted faults                      |
+| model/          | Verilog-A model of the channel (nutask_channel)                      |
+| rtl/            | self-test counter (SystemVerilog)                                    |
+| flow/           | OpenROAD flow script, configuration and constraints of the counter   |
+| benches/        | ngspice decks, the coil fixture, the frame timeline, the test-mode ramp; model/ block runs of the model bench; logic/ the counter's reset test and logic bench |
+| nutask/         | measurement and extraction code, the model bench and sweep, plotting (Python) |
+| tests/          | pytest tests of the measurement code, hand-made cases, planted faults |
 | signoff/        | sign-off configurations (channel and drawn core), locked limits, pending list |
 | crossings/      | configuration of the crossing corners, run outside CI                |
-| doc/            | design review, plots                                                 |
+| doc/            | datasheet, design review, model sweep, plots                         |
 | notes/          | design failures met, with cause and fix                              |
 
 ## 4. Use
 
-The project needs ngspice, xschem, the sky130A PDK under $PDK_ROOT, Python 3 with the packages of
-requirements.txt, and the sign-off command `signoff`, which judges every figure against the locked limits.
+The project needs the tools listed below the table, Python 3 with the packages of requirements.txt, and
+the sign-off command `signoff`, which judges every figure against the locked limits.
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that everything that
 failed is on the pending list, which is not a sign-off.
 
 | command          | what it does                                                                                  |
 |------------------|-----------------------------------------------------------------------------------------------|
+| `make netlists`  | netlists every leaf block with xschem into build/xschem/                                      |
 | `make layout`    | draws CORE's cells in Magic into build/layout/*.gds                                           |
+| `make model`     | compiles model/nutask.va with OpenVAF into build/model/nutask.osdi                            |
 | `make plot`      | redraws doc/core_layout.png from that GDS with KLayout ($PYTHON_EXE)                          |
 | `make demo`      | simulates the 25 mV burst at tt_1v80_27C, prints its figures and writes build/demo/frame25_tt.png |
-| `make test`      | builds the netlists and the layout, runs pytest, runs `signoff run` on each configuration in signoff/, prints signoff/pending |
+| `make test`      | builds the netlists, the layout and the model, runs pytest, runs `signoff run` on each configuration in signoff/, prints signoff/pending |
+| `make trip-plot` | redraws doc/trip_spread.png from the values of the last `signoff run signoff/nutask.toml`      |
+| `make flow`      | takes the counter through the stock OpenROAD flow for sky130hd in build/flow and prints its slacks |
+| `make plot-selftest` | redraws doc/selftest_layout.png from the flow's GDS                                       |
+| `make sweep`     | runs the channel model over depth, carrier and corner on whole reader frames and writes doc/model_sweep.rst (SWEEP_JOBS, default 3) |
 | `make crossings` | runs each block's shortest bench at the four crossing corners, outside CI (notes/crossings.md) |
+
+The tools are ngspice, xschem, Magic, Netgen, KLayout, OpenVAF, Icarus Verilog, Yosys and OpenROAD with its
+flow scripts in $FLOW_HOME, as installed on the build machine, with the sky130A PDK under $PDK_ROOT.
 
 CI (.ci/run) installs what it needs, puts the Python packages into a virtual environment (Debian's
 python3 refuses pip installs), and calls `make test`.
