@@ -1,0 +1,554 @@
+.. ==============================================================================
+.. datasheet.rst  NUTASK ASK demodulator channel datasheet
+.. ==============================================================================
+
+NUTASK: 10% ASK demodulator channel for ISO/IEC 15693 tags
+==========================================================
+
+1. Design
+---------
+
+NUTASK is the demodulator channel of a battery-less ISO/IEC 15693 (NFC type 5) tag on SKY130. It takes the
+13.56 MHz voltage on the tag coil and gives FMI, a 1.8 V logic signal that is low during each 9.44 us reader
+pause. It detects 25 mV of modulation at the antenna and takes 400 mV without a false edge.
+
+The coil voltage is held under 3.6 V by a shunt limiter, peak-detected onto 5 pF by diode-connected 5 V
+NMOS devices, high-pass filtered at about 5 kHz, and shifted by two matched PMOS source followers into one
+comparator. The comparator's weak-inversion NMOS input pair carries a res_high_po resistor in one source
+leg, so it trips only when its input falls about 10 mV below its idle value. That preset offset is about
+ten times the random offset of the pair, so FMI rests high in every mismatch sample, and no trim is needed.
+Every bias current is mirrored from the 1 uA reference on IREF. A test mux lets a tester drive the
+filter's reference VB through TIN, and a self-test counter clocked by the carrier counts and times the
+pauses in test mode.
+
+The blocks are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 54 30
+
+   * - block
+     - function
+     - view
+   * - limiter
+     - held shunt pair on a 20 pF hold and a fast shunt pair, both sensed by 5 V PMOS devices against VDD
+     - xschem schematic
+   * - rectifier
+     - peak detector onto 5 pF with a 0.2 uA discharge sink
+     - xschem schematic
+   * - bias
+     - mirrors from IREF and the VBI reference (about 0.5 V)
+     - xschem schematic
+   * - hpf
+     - 5 pF MIM from ENV to A, res_xhigh_po from A to VB, clamps on A
+     - schematic and Magic layout
+   * - follower_pair
+     - PMOS followers A to INP and VB to INN, each in its own n-well
+     - schematic and Magic layout
+   * - comparator
+     - preset-offset comparator with 4 mV hysteresis and a 1.8 V output stage
+     - schematic and Magic layout
+   * - testmux
+     - VB = TEST_EN ? TIN : VBI, FMI to FMI_PAD in test mode
+     - xschem schematic
+   * - selftest
+     - pause counter and width timer, clock-gated by TEST_EN
+     - SystemVerilog, placed and routed on sky130_fd_sc_hd
+   * - nutask_channel
+     - continuous-time Verilog-A model of the channel
+     - Verilog-A (OpenVAF)
+
+2. Pins
+-------
+
+The channel has the pins in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 26 48
+
+   * - pin
+     - direction
+     - range
+     - function
+   * - LA, LB
+     - analog
+     - 0 to 3.6 V peak, differential
+     - coil terminals
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+     - 1.8 V rail
+   * - VSS
+     - supply
+     - 0 V
+     - ground and substrate
+   * - IREF
+     - input
+     - 1.0 uA into the pin
+     - reference current from the tag's bias generator
+   * - TEST_EN
+     - input
+     - 1.8 V logic
+     - high selects test mode
+   * - TIN
+     - analog
+     - 0.4 to 1.4 V
+     - tester pin, drives VB in test mode
+   * - FMI
+     - output
+     - 1.8 V logic
+     - low during a pause, to the tag logic
+   * - FMI_PAD
+     - output
+     - 1.8 V logic
+     - FMI on a pad in test mode, pulled low otherwise
+
+The self-test counter has the ports in the table below. Its outputs are read by the tag's test access.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 68
+
+   * - port
+     - direction
+     - function
+   * - carrier
+     - input
+     - the 13.56 MHz carrier as a logic clock
+   * - test_en
+     - input
+     - TEST_EN; opens the clock gate, and holds the counter in reset while low
+   * - fmi
+     - input
+     - FMI, taken through a two-flop synchroniser
+   * - clear
+     - input
+     - clears the count and the widths, through a two-flop synchroniser
+   * - pauses[7:0]
+     - output
+     - pauses seen since reset or clear, saturating at 255
+   * - width_last[7:0]
+     - output
+     - carrier cycles of the last low of FMI, saturating at 255
+   * - width_shortest[7:0]
+     - output
+     - the shortest low since reset or clear; 255 when none
+   * - width_longest[7:0]
+     - output
+     - the longest low since reset or clear; 0 when none
+
+3. Operating conditions
+-----------------------
+
+Every figure in this datasheet is taken at the three corners in the table below. The limiter and the
+filter were also run at four crossing corners (section 6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 12 12 42
+
+   * - corner
+     - process
+     - VDD
+     - temperature
+     - poly resistors and MIM capacitors
+   * - tt_1v80_27C
+     - typical
+     - 1.80 V
+     - 27 C
+     - nominal
+   * - ss_1v62_m20C
+     - slow
+     - 1.62 V
+     - -20 C
+     - high
+   * - ff_1v98_85C
+     - fast
+     - 1.98 V
+     - 85 C
+     - low
+
+The benches drive the antenna through a coil of 2.0 uH with Q = 30 (5.11 kohm in parallel), tuned to
+13.56 MHz with the channel's own capacitance, and the tag's power-path pair of cross-coupled 5 V NMOS
+devices. The drive is the coil's induced current with 0.5 us edges. A weak field gives 2.0 V peak at the
+antenna with the limiter idle, and a strong field adds 20 mA peak to the 0.70 mA that gives 3.6 V
+unloaded. IREF comes from 100 Mohm with 0.2 pF. FMI drives a sky130_fd_sc_hd__inv_1 and 10 fF, and
+FMI_PAD drives 5 pF.
+
+4. Results at every corner
+--------------------------
+
+The figures in this section come from the CI run of `.ci/run` on a clean clone on 23 December 2026
+(`signoff run signoff/nutask.toml`, verdict SIGNOFF PASS, and `signoff run signoff/core.toml`, SIGNOFF
+PASS). In that run the filter, the followers and the comparator are extracted from their layouts
+(capacitance only), and the limiter, rectifier, bias and test mux are simulated from their schematics with
+junction areas and estimated wire loads. signoff's own table calls such a figure "on the schematic",
+because not every block is drawn. The model row compares the Verilog-A model with that same netlist.
+
+The specification's rows are given in the table below. frame25 and the stretch row frame20 hold at the
+typical corner alone. The power bench runs each corner's process and supply at 27 C.
+
+==================================  =================  =====  =====  =====  ====
+figure                              limit              tt     ss     ff     unit
+==================================  =================  =====  =====  =====  ====
+frame25 pauses seen, FMI lows       4 of 4, at most 4  4
+frame25 shortest FMI low            at least 7.94      8.23                 us
+frame25 longest FMI low             at most 10.94      9.17                 us
+frame25 modulation at the antenna   at most 25         23.51                mV
+frame50 pauses seen, FMI lows       4 of 4, at most 4  4      4      4
+frame50 shortest FMI low            at least 7.94      9.35   9.34   9.20   us
+frame50 longest FMI low             at most 10.94      10.12  10.16  10.03  us
+frame50 modulation                  at most 50         46.8   46.1   46.6   mV
+frame50 edges in the idle window    0                  0      0      0
+frame400 pauses seen, FMI lows      4 of 4, at most 4  4      4      4
+frame400 shortest FMI low           at least 7.94      8.77   8.82   8.71   us
+frame400 longest FMI low            at most 10.94      9.70   9.67   9.75   us
+frame400 modulation                 at least 400       421.9  425.5  425.8  mV
+frame400 edges in the idle window   0                  0      0      0
+falling trip, no mismatch           5 to 30            10.18  11.27  9.07   mV
+delay, 10 mV overdrive, falling     at most 1          0.166  0.155  0.196  us
+delay, 10 mV overdrive, rising      at most 1          0.194  0.195  0.182  us
+antenna peak, 20 mA excess drive    at most 3.6        3.29   3.19   3.38   V
+rail power at 27 C                  at most 30         11.0   10.0   12.1   uW
+model trip against the channel      at most 3          0.074  0.097  0.065  mV
+20 mV burst, pauses seen (stretch)  4 of 4             4
+==================================  =================  =====  =====  =====  ====
+
+The falling trip of 30 mismatch samples at each corner (trip_mismatch, 5 to 30 mV) lies within 6.97 to
+13.31 mV at tt, 8.02 to 14.48 mV at ss and 5.83 to 12.19 mV at ff. The plot below gives every sample; it is
+drawn by `make trip-plot` (nutask/plot_trip.py) from the values of the same CI run.
+
+.. image:: trip_spread.png
+   :width: 70%
+
+The project's own rows, from the same run, are given in the table below.
+
+====================================  =============  =====  =====  =====  ====
+figure                                limit          tt     ss     ff     unit
+====================================  =============  =====  =====  =====  ====
+delay, 3 mV overdrive                 at most 0.5    0.321  0.289  0.383  us
+filter lead at 350 us, weak field     at most 1      0.52   0.47   0.06   mV
+filter lead at 350 us, strong field   at most 1      0.06   0.44   0.03   mV
+frame50_limiting shortest low         at least 7.94  9.03   9.07   9.02   us
+frame50_limiting longest low          at most 10.94  9.44   9.44   9.47   us
+frame400 modulation, upper bound      at most 440    421.9  425.5  425.8  mV
+limiter held threshold (DC)           2.2 to 2.9     2.578  2.482  2.671  V
+fast threshold above held             at least 0     0.128  0.121  0.135  V
+fast path 20 mA point                 at most 3.4    2.793  2.684  2.913  V
+limiter step, antenna peak            at most 3.6    3.28   3.19   3.37   V
+limiter step, ENV wander              at most 0.3    0.116  0.096  0.147  mV
+noise margin (trip over total noise)  at least 7.5   45.8   69.1   40.5
+offset resistors' input noise         at least 1     28.4   26.4   25.7   uV
+tester's DC step search               5.04 to 30.2   11.0   12.0   10.0   mV
+test mode entry, TIN at 0.4 V, edges  0              0      0      0
+test mode exit, TIN at 1.4 V, edges   0              0      0      0
+====================================  =============  =====  =====  =====  ====
+
+
+The drawn cells are also held alone, extracted, by `signoff run signoff/core.toml` in the same run, with
+zero DRC errors and an LVS match for each. The figures are given in the table below.
+
+================================  =============  =====  =====  =====  ====
+figure                            limit          tt     ss     ff     unit
+================================  =============  =====  =====  =====  ====
+filter time constant (hpf_rc)     20.8 to 46     33.99  43.62  25.74  us
+follower offset, A at VB          at most 0.5    0      0      0      mV
+follower gain                     at least 0.95  0.994  0.993  0.994
+comparator delay, 10 mV, falling  at most 1      0.167  0.155  0.195  us
+================================  =============  =====  =====  =====  ====
+
+The follower offset reads zero because no wire resistance is extracted and both sides are drawn alike.
+
+The planted faults are listed in the table below. Each is a patch that signoff applies to a copy of the
+project, and each was caught in the CI run.
+
+=====  ===============================================================  ===================================
+fault  slip                                                             caught by, in the CI run
+=====  ===============================================================  ===================================
+F1     offset resistors in the other source leg, both views             trip: -10.19 to -6.83 mV
+F2     INN follower's current source at half width, both views          model_trip: 31.8 to 40.4 mV
+F3     offset resistor routed to the wrong source, layout only          LVS of the comparator
+F4     width counter not restarted when a pause starts                  logic bench: 2 failures
+=====  ===============================================================  ===================================
+
+F2 moves the channel's trip by more than the plan's 15 to 21 mV, while the comparator's own trip moves by
+under 0.1 mV, and the model, which carries no follower offset, stays where it was.
+
+5. Limiter and filter
+---------------------
+
+The limiter compares each coil terminal with VDD + \|Vtp\| through a 5 V PMOS sense device whose gate is on
+VDD. Its held path passes the excess of a 20/1 sense device's current over a reference IH of about 1.5 uA
+into a 20 pF MIM hold capacitor on the gate G of the main shunts, bled by about 8 nA, so that G holds through
+a pause. Its fast path drives a second shunt pair from a 200/1 sense device into 5 kohm, with no hold, and
+takes the field-on transient within a quarter carrier cycle. Both thresholds come from the same kind of
+device, so they track over corners and supply.
+
+The DC thresholds of the limiter are given in the table below, from the limiter_dc bench of the last CI run
+(schematic).
+
+==============================  =====  =====  =====  =================  ====
+threshold (antenna, LA to VSS)  tt     ss     ff     ff at 1.62 V       unit
+==============================  =====  =====  =====  =================  ====
+held path passes IH             2.578  2.482  2.671  2.312              V
+fast path draws 100 uA          2.706  2.603  2.806                     V
+fast path draws 20 mA           2.793  2.684  2.913                     V
+==============================  =====  =====  =====  =================  ====
+
+With 20 mA of excess drive the antenna peaks at 3.19 to 3.38 V at field on and after a 100% pause (clamp
+row), and at 3.56 V at ss with 1.98 V (own row clamp_high_supply). After a drive step of +10% the envelope
+settles to within 1 mV in 2.6 to 3.6 us, and after -10% in 36.6 to 46.5 us, which is G following at the
+bleed's rate (limiter_step bench, no limit cycle: ENV wanders by 0.10 to 0.15 mV in the quiet windows).
+With the weak field the carrier level is 0.6 to 2.0% above the level with the limiter removed (frame50_carrier
+rows), so the idle limiter does not compress it.
+
+The filter's time constant is given in the table below. The simulated figures are from the hpf_corner bench
+of `signoff run signoff/core.toml` in the last CI run, on the extracted filter. ngspice's res_xhigh_po has
+no temperature coefficient, so the silicon figures are estimated by hand with its -2.5e-3/K from 27 C.
+
+====================  =====  =====  =====  ====
+filter time constant  tt     ss     ff     unit
+====================  =====  =====  =====  ====
+simulated, extracted  33.99  43.62  25.74  us
+on silicon, by hand   33.99  48.74  22.01  us
+====================  =====  =====  =====  ====
+
+On silicon the slow corner's time constant leaves the plan's 20.8 to 46 us by 2.7 us. A longer time
+constant loses less of each pause, and it slows the filter's settling after field on. frame50 and frame400
+were run once at ss_1v62_m20C with the filter resistor lengthened by 11.75% (L = 957.7 um, a scratch copy
+simulated from the schematics, `signoff sim ... --schematic`): the lead at 350 us, where the idle window
+opens, read 0.38 mV and 0.97 mV against the own rows' 1 mV, and every frame row was met (shortest low 9.39
+and 8.87 us). The strong field is the one with little margin there. The model sweep (section 8) reruns the
+slow and fast corners with the silicon time constant, and every frame is still detected within
+9.44 +- 1.5 us.
+
+6. Crossing corners
+-------------------
+
+Each block's shortest bench was run once, outside CI, at the four crossings of the specification's ranges:
+slow and cold at 1.98 V (ss_1v98_m20C), fast and hot at 1.62 V (ff_1v62_85C), and slow transistors with fast
+passives and the reverse at the locked supplies. The runs are `make crossings` (crossings/crossings.toml,
+with the extracted core and reltol 1e-4), and every figure is in the crossings note.
+
+Every row held at the crossings is met there except one own row. The carrier level of the weak field at
+ss_1v62_m20C_rc_low, 1.9853 V, is 1.3 mV above the upper bound of frame50_carrier_ss. The row guards
+against compression of the weak field by the limiter, and the same crossing with the limiter removed gives
+1.9065 V, so the level with the limiter is the higher one; removing the limiter detunes the coil, which is
+tuned with the channel's capacitance counted. The case is listed in signoff/pending. The highest clamp
+figure at a crossing is 3.553 V at ss_1v98_m20C, and the held threshold at ff_1v62_85C is 2.312 V; both
+are kept as own rows at the locked corners run at the other supply.
+
+7. Noise
+--------
+
+The noise figures are an estimate from .noise, because ngspice has no periodic noise analysis and its
+devices are silent in a transient. The noise bench biases the followers and the comparator at rest, as in
+the channel, and refers the total noise at the comparator's first-stage output (100 Hz to 100 MHz) to the
+filter output through the gain at 100 Hz. VBI's noise is taken as reaching the comparator at every
+frequency, which overstates it below the filter corner. The filter's kT/C noise is added by hand, because
+ngspice's res_xhigh_po makes none: a lone res_xhigh_po of the filter's size gives 0.6% of its thermal noise
+in the same deck, while a lone res_high_po of the offset resistor's size gives all of it. The figures in the
+table below are from the noise bench of the last CI run (followers and comparator extracted).
+
+============================================  =====  =====  =====  ======
+figure                                        tt     ss     ff     unit
+============================================  =====  =====  =====  ======
+falling trip at the filter output (ramp)      10.27  11.40  9.20   mV
+gain, filter output to first-stage output     8.50   3.59   10.68
+input-referred noise, followers, comparator   222.3  162.7  225.3  uV rms
+of which the two offset resistors             28.4   26.4   25.7   uV rms
+filter kT/C with 5 pF, by hand                28.8   26.4   31.5   uV rms
+total                                         224.2  164.9  227.4  uV rms
+margin, trip over total                       45.8   69.1   40.5   sigma
+============================================  =====  =====  =====  ======
+
+The idle window is 100 us, and the noise bandwidth at the first-stage output is under 10 MHz, so the window
+holds at most about 1000 independent tries. A margin of 7.5 sigma keeps the false edges under 1e-9 a window,
+and the channel has more than 40. With the lowest falling trip of the 90 mismatch samples (5.83 mV at ff)
+in place of the nominal one, the margin is still about 25 sigma.
+
+8. Model
+--------
+
+The Verilog-A model nutask_channel (model/nutask.va, compiled by OpenVAF) is a continuous-time chain with
+no events. A smooth diode charges 5 pF against the droop current, the high-pass takes its RC and passband
+gain from the filter's block run, the followers apply their measured gain to A - VB, and the comparator's
+state integrates comp_rate * tanh(overdrive / comp_slope) between soft walls at 0 and 1, so its delay grows
+as the overdrive falls. The hysteresis is a smooth positive-feedback term that moves the threshold as the
+state passes its middle. The limiter is not modelled, so the model stands for the weak field. The model's
+ports are la, lb, test_en, tin, fmi, a and vb, in that order.
+
+The model bench (python3 -m nutask.model) runs the blocks on the transistors at its corner (rectifier and
+bias on the schematic, filter, followers and comparator extracted), extracts the model's parameters, and
+compares the model's falling trip with the whole channel's on the same test-mode ramp, both at the filter
+output. The figures in the table below are from the model bench of the last CI run.
+
+==========================================  ======  ======  ======  =====
+figure                                      tt      ss      ff      unit
+==========================================  ======  ======  ======  =====
+channel's falling trip at A - VB            10.260  11.363  9.140   mV
+model's falling trip at A - VB              10.186  11.265  9.205   mV
+error (model_trip, at most 3)               0.074   0.097   0.065   mV
+comparator's own falling trip               10.18   11.27   9.23    mV
+comparator's own hysteresis                 4.25    4.52    3.70    mV
+comparator delay, 10 mV, circuit            0.155   0.145   0.180   us
+model delay, 10 mV                          0.153   0.144   0.176   us
+comparator delay, 3 mV, circuit             0.300   0.270   0.345   us
+model delay, 3 mV                           0.292   0.264   0.335   us
+follower gain                               0.9938  0.9935  0.9939
+filter RC, loaded by the followers          34.36   43.99   26.12   us
+rectifier incremental gain                  0.850   0.845   0.853
+envelope droop with no carrier              53.0    47.6    59.1    mV/us
+==========================================  ======  ======  ======  =====
+
+The model's trip point agrees with the circuit's to 0.1 mV, against the specification's 3 mV, and its
+delays to within 3%. The rectifier's incremental gain is 0.85 and its droop 48 to 59 mV/us, above the plan's
+0.77 and 40 mV/us, because the discharge sink runs at about 0.25 uA. The model takes the measured figures.
+
+`make sweep` runs the model over whole ISO/IEC 15693 reader frames in 1-out-of-4 coding (start of frame,
+three data bytes and end of frame, 15 pauses) at depths of 25, 50, 100, 200 and 400 mV, on carriers of
+13.553, 13.56 and 13.567 MHz, at each corner's parameters and at the slow and fast corners with the silicon
+time constant. Every one of the 75 cases detects all 15 pauses once, with FMI low for 8.36 to 10.00 us
+against 9.44 +- 1.5 us, and no other edge. The silicon time constant moves the widths by under 0.1 us.
+The model sweep page (doc/model_sweep.rst) gives every case, and the plot below its widths.
+
+.. image:: model_sweep.png
+   :width: 80%
+
+9. Self-test counter
+--------------------
+
+The self-test counter (rtl/selftest.sv) is clocked by the carrier through a latch clock gate that TEST_EN
+opens, so outside test mode its registers see no clock edge and it draws mostly leakage. While TEST_EN is
+low it is held in reset, and the reset is released on the second gated edge. FMI and CLEAR each pass a two-flop synchroniser.
+A pause is counted when the synchronised FMI falls, and its width is the number of carrier cycles in which
+FMI was sampled low. The width register starts at zero after reset and after a clear, so a low already under
+way when the clear is released is neither timed nor recorded. The count and the widths saturate at 255.
+
+The counter is checked by one command bench (benches/logic/run) with no corner. A plain Icarus reset test
+starts four counters from unknown and floating inputs and counts every unknown output bit after reset. The
+logic bench runs the counter through ngspice's d_cosim code model with Icarus, on the channel model at its
+typical parameters, through the tester's sequence: entry with TIN at 0.4 V, the clear, a burst of four 50 mV
+pauses, the read, and exit. The bench takes its expected counts from the pauses in its own stimulus. The
+figures of the last CI run are given in the table below.
+
+=========================================  =============  ==========
+figure                                     result         expected
+=========================================  =============  ==========
+unknown output bits after reset (Icarus)   0              0
+pauses counted in the burst                4              4
+width_last, width_shortest, width_longest  131, 125, 132  108 to 148
+gated clock edges with TEST_EN low         0              0
+failures                                   0              0
+=========================================  =============  ==========
+
+The counter is taken through the stock OpenROAD flow for sky130hd by flow/run_flow.sh, with the slow and fast
+Liberty corners, and timed after routing at each corner with a 5% derate. The clock tree is built behind the
+clock gate only, so that no clock buffer switches outside test mode. The figures in the table below are from
+the flow bench of the last CI run, with the area and power from the flow's reports.
+
+==============================================  ============  ============
+figure                                          slow corner   fast corner
+==============================================  ============  ============
+Liberty                                         ss_100C_1v60  ff_n40C_1v95
+worst setup slack, 73.75 ns clock, 5% derate    21.48 ns      21.76 ns
+worst hold slack, 5% derate                     0.222 ns      0.104 ns
+power in test mode, default activity            25.8 uW       35.4 uW
+power outside test mode                         2.19 uW       0.45 uW
+==============================================  ============  ============
+
+Detailed routing left no violation. The routed counter holds 48 sequential cells (47 flip-flops and the
+enable latch) in 3039 um2 of cells, 51% of its 81.5 um square die. Outside test mode it draws mostly
+leakage (1.88 uW of the 2.19 uW at the slow corner), the rest being the clock gate's input on the running
+carrier, which is small beside the channel's 10.0 to 12.1 uW from the rail. The power in test mode takes
+the tool's default switching activity at 13.56 MHz, not a simulated workload.
+
+.. image:: selftest_layout.png
+   :width: 40%
+
+10. Tester procedure
+--------------------
+
+The channel is tested in two steps: a forced DC step on TIN gives the falling trip point, and a pulse test
+read from the self-test counter shows that real pauses are detected and timed. In test mode the test mux
+connects TIN to VB, the filter's reference, and FMI to FMI_PAD. A step on TIN moves VB at once while A
+follows it with the filter's time constant, so the step appears at the comparator as a filter lead
+A - VB of minus the step, which then decays.
+
+10.1 Entering and leaving test mode
+'''''''''''''''''''''''''''''''''''
+
+TIN must be at 0.4 V when TEST_EN rises. Entry can still leave one false pause while the filter settles,
+so the counter is cleared once FMI_PAD has been high for 100 us. To leave test mode, TIN is raised to 1.4 V,
+which holds FMI low until A has followed it (up to about 250 us on silicon), and TEST_EN is lowered once
+FMI_PAD is high again. Leaving with TIN below VBI instead gives a false pause of 120 to 180 us on FMI. The
+counter must therefore be read before TIN is raised, since the rise of TIN is itself counted as a pause.
+
+10.2 Trip point by a forced DC step
+'''''''''''''''''''''''''''''''''''
+
+1. Apply VDD and IREF with no field. Set TIN to 0.4 V and raise TEST_EN.
+2. Wait 600 us, over ten of the longest filter time constants on silicon, with FMI_PAD high.
+3. Step TIN up by S from 0.4 V with an edge under 1 us and hold it for 300 us. If FMI_PAD falls, S is past
+   the falling trip. Return TIN to 0.4 V and wait 300 us before the next step.
+4. Raise S from 6 mV in 0.5 mV steps. The smallest S that sets FMI_PAD low is the falling trip at the
+   filter output, and every larger S must set it low too.
+
+The specification's 5 to 30 mV at the comparator input is 5.04 to 30.2 mV of step through the follower gain
+of 0.993. The tester_step bench runs this sequence and finds 11.0, 12.0 and 10.0 mV at tt, ss and ff (last
+CI run), which is 0.65 to 0.87 mV above the trip bench's figure referred to the filter output: the lead
+decays while the comparator answers a small overdrive, and the 0.5 mV resolution adds up to 0.5 mV more.
+Allowing 1.4 mV for both, a part whose step reads 6.5 to 30.2 mV meets the specification's row.
+
+10.3 Pulse test from the counter
+''''''''''''''''''''''''''''''''
+
+1. Apply the weak field (2.0 V peak at the antenna), whose carrier clocks the counter. Set TIN to 0.4 V,
+   raise TEST_EN and wait 600 us.
+2. Pulse CLEAR high for at least 1 us once FMI_PAD has been high for 100 us.
+3. Send a burst of four pauses at 10% ASK with 25 or 50 mV of modulation at the antenna, at 1-out-of-4
+   spacing with the symbols 00, 11, 00 and 01. The burst holds the shortest gap between pauses (9.44 us)
+   and a long one (122.7 us).
+4. Read the counter while TIN is still at 0.4 V. It must hold 4 pauses, and the shortest and the longest
+   width must lie within 108 to 148 carrier cycles, which is 9.44 +- 1.5 us at 13.56 MHz. The synchroniser
+   delays both edges of FMI alike, so it moves a width by one cycle at most.
+5. Leave test mode as in section 10.1.
+
+The logic bench runs this sequence on the channel model with a 50 mV burst and reads 4 pauses and widths of
+125 to 132 cycles (last CI run).
+
+11. Layout
+----------
+
+CORE is drawn in Magic by layout/core.tcl with the kit's device generators. The picture below shows, from
+left to right, the filter (four 25 um MIM units and the res_xhigh_po snake), the follower pair over its
+interdigitated current sources, and the comparator with its common-centroid input pair and dummies and the
+offset resistors beside the INN-side source. Its cell areas are 4972 um2 (hpf), 2841 um2 (follower_pair)
+and 2314 um2 (comparator). The picture is drawn by `make plot` (layout/plot.py with KLayout) from the GDS
+that `make layout` writes. The limiter, rectifier, bias and test mux are not drawn.
+
+.. image:: core_layout.png
+   :width: 90%
+
+The burst of the 25 mV frame at tt_1v80_27C with the extracted core is plotted below: the antenna, ENV, the
+comparator input and FMI. It is drawn by `make demo` (nutask/plot.py) from a `signoff sim` run of frame25
+with the current design, which gave the same figures as the CI run (shortest low 8.23 us, 23.51 mV).
+
+.. image:: frame25_tt.png
+   :width: 90%
+
+12. Open items
+--------------
+
+signoff/pending, which CI prints, holds what is not met. At the last CI run it held only items of the
+project's own, outside the specification's rows, and both configurations gave SIGNOFF PASS.
+
+The open item at the last change of this datasheet is given in the table below.
+
+==============================  ==========================================================================
+item                            state
+==============================  ==========================================================================
+crossings_frame50_carrier_ss    1.9853 V against the own bound of 1.984 V at ss_1v62_m20C_rc_low, outside CI
+==============================  ==========================================================================
+

@@ -8,9 +8,10 @@ revised limiter, from `make crossings CROSSING_JOBS=6`, which runs for each benc
 
     signoff sim crossings/crossings.toml BENCH --corner ss_1v98_m20C,ff_1v62_85C,ss_1v62_m20C_rc_low,ff_1v98_85C_rc_high --samples 0 -j 6 --out build/crossings/BENCH
 
-and leaves its log in build/crossings/BENCH.log. The target fails when any row is missed. The run took
-9 min 59 s of wall time and 37.6 min of CPU time on 8 cores. An earlier run with the first-cut limiter and
-the core on its schematics is summarised in section 5.3.
+and leaves its log in build/crossings/BENCH.log. The target fails when any row is missed. crossings.toml
+sets reltol 1e-4 for every bench (section 5.2). The run with `CROSSING_JOBS=5` took about 30 min of wall
+time on a machine shared with the model sweep; the earlier run at the default tolerance took 10 min. An earlier run with the first-cut limiter and
+the core on its schematics is summarised in section 5.4.
 
 ## 1. Corners
 
@@ -58,15 +59,15 @@ The figures are given in the tables below, each with the row that holds it. Rows
 
 | trip    | ss_1v98_m20C | ff_1v62_85C | ss_1v62_m20C_rc_low | ff_1v98_85C_rc_high | row, limit       | status |
 |---------|--------------|-------------|---------------------|---------------------|------------------|--------|
-| fall_mv | 11.204       | 9.065       | 8.569               | 11.859              | trip, 5 to 30 mV | met    |
-| rise_mv | 6.372        | 5.833       | 6.066               | 6.961               | none             |        |
-| hyst_mv | 4.832        | 3.232       | 2.503               | 4.898               | none             |        |
+| fall_mv | 11.189       | 9.087       | 8.587               | 11.886              | trip, 5 to 30 mV | met    |
+| rise_mv | 6.365        | 5.809       | 6.082               | 6.964               | none             |        |
+| hyst_mv | 4.824        | 3.279       | 2.505               | 4.922               | none             |        |
 
 | delay    | ss_1v98_m20C | ff_1v62_85C | ss_1v62_m20C_rc_low | ff_1v98_85C_rc_high | row, limit                  | status |
 |----------|--------------|-------------|---------------------|---------------------|-----------------------------|--------|
-| fall_us  | 0.143        | 0.191       | 0.140               | 0.212               | delay_fall, at most 1 us    | met    |
-| rise_us  | 0.191        | 0.182       | 0.194               | 0.190               | delay_rise, at most 1 us    | met    |
-| fall3_us | 0.267        | 0.378       | 0.266               | 0.406               | delay_fall3, at most 0.5 us | met    |
+| fall_us  | 0.142        | 0.192       | 0.139               | 0.213               | delay_fall, at most 1 us    | met    |
+| rise_us  | 0.190        | 0.181       | 0.193               | 0.190               | delay_rise, at most 1 us    | met    |
+| fall3_us | 0.267        | 0.379       | 0.266               | 0.407               | delay_fall3, at most 0.5 us | met    |
 
 | testmux              | ss_1v98_m20C | ff_1v62_85C | ss_1v62_m20C_rc_low | ff_1v98_85C_rc_high | row, limit               | status |
 |----------------------|--------------|-------------|---------------------|---------------------|--------------------------|--------|
@@ -83,7 +84,7 @@ The figures are given in the tables below, each with the row that holds it. Rows
 
 | clamp and power  | ss_1v98_m20C | ff_1v62_85C | ss_1v62_m20C_rc_low | ff_1v98_85C_rc_high | row, limit           | status |
 |------------------|--------------|-------------|---------------------|---------------------|----------------------|--------|
-| clamp peak_v (V) | 3.558        | 3.013       | 3.205               | 3.383               | clamp, at most 3.6 V | met    |
+| clamp peak_v (V) | 3.553        | 3.015       | 3.200               | 3.373               | clamp, at most 3.6 V | met    |
 | power rail_uw    | 12.39        | 9.72        | 10.00               | 12.06               | power, at most 30 uW | met    |
 
 The power bench runs at 27 C at every corner, as its row asks, so only the process, the supply and the
@@ -93,35 +94,47 @@ passives of each crossing apply to it.
 |-------------|--------------|-------------|---------------------|---------------------|-----------------------------------|------------------------|
 | pauses_seen | 4            | 4           | 4                   | 4                   | frame50_pauses, at least 4        | met                    |
 | fmi_lows    | 4            | 4           | 4                   | 4                   | frame50_lows, at most 4           | met                    |
-| low_min_us  | 9.457        | 9.143       | 9.257               | 9.286               | frame50_low_min, at least 7.94 us | met                    |
-| low_max_us  | 10.220       | 10.024      | 10.026              | 10.068              | frame50_low_max, at most 10.94 us | met                    |
-| mod_mv      | 46.85        | 46.37       | 44.77               | 46.67               | frame50_mod, at most 50 mV        | met                    |
+| low_min_us  | 9.388        | 9.068       | 9.274               | 9.290               | frame50_low_min, at least 7.94 us | met                    |
+| low_max_us  | 10.186       | 9.966       | 10.048              | 10.146              | frame50_low_max, at most 10.94 us | met                    |
+| mod_mv      | 47.67        | 46.67       | 48.73               | 47.07               | frame50_mod, at most 50 mV        | met                    |
 | idle_edges  | 0            | 0           | 0                   | 0                   | frame50_idle, at most 0           | met                    |
-| carrier_v   | 1.965        | 1.947       | 1.964               | 1.946               | frame50_carrier_*, 1.878 to 1.984 V | met                  |
-| settle_mv   | 1.074        | 0.088       | 0.075               | 0.173               | frame50_settled, at most 1 mV     | missed at ss_1v98_m20C |
+| carrier_v   | 1.983        | 1.971       | 1.985               | 1.964               | frame50_carrier_*, 1.878 to 1.984 V | missed by frame50_carrier_ss at ss_1v62_m20C_rc_low |
+| settle_mv   | 0.137        | 0.110       | 0.095               | 0.113               | frame50_settled, at most 1 mV     | met                    |
 
 ## 5. Misses and what became of them
 
 ### 5.1 Clamp at ss 1.98 V -20 C
 
-The clamp row is met at every crossing. The worst figure, 3.558 V at ss_1v98_m20C, leaves 42 mV, because
+The clamp row is met at every crossing. The worst figure, 3.553 V at ss_1v98_m20C, leaves 47 mV, because
 the sense threshold of the limiter rises with VDD. The case is kept as the own row clamp_high_supply (the
 ss corner run at 1.98 V). The held threshold at ff 1.62 V 85 C, 2.31 V against at least 2.2 V, is kept as
 the own row limiter_held_threshold_low_supply.
 
 ### 5.2 Filter lead at ss_1v98_m20C
 
-frame50_settled reads 1.074 mV at ss_1v98_m20C against its own 1 mV limit. The lead follows the filter's
-time constant to 250 us (32.5 mV at 150 us, 3.27 mV at 250 us) and then lingers. ENV itself moves by about
-2 mV between 250 and 400 us (5 us means of 887.3, 889.1, 888.7 and 887.6 mV at 250, 300, 350 and 400 us,
-read from that run's frame.txt), with the antenna's peak moving by 2 to 3 mV. The locked ss corner at 1.62 V
-shows the same wander of the antenna and of ENV (frame50, `signoff sim signoff/nutask.toml frame50`), where it
-happened to leave 0.20 mV at 350 us. With the weak field the limiter draws no current, so the loop is not the
-source. The limiter step bench showed the same millivolt wander of ENV with the default tolerance, which fell
-to 0.1 mV with reltol tightened to 1e-4, so a numerical origin in the rectifier's peak charge is likely. This
-has not been run with the tighter tolerance on frame50, and the case is listed in signoff/pending.
+At the default tolerance, frame50_settled read 1.074 mV at ss_1v98_m20C against its own 1 mV limit. The
+lead followed the filter's time constant to 250 us (32.5 mV at 150 us, 3.27 mV at 250 us) and then
+lingered, because ENV moved by about 2 mV between 250 and 400 us (5 us means of 887.3, 889.1, 888.7 and
+887.6 mV at 250, 300, 350 and 400 us) with the limiter drawing no current. The limiter step bench had shown
+the same millivolt wander of ENV at the default tolerance, which fell to 0.1 mV with reltol 1e-4. frame50 at
+ss_1v98_m20C was therefore run again with reltol 1e-4 (a scratch configuration that includes crossings.toml
+and sets the option), and the lead at 350 us read 0.137 mV. The wander was numerical. crossings.toml now
+sets reltol 1e-4 for every bench, and the whole crossing run above was made that way.
 
-### 5.3 First run, with the first-cut limiter
+### 5.3 Carrier level at ss_1v62_m20C_rc_low
+
+With reltol 1e-4 the weak-field carrier comes out higher than at the default tolerance (1.983 V against
+1.965 V at ss_1v98_m20C), and at ss_1v62_m20C_rc_low it reads 1.9853 V, 1.3 mV above the upper bound of
+frame50_carrier_ss (1.984 V, 3% above 1.9265 V, the level with the limiter removed at ss_1v62_m20C at the
+default tolerance). The row exists to show that the limiter does not compress the weak field, which would
+lower the level. frame50 with the limiter's instance removed, in a scratch copy and with reltol 1e-4, gives
+1.9065 V at ss_1v62_m20C_rc_low and 1.9061 V at ss_1v62_m20C, so the level with the limiter is 4% higher,
+not lower. The coil is tuned with the channel's capacitance counted, and removing the limiter removes its
+share of the tank's capacitance, which detunes the coil. The references of the three carrier rows were
+taken that way too, so the rows bound the level in both directions against a detuned tank. The miss is
+listed in signoff/pending; the row and its bounds are kept.
+
+### 5.4 First run, with the first-cut limiter
 
 The first run of `make crossings` used the first-cut limiter and the core on its schematics. It missed the
 clamp row at every crossing (6.40 to 7.80 V), as at the locked corners, and frame50_settled at
@@ -132,8 +145,8 @@ weak field, and the lead there is now 0.17 mV.
 
 ## 6. Margins without a row
 
-The hysteresis is the drop across a resistor that FMI switches, and it is smallest where res is low: 3.23 mV
+The hysteresis is the drop across a resistor that FMI switches, and it is smallest where res is low: 3.28 mV
 at ff_1v62_85C and 2.50 mV at ss_1v62_m20C_rc_low, against about 3.5 to 4.2 mV at the locked corners. The
-falling trip at those two crossings is still 9.07 and 8.57 mV. fall3_us at ff_1v98_85C_rc_high is 0.406 us,
+falling trip at those two crossings is still 9.09 and 8.59 mV. fall3_us at ff_1v98_85C_rc_high is 0.407 us,
 within 19% of its 0.5 us limit. The two edges in entry_edges_tin_high and exit_edges_tin_low are the false
 pause of a wrong-order test-mode step, which the tester procedure avoids.
