@@ -98,7 +98,10 @@ is listed in signoff/pending.
        res_high_po all of it, and the comparator's offset resistors give 25.7 to 28.4 uV rms at the input.
        kT/C of 26.4 to 31.5 uV rms is added by hand, and the falling trip is 40 to 69 times the total.
        Drift by hand (datasheet, section 5): RC of 48.7 us at ss -20 C and 22.0 us at ff 85 C on silicon,
-       against 43.6 and 25.7 us simulated, so the slow corner leaves the plan's 46 us by 2.7 us.
+       against 43.6 and 25.7 us simulated, so the slow corner leaves the plan's 46 us by 2.7 us. A scratch
+       run at ss with the resistor 11.75% longer meets every frame row, with the filter lead at 350 us at
+       0.38 mV (weak field) and 0.97 mV (strong field) against the own 1 mV; the model sweep with the
+       silicon RC passes every frame.
 
 2. Second review
 ----------------

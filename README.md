@@ -30,8 +30,10 @@ thresholds come from the same kind of device and track over corners (notes/limit
 
 CORE (filter, followers and comparator) is drawn in Magic and extracted, and every bench of the channel
 simulates it from its layout. The limiter, rectifier, bias and test mux are simulated from their
-schematics. The Verilog-A model, the self-test counter, the noise estimate and the datasheet are not built
-yet. What is open is listed in signoff/pending, which CI prints.
+schematics. A Verilog-A model of the channel takes its parameters from block runs at each corner and
+carries the long records, a self-test counter clocked by the carrier counts and times the pauses in test
+mode, and the datasheet (doc/datasheet.rst) gives every figure with the tester procedure. What is open is
+listed in signoff/pending, which CI prints.
 
 ## 1. Results
 
@@ -62,7 +64,10 @@ simulated from their schematics with junction areas and estimated wire loads; si
 | delay_rise (10 mV overdrive) | at most 1 us | 0.182 to 0.195 us | ss | met |
 | clamp (both carrier polarities) | at most 3.6 V | 3.19 to 3.38 V | ff | met |
 | power (27 C) | at most 30 uW | 10.0 to 12.1 uW | ff_1v98_85C, run at 27 C | met |
-| model_trip, logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built | | pending |
+| model_trip (model against the channel at A - VB) | at most 3 mV | 0.065 to 0.097 mV | ss | met |
+| logic_bench, logic_reset | no failure, no unknown | 0, 0 | tt only | met |
+| flow_setup, flow_hold (slow and fast Liberty, 5% derate) | at least 0 ns | 21.48 ns, 0.104 ns | fast, for hold | met |
+| flow_route | no violation | 0 | | met |
 | frame20_pauses (stretch) | 4 of 4 | 4 | tt only | met |
 
 The project's own rows are in the next table, from the same run.
@@ -86,6 +91,10 @@ The project's own rows are in the next table, from the same run.
 | limiter_gate_idle, limiter_fast_idle (no field) | at most 50 mV | under 1e-10 mV | | met |
 | testmux_entry (TIN at 0.4 V) | no edge | 0 | tt | met |
 | testmux_exit (TIN at 1.4 V) | no edge | 0 | tt | met |
+| tester_step_trip (tester's DC step search at A - VB) | 5.04 to 30.2 mV | 10.0 to 12.0 mV | ff | met |
+| tester_step_misses, tester_step_rest | none | 0, 0 | | met |
+| noise_margin (falling trip over input noise with kT/C) | at least 7.5 sigma | 40.5 to 69.1 | ff | met |
+| noise_offset_resistors (their input-referred noise) | at least 1 uV | 25.7 to 28.4 uV | ff | met |
 
 limiter_step also prints the settling of ENV to within 1 mV after each drive step: 2.6 to 3.6 us after the
 +10% step and 36.6 to 46.5 us after the -10% step, where G follows at the bleed's rate.
@@ -101,11 +110,13 @@ follower_pair and comparator, and the rows in the table below, each on its block
 | follower_gain | at least 0.95 | 0.993 to 0.994 | met |
 | comparator_delay (10 mV overdrive, falling) | at most 1 us | 0.155 to 0.195 us | met |
 
-The planted fault F1, the offset resistors moved into the other source leg of the comparator (in its
-schematic and in its layout), is caught by the trip row, and F3, the offset resistor routed to the wrong
-source in the layout alone, is caught by LVS. The verdict of the channel's run is SIGNOFF OPEN: everything
-that failed is on the pending list (the model, the counter and its flow), and the channel is not signed off.
-CI took 20 min 20 s of wall time on 8 cores.
+The planted faults are all caught in the same run. F1, the offset resistors moved into the other source
+leg of the comparator (in its schematic and in its layout), is caught by the trip row (-10.19 to -6.83 mV).
+F2, the INN follower's current source at half width (schematic and layout), is caught by model_trip (31.8
+to 40.4 mV). F3, the offset resistor routed to the wrong source in the layout alone, is caught by LVS, and
+F4, the width counter left running across pauses, by the logic bench (2 failures). Both configurations end
+with SIGNOFF PASS. The only open item, outside CI, is a carrier-level row at one crossing corner
+(signoff/pending and notes/crossings.md). CI took 19 min 58 s of wall time on 8 cores.
 
 ## 2. Pins
 
@@ -190,11 +201,16 @@ The table below gives the time of one run of each bench at one corner.
 | testmux          | about 5 s               | 1.3 ms, no carrier                  |
 | limiter_dc       | under 1 s               | DC sweep of LA                      |
 | limiter_step     | about 11 min            | 670 us, 1 ns steps, reltol 1e-4     |
+| tester_step      | about 14 s              | 12.6 ms, no carrier, 20 steps of TIN |
+| noise            | about 10 s              | slow ramp, AC and .noise            |
+| model            | about 10 s              | block runs, channel and model ramps |
+| logic            | about 20 s              | reset test; 740 us of carrier with d_cosim, no corner |
+| flow             | about 1.9 min           | the ORFS flow on two threads, no corner |
 | hpf_corner, follower_offset, comparator_delay | 0.2 s, 0.3 s, 1.3 s | core blocks alone (signoff/core.toml) |
 
 Each time is the wall time of one `signoff sim` run on one thread on a shared 8-core machine, so it is
-approximate. The trip row also runs 30 mismatch samples at each corner. `make crossings` took 10 min of wall
-time with six runs at a time.
+approximate. The trip row also runs 30 mismatch samples at each corner. `make crossings` took 22 min
+of wall time with five runs at a time and reltol 1e-4, and `make sweep` about 3 min with three.
 
 ![Drawn core: filter, follower pair and comparator](doc/core_layout.png)
 
@@ -207,5 +223,10 @@ its common-centroid input pair and the offset resistors beside the INN-side sour
 
 The plot shows the burst of the 25 mV frame at tt_1v80_27C with the extracted core: the antenna, ENV, the
 comparator input and FMI. It was drawn by `make demo`'s plot step (nutask.plot) from a `signoff sim` run of
-frame25 before the comparator's OUT1 clamp was added (shortest low 8.22 us, modulation 23.57 mV, against
-8.23 us and 23.51 mV in CI).
+frame25 with the current design (shortest low 8.23 us, modulation 23.51 mV, as in CI).
+
+![Falling trip over corners and mismatch samples](doc/trip_spread.png)
+
+The falling trip of every mismatch sample of the CI run, drawn by `make trip-plot` (nutask/plot_trip.py)
+from that run's values. The model sweep (doc/model_sweep.png, doc/model_sweep.rst) and the routed counter
+(doc/selftest_layout.png, `make plot-selftest`) are shown in the datasheet.

@@ -9,8 +9,8 @@ revised limiter, from `make crossings CROSSING_JOBS=6`, which runs for each benc
     signoff sim crossings/crossings.toml BENCH --corner ss_1v98_m20C,ff_1v62_85C,ss_1v62_m20C_rc_low,ff_1v98_85C_rc_high --samples 0 -j 6 --out build/crossings/BENCH
 
 and leaves its log in build/crossings/BENCH.log. The target fails when any row is missed. crossings.toml
-sets reltol 1e-4 for every bench (section 5.2). The run with `CROSSING_JOBS=5` took about 30 min of wall
-time on a machine shared with the model sweep; the earlier run at the default tolerance took 10 min. An earlier run with the first-cut limiter and
+sets reltol 1e-4 for every bench (section 5.2). The run with `CROSSING_JOBS=5` took 22 min of wall time
+on a machine shared with the model sweep; the earlier run at the default tolerance took 10 min. An earlier run with the first-cut limiter and
 the core on its schematics is summarised in section 5.4.
 
 ## 1. Corners
