@@ -8,6 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
+from nutask.wrdata import read_text
+
 REGISTERS   = ("pauses", "last", "shortest", "longest")
 RESET       = {"pauses": 0, "last": 0, "shortest": 255, "longest": 0}
 PINS        = ("carrier", "gated", "cut", "test_en_d", "clear_d", "tin_d")
@@ -54,12 +56,7 @@ def _value(text, path, line_number):
 
 def read_vcd(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise LogicError(f"{path}: no such file") from None
-    except OSError as error:
-        raise LogicError(f"{path}: cannot read ({error.strerror})") from None
+    text = read_text(path, LogicError)
 
     scale = None
     names = {}

@@ -9,7 +9,7 @@ import re
 import sys
 from pathlib import Path
 
-from nutask.wrdata import DataError
+from nutask.wrdata import DataError, read_text
 
 BOLTZMANN   = 1.380649e-23
 FILTER_CAP  = 5e-12        # four 25 um x 25 um MIM units on A
@@ -24,15 +24,6 @@ ASSIGNMENT  = re.compile(r"^\s*([A-Za-z_][\w.\-]*)\s*=\s*(\S+)\s*$")
 # ------------------------------------------------------------------------------
 # Reading
 # ------------------------------------------------------------------------------
-
-def read_text(path):
-    try:
-        return Path(path).read_text()
-    except FileNotFoundError:
-        raise DataError(f"{path}: no such file") from None
-    except OSError as error:
-        raise DataError(f"{path}: cannot read ({error.strerror})") from None
-
 
 # ngspice's print gives one "name = value" a line; later lines win, as in the log.
 def assignments(text):

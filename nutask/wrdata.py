@@ -33,14 +33,20 @@ def _is_number(text):
     return True
 
 
-def read_columns(path, columns):
+# Every reader of the package fails alike on a missing or unreadable file.
+def read_text(path, error=DataError):
     path = Path(path)
     try:
-        text = path.read_text()
+        return path.read_text()
     except FileNotFoundError:
-        raise DataError(f"{path}: no such file") from None
-    except OSError as error:
-        raise DataError(f"{path}: cannot read ({error.strerror})") from None
+        raise error(f"{path}: no such file") from None
+    except OSError as failure:
+        raise error(f"{path}: cannot read ({failure.strerror})") from None
+
+
+def read_columns(path, columns):
+    path = Path(path)
+    text = read_text(path)
 
     lines = text.splitlines()
     first = next((number for number, line in enumerate(lines) if line.strip()), None)

@@ -70,22 +70,16 @@ def test_missing_folder_fails(tmp_path):
     assert "no such file" in result.stderr
 
 
-def test_missing_figure_fails(tmp_path):
+@pytest.mark.parametrize("old, new, message", [
+    ("gain ", "gain_typo ", "no gain"),
+    ("8.000000e+00", "8.0e+0x", "not a number"),
+])
+def test_bad_figure_fails(tmp_path, old, new, message):
     shutil.copy(CASES / "noise_totals.txt", tmp_path)
-    text = (CASES / "run.log").read_text().replace("gain ", "gain_typo ")
-    (tmp_path / "run.log").write_text(text)
+    (tmp_path / "run.log").write_text((CASES / "run.log").read_text().replace(old, new))
     result = run(tmp_path)
     assert result.returncode != 0
-    assert "gain" in result.stderr
-
-
-def test_garbled_figure_fails(tmp_path):
-    shutil.copy(CASES / "noise_totals.txt", tmp_path)
-    text = (CASES / "run.log").read_text().replace("8.000000e+00", "8.0e+0x")
-    (tmp_path / "run.log").write_text(text)
-    result = run(tmp_path)
-    assert result.returncode != 0
-    assert "not a number" in result.stderr
+    assert message in result.stderr
 
 
 def test_no_resistor_fails():
