@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON   ?= python3
 PYTHON_EXE ?= $(PYTHON)
-BLOCKS   := limiter rectifier bias hpf follower_pair comparator testmux
+BLOCKS   := limiter rectifier bias hpf follower_pair comparator testmux release
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 DRAWN    := hpf follower_pair comparator
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)

@@ -15,6 +15,9 @@ xbias      VDD VSS IREF NB5 NBIAS PBIAS VBI     bias
 xtestmux   TEST_EN TIN VBI VB FMI FMI_PAD VDD VSS testmux
 
 * filter, followers and comparator
-xcore      ENV VB FMI PBIAS NBIAS VDD VSS       core
+xcore      ENV VB CMP PBIAS NBIAS VDD VSS       core
+
+* deep pauses: both edges from the fast envelope, FMI latch
+xrelease   LA LB CMP FMI NB5 PBIAS VDD VSS      release
 
 .ends nutask
