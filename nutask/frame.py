@@ -16,6 +16,8 @@ FILE_NAME      = "frame.txt"
 DIP_FLOOR      = 1e-6      # smallest drive dip taken as modulation
 REGION_LEVEL   = 0.1       # dip fraction that bounds a pause region
 FLAT_LEVEL     = 0.9       # dip fraction that marks a pause's flat part
+FULL_LEVEL     = 1e-3      # drive floor, fraction of its full level, of a full pause
+QUIET_SHARE    = 0.05      # antenna left in a full pause, fraction of the carrier
 MIN_HALF_CYCLE = 4         # samples in a carrier half cycle
 MIN_PEAKS      = 10        # carrier peaks needed in each amplitude window
 PEAK_SHARE     = 0.5       # and this share of the half cycles there
@@ -31,6 +33,11 @@ class Pause:
     outer_start: float     # drive leaves its full level
     flat_start: float
     flat_end: float
+    zero: tuple = None     # drive at zero, a full pause only
+
+    @property
+    def full(self):
+        return self.zero is not None
 
 
 # ------------------------------------------------------------------------------
@@ -78,11 +85,13 @@ def find_pauses(time, drive, after):
         fall = start + int(np.flatnonzero(dip[start:bottom + 1] >= half)[0])
         rise = bottom + int(np.flatnonzero(dip[bottom:stop] >= half)[-1])
         flat = start + np.flatnonzero(region >= FLAT_LEVEL * dip[bottom])
+        zero = start + np.flatnonzero(drive[start:stop] <= FULL_LEVEL * abs(full))
         pauses.append(Pause(start=_crossing(time, dip, fall - 1, half),
                             end=_crossing(time, dip, rise, half),
                             outer_start=float(time[start]),
                             flat_start=float(time[flat[0]]),
-                            flat_end=float(time[flat[-1]])))
+                            flat_end=float(time[flat[-1]]),
+                            zero=(float(time[zero[0]]), float(time[zero[-1]])) if zero.size else None))
     return pauses
 
 
@@ -110,15 +119,32 @@ def low_pulses(time, fmi, threshold):
     return begins, ends
 
 
-def count_seen(pauses, begins, ends, late):
+def match_pulses(pauses, begins, ends, late):
+    # index of the low pulse that shows each pause, or None
     used = np.zeros(begins.size, dtype=bool)
-    seen = 0
+    matches = []
     for pause in pauses:
         overlap = ~used & (begins <= pause.end + late) & (ends >= pause.start)
         if overlap.any():
-            used[np.flatnonzero(overlap)[0]] = True
-            seen += 1
-    return seen
+            index = int(np.flatnonzero(overlap)[0])
+            used[index] = True
+            matches.append(index)
+        else:
+            matches.append(None)
+    return matches
+
+
+def pause_edges(pauses, begins, ends, matches, low_first, low_last):
+    # FMI fall and rise less the drive's half-depth points, in us
+    figures = {}
+    for number, (pause, index) in enumerate(zip(pauses, matches), 1):
+        if index is None:
+            continue
+        if not (low_first and index == 0):
+            figures[f"fall{number}_us"] = float(begins[index] - pause.start) * 1e6
+        if not (low_last and index == begins.size - 1):
+            figures[f"rise{number}_us"] = float(ends[index] - pause.end) * 1e6
+    return figures
 
 
 # ------------------------------------------------------------------------------
@@ -170,12 +196,30 @@ def window_amplitude(path, peaks, start, stop, what):
     return float(np.median(amplitudes[inside]))
 
 
+def pause_depth(path, time, antenna, peaks, level, pause, number):
+    if not pause.full:
+        return level - window_amplitude(path, peaks, pause.flat_start, pause.flat_end,
+                                        f"during pause {number}")
+
+    # A full pause leaves no carrier to measure, so its depth is the whole carrier
+    # level. The coil must have rung down by the second half of the time the drive
+    # sits at zero, or the drive does not belong to this antenna.
+    begin, end = pause.zero
+    quiet = (time >= (begin + end) / 2) & (time <= end)
+    residue = float(np.abs(antenna[quiet]).max())
+    if residue > QUIET_SHARE * level:
+        raise FrameError(f"{path}: drive falls to zero in pause {number}, but the antenna still reaches "
+                         f"{residue:.4f} V from {(begin + end) / 2 * 1e6:.2f} to {end * 1e6:.2f} us "
+                         f"(at most {QUIET_SHARE * level:.4f} V)")
+    return level
+
+
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
 def measure(path, frame, pauses_expected, depth="largest", startup=(0.0, 350e-6), idle=(350e-6, 450e-6),
-            vdd=None, late=3e-6, tail=20e-6, reference=20e-6, log=None):
+            vdd=None, late=3e-6, tail=20e-6, reference=20e-6, edges=False, log=None):
     time, drive, fmi, antenna = (frame[name] for name in COLUMNS)
     check_samples(path, time, min(startup[0], idle[0]), max(startup[1], idle[1]))
 
@@ -195,10 +239,11 @@ def measure(path, frame, pauses_expected, depth="largest", startup=(0.0, 350e-6)
 
     # FMI
     threshold = vdd / 2 if vdd is not None else float(fmi.max()) / 2
-    edges, _, _, _ = fmi_edges(time, fmi, threshold)
+    crossings, _, low_first, low_last = fmi_edges(time, fmi, threshold)
     begins, ends = low_pulses(time, fmi, threshold)
     in_burst = (begins >= burst[0]) & (begins <= burst[1])
     widths = ends[in_burst] - begins[in_burst]
+    matches = match_pulses(pauses, begins, ends, late)
 
     # Modulation
     peaks = carrier_peaks(path, time, antenna)
@@ -207,20 +252,20 @@ def measure(path, frame, pauses_expected, depth="largest", startup=(0.0, 350e-6)
         raise FrameError(f"{path}: too short (the reference window starts at "
                          f"{(first - reference) * 1e6:.2f} us, before the data)")
     level = window_amplitude(path, peaks, first - reference, first, "before the first pause")
-    depths = [level - window_amplitude(path, peaks, pause.flat_start, pause.flat_end,
-                                       f"during pause {number}")
+    depths = [pause_depth(path, time, antenna, peaks, level, pause, number)
               for number, pause in enumerate(pauses, 1)]
 
     if log is not None:
         print(f"frame: {path}, FMI threshold {threshold:.3f} V, carrier {level:.4f} V peak", file=log)
         for number, (pause, depth_v) in enumerate(zip(pauses, depths), 1):
+            kind = ", full pause at the carrier level" if pause.full else ""
             print(f"frame: pause {number} from {pause.start * 1e6:.3f} to {pause.end * 1e6:.3f} us, "
-                  f"depth {depth_v * 1e3:.2f} mV", file=log)
+                  f"depth {depth_v * 1e3:.2f} mV{kind}", file=log)
         for begin, end in zip(begins[in_burst], ends[in_burst]):
             print(f"frame: FMI low from {begin * 1e6:.3f} to {end * 1e6:.3f} us", file=log)
 
     figures = {
-        "pauses_seen":   count_seen(pauses, begins, ends, late),
+        "pauses_seen":   sum(index is not None for index in matches),
         "fmi_lows":      int(in_burst.sum()),
     }
     if widths.size:
@@ -228,8 +273,10 @@ def measure(path, frame, pauses_expected, depth="largest", startup=(0.0, 350e-6)
         figures["low_max_us"] = float(widths.max()) * 1e6
     figures["mod_mv"] = (max(depths) if depth == "largest" else min(depths)) * 1e3
     figures["carrier_v"] = level
-    figures["idle_edges"] = int(((edges >= idle[0]) & (edges <= idle[1])).sum())
-    figures["startup_edges"] = int(((edges >= startup[0]) & (edges <= startup[1])).sum())
+    figures["idle_edges"] = int(((crossings >= idle[0]) & (crossings <= idle[1])).sum())
+    figures["startup_edges"] = int(((crossings >= startup[0]) & (crossings <= startup[1])).sum())
+    if edges:
+        figures.update(pause_edges(pauses, begins, ends, matches, low_first, low_last))
     return figures
 
 
@@ -267,6 +314,8 @@ def parse(argv):
     parser.add_argument("--tail", type=float, default=20e-6, help="burst window after the last pause, s")
     parser.add_argument("--reference", type=float, default=20e-6,
                         help="carrier reference window before the first pause, s")
+    parser.add_argument("--edges", action="store_true",
+                        help="print each pause's FMI fall and rise against the drive's half-depth points")
     return parser.parse_args(argv)
 
 
@@ -283,7 +332,8 @@ def main(argv=None):
         if options.pauses < 1:
             raise FrameError("--pauses must be at least 1")
         figures = measure(path, read_frame(path), options.pauses, options.depth, tuple(options.startup),
-                          tuple(options.idle), vdd, options.late, options.tail, options.reference, log=sys.stderr)
+                          tuple(options.idle), vdd, options.late, options.tail, options.reference,
+                          options.edges, log=sys.stderr)
     except FrameError as error:
         print(f"frame: error: {error}", file=sys.stderr)
         return 1

@@ -219,6 +219,174 @@ def test_deep_modulation():
 
 
 # ------------------------------------------------------------------------------
+# Deep and full pauses
+# ------------------------------------------------------------------------------
+
+# A full pause takes the whole carrier, so its drive falls to zero.
+FULL = PEAK
+
+
+@pytest.mark.parametrize("depths", [[FULL, 1.0, 0.6, 1.2], [1.2, 0.6, 1.0, FULL]])
+def test_full_pause_depth_is_the_carrier(depths):
+    frame = short(depths=depths)
+    assert run_short(frame, depth="largest")["mod_mv"] == pytest.approx(2500.0, abs=5)
+    assert run_short(frame, depth="smallest")["mod_mv"] == pytest.approx(600.0, abs=0.5)
+
+
+def test_full_pause_found_from_the_drive():
+    frame = short(depths=[FULL, 0.99 * FULL, 1.15, FULL])
+    pauses = find_pauses(frame["time"], frame["drive"], 30e-6)
+    assert [pause.full for pause in pauses] == [True, False, False, True]
+    assert [pause.start for pause in pauses] == pytest.approx(STARTS, abs=STEP)
+
+
+def test_full_pause_through_the_coil():
+    # The coil rings down through the pause, and the deep one sits a little
+    # short of its settled level, as the median over the flat part of a lag does.
+    frame = short(depths=[FULL, 1.1538, FULL, 1.1538], antenna_lag=0.70e-6)
+    assert run_short(frame, depth="largest")["mod_mv"] == pytest.approx(2500.0, abs=5)
+    assert run_short(frame, depth="smallest")["mod_mv"] == pytest.approx(1153.8, abs=5)
+
+
+def test_full_pause_with_carrier_left_fails():
+    frame = short(depths=[FULL] * 4)
+    frame["antenna"] = short(depths=[1.15] * 4)["antenna"]
+    with pytest.raises(FrameError, match="drive falls to zero in pause 1, but the antenna still reaches"):
+        run_short(frame)
+
+
+def test_full_pause_late_carrier_fails():
+    frame = short(depths=[FULL] * 4)
+    carrier = short(depths=[0.0] * 4)["antenna"]
+    tail = (frame["time"] > STARTS[2] + 6e-6) & (frame["time"] < STARTS[2] + 8e-6)
+    frame["antenna"] = np.where(tail, carrier, frame["antenna"])
+    with pytest.raises(FrameError, match="zero in pause 3"):
+        run_short(frame)
+
+
+def test_deep_pause_without_carrier_fails():
+    # Only a drive that falls to zero makes a full pause; a lost carrier in a
+    # 99% pause is still a missing window.
+    frame = short(depths=[1.15, 0.99 * FULL, 1.15, 1.15])
+    frame["antenna"] = np.where((frame["time"] > STARTS[1] + 0.5e-6) & (frame["time"] < STARTS[1] + 9e-6),
+                                0.0, frame["antenna"])
+    with pytest.raises(FrameError, match="no carrier during pause 2"):
+        run_short(frame)
+
+
+def test_full_pause_needs_a_reference_carrier():
+    frame = short(depths=[FULL] * 4)
+    frame["antenna"] = np.where((frame["time"] > 45e-6) & (frame["time"] < STARTS[0]), 0.0, frame["antenna"])
+    with pytest.raises(FrameError, match="no carrier before the first pause"):
+        run_short(frame)
+
+
+# ------------------------------------------------------------------------------
+# FMI edges against the drive
+# ------------------------------------------------------------------------------
+
+FALLS = (0.30e-6, 1.25e-6, -0.20e-6, 0.55e-6)
+RISES = (0.80e-6, 2.45e-6, -0.40e-6, 1.10e-6)
+
+
+def edge_lows(falls=FALLS, rises=RISES, starts=STARTS):
+    return [(start + fall, start + WIDTH + rise) for start, fall, rise in zip(starts, falls, rises)]
+
+
+def edge_figures(figures):
+    return {name: value for name, value in figures.items() if name[:4] in ("fall", "rise")}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_edges_against_half_depth(order):
+    falls, rises = FALLS[::order], RISES[::order]
+    figures = run_short(short(depths=[FULL, 1.15, FULL, 1.15], lows=edge_lows(falls, rises)), edges=True)
+    assert list(edge_figures(figures)) == ["fall1_us", "rise1_us", "fall2_us", "rise2_us", "fall3_us",
+                                           "rise3_us", "fall4_us", "rise4_us"]
+    for number in range(4):
+        assert figures[f"fall{number + 1}_us"] == pytest.approx(falls[number] * 1e6, abs=STEP * 1e6)
+        assert figures[f"rise{number + 1}_us"] == pytest.approx(rises[number] * 1e6, abs=STEP * 1e6)
+    widths = [WIDTH + rise - fall for fall, rise in zip(falls, rises)]
+    assert figures["low_min_us"] == pytest.approx(min(widths) * 1e6, abs=STEP * 1e6)
+    assert figures["low_max_us"] == pytest.approx(max(widths) * 1e6, abs=STEP * 1e6)
+
+
+def test_edges_only_when_asked():
+    figures = run_short(short(lows=edge_lows()))
+    assert edge_figures(figures) == {}
+
+
+def test_missed_pause_has_no_edges():
+    lows = [low for number, low in enumerate(edge_lows(), 1) if number != 3]
+    figures = run_short(short(lows=lows), edges=True)
+    assert figures["pauses_seen"] == 3
+    assert "fall3_us" not in figures and "rise3_us" not in figures
+    assert figures["fall4_us"] == pytest.approx(FALLS[3] * 1e6, abs=STEP * 1e6)
+    assert figures["rise4_us"] == pytest.approx(RISES[3] * 1e6, abs=STEP * 1e6)
+
+
+def test_merged_pulse_gives_one_pause_its_edges():
+    lows = edge_lows()
+    lows = [lows[0], (lows[1][0], lows[2][1]), lows[3]]
+    figures = run_short(short(lows=lows), edges=True)
+    assert figures["pauses_seen"] == 3
+    assert figures["fall2_us"] == pytest.approx(FALLS[1] * 1e6, abs=STEP * 1e6)
+    assert figures["rise2_us"] == pytest.approx((STARTS[2] - STARTS[1] + RISES[2]) * 1e6, abs=STEP * 1e6)
+    assert "fall3_us" not in figures and "rise3_us" not in figures
+
+
+def test_no_edge_at_the_ends_of_the_data():
+    lows = edge_lows()[1:3] + [(STARTS[3] + FALLS[3], None)]
+    until = STARTS[0] + WIDTH + RISES[0]
+    figures = run_short(short(lows=lows, start_low_until=until), edges=True)
+    assert figures["pauses_seen"] == 4
+    assert "fall1_us" not in figures and "rise4_us" not in figures
+    assert figures["rise1_us"] == pytest.approx(RISES[0] * 1e6, abs=STEP * 1e6)
+    assert figures["fall4_us"] == pytest.approx(FALLS[3] * 1e6, abs=STEP * 1e6)
+
+
+@pytest.fixture(scope="module")
+def deep_folder(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("deep")
+    lows = edge_lows(starts=FULL_STARTS)
+    write_frame(folder / "frame.txt", make_frame(FULL_STARTS, [FULL] * 4, lows, FULL_END, antenna_lag=0.70e-6))
+    return folder
+
+
+def test_deep_known_answer_from_command(deep_folder):
+    result = run_command("--pauses", "4", "--depth", "largest", "--edges", folder=deep_folder)
+    assert result.returncode == 0, result.stderr
+    assert [line.split(" = ")[0] for line in result.stdout.splitlines()] == [
+        "pauses_seen", "fmi_lows", "low_min_us", "low_max_us", "mod_mv", "carrier_v", "idle_edges",
+        "startup_edges", "fall1_us", "rise1_us", "fall2_us", "rise2_us", "fall3_us", "rise3_us", "fall4_us",
+        "rise4_us"]
+    figures = printed(result.stdout)
+    assert figures["pauses_seen"] == 4
+    assert figures["mod_mv"] == pytest.approx(2500.0, abs=5)
+    assert figures["fall3_us"] == pytest.approx(-0.2, abs=STEP * 1e6)
+    assert figures["rise2_us"] == pytest.approx(2.45, abs=STEP * 1e6)
+    assert "full pause" in result.stderr
+
+
+def test_deep_garbled_drive(deep_folder, tmp_path):
+    lines = (deep_folder / "frame.txt").read_text().splitlines()
+    row = int(round((FULL_STARTS[1] + 4e-6) / STEP)) + 1
+    fields = lines[row].split()
+    lines[row] = " ".join([fields[0], "nan", *fields[2:]])
+    (tmp_path / "frame.txt").write_text("\n".join(lines) + "\n")
+    message = failure(tmp_path, "--edges")
+    assert "frame.txt" in message and "not finite" in message
+
+
+def test_deep_truncated_in_a_pause(deep_folder, tmp_path):
+    lines = (deep_folder / "frame.txt").read_text().splitlines()
+    end = int(round((FULL_STARTS[3] + 5e-6) / STEP)) + 1
+    (tmp_path / "frame.txt").write_text("\n".join(lines[:end]) + "\n")
+    message = failure(tmp_path, "--edges")
+    assert "3 complete pauses" in message
+
+
+# ------------------------------------------------------------------------------
 # Missed pauses, extra pulses and idle edges
 # ------------------------------------------------------------------------------
 
