@@ -123,7 +123,8 @@ cfmis   FMIS 0 30f
 * ------------------------------------------------------------------------------
 
 .save v(DRIVEW) v(DRIVES) v(CMPW) v(CMPS) v(FMIW) v(FMIS) i(vrel)
-+ v(xrelw.deepb) v(xrelw.retx) v(xrels.deepb) v(xrels.retx)
++ v(xrelw.deepb) v(xrelw.retx) v(xrels.deepb) v(xrels.retx) v(xrelw.d) v(xrelw.vl) v(xrelw.vh)
++ v(xrels.d) v(xrels.vl) v(xrels.vh)
 
 .control
 set num_threads=1
@@ -131,6 +132,10 @@ set wr_singlescale
 set wr_vecnames
 tran 2n 215u 0 2n
 let rail = -i(vrel)
+let lag_low_weak = v(xrelw.d) - v(xrelw.vl)
+let lag_high_weak = v(xrelw.vh) - v(xrelw.d)
+let lag_low_strong = v(xrels.d) - v(xrels.vl)
+let lag_high_strong = v(xrels.vh) - v(xrels.d)
 let drive_weak = v(drivew)
 let drive_strong = v(drives)
 let cmp_weak = v(cmpw)
@@ -141,7 +146,7 @@ let deep_weak = v(xrelw.deepb)
 let deep_strong = v(xrels.deepb)
 let ret_weak = v(xrelw.retx)
 let ret_strong = v(xrels.retx)
-linearize drive_weak drive_strong cmp_weak cmp_strong fmi_weak fmi_strong deep_weak deep_strong ret_weak ret_strong rail
-wrdata release.txt drive_weak drive_strong cmp_weak cmp_strong fmi_weak fmi_strong deep_weak deep_strong ret_weak ret_strong rail
+linearize drive_weak drive_strong cmp_weak cmp_strong fmi_weak fmi_strong deep_weak deep_strong ret_weak ret_strong rail lag_low_weak lag_high_weak lag_low_strong lag_high_strong
+wrdata release.txt drive_weak drive_strong cmp_weak cmp_strong fmi_weak fmi_strong deep_weak deep_strong ret_weak ret_strong rail lag_low_weak lag_high_weak lag_low_strong lag_high_strong
 .endc
 .end

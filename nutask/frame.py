@@ -59,7 +59,10 @@ def _crossing(time, values, index, level):
     return float(time[index] + fraction * (time[index + 1] - time[index]))
 
 
-def find_pauses(time, drive, after):
+def find_pauses(time, drive, after, region=None):
+    # region: the dip, as a share of the full drive, that bounds a pause; by
+    # default a share of the largest dip, so that shallow dips among deep ones
+    # are passed over
     search = time >= after
     if not search.any():
         return []
@@ -70,7 +73,7 @@ def find_pauses(time, drive, after):
         return []
 
     # A region cut by the search start or by the end of the data is no pause.
-    inside = dip > REGION_LEVEL * largest
+    inside = dip > (REGION_LEVEL * largest if region is None else region * abs(full))
     change = np.diff(np.concatenate(([0], inside.astype(np.int8), [0])))
     starts = np.flatnonzero(change == 1)
     stops = np.flatnonzero(change == -1)

@@ -14,9 +14,12 @@ FILE_NAME   = "release.txt"
 LEVELS      = ("weak", "strong")
 SETTLE      = 30e-6       # field-on transient, not judged
 STEADY      = (40e-6, 55e-6)
+REGION      = 0.005       # drive dip that bounds a pause, so that 25 mV dips count
+QUIET_DIP   = 0.051       # up to 100 mV at the weak level: neither detector may act
 DEEP_DIP    = 0.3         # a pause of at least this drive depth must be taken by the path
 EDGE        = 0.5e-6      # drive edge, centred on each half-depth point
 RETURN_SPAN = 5e-6        # RET is looked for this long after a deep pause ends
+AHEAD       = 50e-9       # FMI rose ahead of the comparator if CMP is still low this long after
 
 ReleaseError = DataError
 
@@ -24,7 +27,7 @@ ReleaseError = DataError
 def columns():
     names = ["time", "rail"]
     for level in LEVELS:
-        names += [f"{kind}_{level}" for kind in ("drive", "cmp", "fmi", "deep", "ret")]
+        names += [f"{kind}_{level}" for kind in ("drive", "cmp", "fmi", "deep", "ret", "lag_low", "lag_high")]
     return names
 
 
@@ -46,7 +49,7 @@ def first_in(times, start, stop):
 def level_figures(path, data, level, threshold, log):
     time = data["time"]
     drive = data[f"drive_{level}"]
-    pauses = find_pauses(time, drive, SETTLE)
+    pauses = find_pauses(time, drive, SETTLE, REGION)
     if not pauses:
         raise ReleaseError(f"{path}: no pause in drive_{level}")
     full = float(np.median(drive[time > SETTLE]))
@@ -57,6 +60,7 @@ def level_figures(path, data, level, threshold, log):
                  + ((ret >= STEADY[0]) & (ret <= STEADY[1])).sum())
 
     shallow_events = 0
+    margins = []
     falls, rises, deep_count = [], [], 0
     for number, pause in enumerate(pauses, 1):
         inside = (time >= pause.flat_start) & (time <= pause.flat_end)
@@ -66,8 +70,14 @@ def level_figures(path, data, level, threshold, log):
         if depth < DEEP_DIP:
             events = int(((deep >= window[0]) & (deep <= window[1])).sum()
                          + ((ret >= window[0]) & (ret <= window[1])).sum())
-            shallow_events += events
-            print(f"release: {level} pause {number}, depth {depth:.4f}: {events} DEEP or RET events", file=log)
+            judged = depth <= QUIET_DIP
+            if judged:
+                shallow_events += events
+                span = (time >= window[0]) & (time <= window[1])
+                margins.append((float(data[f"lag_low_{level}"][span].min()),
+                                float(data[f"lag_high_{level}"][span].min())))
+            print(f"release: {level} pause {number}, depth {depth:.4f}: {events} DEEP or RET events"
+                  f"{'' if judged else ' (may act)'}", file=log)
             continue
         deep_count += 1
         fall = first_in(deep, pause.outer_start, pause.end)
@@ -80,7 +90,7 @@ def level_figures(path, data, level, threshold, log):
         rises.append(rise - pause.end)
         print(f"release: {level} pause {number}, depth {depth:.4f}: DEEP {falls[-1] * 1e6:+.3f} us after the "
               f"falling half-depth point, RET {rises[-1] * 1e6:+.3f} us after the rising one", file=log)
-    return pauses, steady, shallow_events, falls, rises, deep_count
+    return pauses, steady, shallow_events, margins, falls, rises, deep_count
 
 
 def fmi_figures(path, data, level, threshold, pauses):
@@ -89,7 +99,7 @@ def fmi_figures(path, data, level, threshold, pauses):
     late = times > SETTLE
     lows = int((falling & late).sum())
     rises = times[~falling & late]
-    cmp = np.interp(rises, time, data[f"cmp_{level}"])
+    cmp = np.interp(rises + AHEAD, time, data[f"cmp_{level}"])
     ahead = int((cmp < threshold).sum())
     return lows, ahead
 
@@ -103,10 +113,11 @@ def measure(path, data, vdd, log=None):
     check_samples(path, time, 0.0, STEADY[1])
     threshold = vdd / 2
     figures = {}
-    falls, rises, ahead_total, deep_total, steady_total, shallow_total = [], [], 0, 0, 0, 0
+    falls, rises, margins, ahead_total, deep_total, steady_total, shallow_total = [], [], [], 0, 0, 0, 0
     for level in LEVELS:
-        pauses, steady, shallow, level_falls, level_rises, deep_count = level_figures(
+        pauses, steady, shallow, level_margins, level_falls, level_rises, deep_count = level_figures(
             path, data, level, threshold, log)
+        margins += level_margins
         lows, ahead = fmi_figures(path, data, level, threshold, pauses)
         figures[f"pauses_{level}"] = len(pauses)
         figures[f"lows_{level}"] = lows
@@ -119,7 +130,17 @@ def measure(path, data, vdd, log=None):
     if not falls:
         raise ReleaseError(f"{path}: no pause of depth {DEEP_DIP} or more")
 
+    if not margins:
+        raise ReleaseError(f"{path}: no dip of at most {QUIET_DIP} of the drive")
+
+    # D against VL and VH: at rest, and the closest approach in the shallow dips
     window = (time >= STEADY[0]) & (time <= STEADY[1])
+    lag_low, lag_high = data["lag_low_weak"][window], data["lag_high_weak"][window]
+    figures["v_deep_mv"] = float(np.mean(lag_low)) * 1e3
+    figures["v_ret_mv"] = float(np.mean(lag_high)) * 1e3
+    figures["ripple_mv"] = float(np.ptp(lag_low)) * 1e3
+    figures["quiet_deep_margin_mv"] = min(low for low, _ in margins) * 1e3
+    figures["quiet_ret_margin_mv"] = min(high for _, high in margins) * 1e3
     figures["steady_events"] = steady_total
     figures["shallow_events"] = shallow_total
     figures["deep_pauses"] = deep_total
