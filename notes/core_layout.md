@@ -144,3 +144,37 @@ F1 now moves the offset resistors to the M1 source in both the schematic and the
 drawn the same way in both would, and its build remakes the layout (`make -B netlists layout`). LVS then
 passes, and the trip row catches the fault. In a patched copy, `signoff sim signoff/nutask.toml trip
 --samples 0` gave fall_mv of -8.72, -10.19 and -6.83 mV at tt_1v80_27C, ss_1v62_m20C and ff_1v98_85C.
+
+## 7. Follower rows that the drawn pair can move
+
+The first follower row read INP - INN with A at VB. Capacitance does not move a DC offset, and LVS already
+holds the drawn devices to the schematic's sizes, so the row read 0 mV on every layout. It is replaced by
+follower_lag, from benches/follower_step.sp: one 10 mV rise of VBI reaches VB through 50 kohm and A through
+the 6.3 Mohm filter resistor alone, and INP's step response is compared with INN's. The lag is the difference
+of their first moments, which is about the filter resistor times the pair's load on A.
+
+A lag read at the middle of each rise was tried first. INP jumps by a quarter of the step within 20 ns,
+kicked through the comparator's pair as INN rises, and then climbs slowly with A, which overshoots by about
+20%. The crossing sat on that slow part and read 137, 30 and 124 ns at tt_1v80_27C, ss_1v62_m20C and
+ff_1v98_85C, with a sigma of 12.7 ns over 30 mismatch samples at tt. The first-moment lag reads 100 to
+102 ns at the three corners, with a sigma of 0.11 to 0.63 ns.
+
+The table gives the lag at tt_1v80_27C from `signoff sim signoff/core.toml follower_step --samples 0`, on the
+extracted pair with a capacitor to VSS added by hand in a scratch copy of its netlist, and on the schematic.
+
+| netlist | lag_ns |
+|---|---|
+| extracted | 100.40 |
+| extracted, 5 fF on A | 131.96 |
+| extracted, 5 fF on INP | 100.71 |
+| extracted, 5 fF on INN | 100.07 |
+| extracted, 5 fF on VB | 100.15 |
+| schematic | 32.00 |
+
+The row therefore sees the load on A, where the layout adds about 11 fF of wiring to the schematic. INP and
+INN move it by only 0.06 ns a fF, because the follower drives them, and VB's 50 kohm makes its side fast.
+Their loads reach comparator_delay, which drives the comparator through the pair, but only weakly: 5 fF on
+INP moved fall_us at tt from 0.1669 to 0.1695 us, and 5 fF on INN to 0.1671 us.
+
+The pair's random offset, INP - INN with A at VB over 30 mismatch samples, has a sigma of 0.667 mV at tt,
+0.669 mV at ss_1v62_m20C and 0.665 mV at ff_1v98_85C (follower_mismatch, against 1.33 mV).
