@@ -14,7 +14,13 @@ LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout plot demo trip-plot test crossings clean
+# Python packages of requirements.txt. The environment lives outside the clone,
+# because signoff copies the clone with build/ for every planted fault.
+VENV       ?= $(or $(XDG_CACHE_HOME),$(HOME)/.cache)/nutask/venv
+VENV_STAMP := $(VENV)/requirements.txt
+WITH_VENV  := PATH="$(VENV)/bin:$$PATH"
+
+.PHONY: all netlists layout plot venv demo trip-plot test crossings clean
 
 all: netlists layout model
 
@@ -52,23 +58,43 @@ doc/core_layout.png: layout/plot.py $(LAYOUTS)
 	$(PYTHON_EXE) layout/plot.py $@ $(LAYOUTS)
 
 # ------------------------------------------------------------------------------
+# Python environment
+# ------------------------------------------------------------------------------
+
+venv: $(VENV_STAMP)
+
+# Debian's python3 refuses pip installs, so the packages go into a virtual
+# environment, put first on PATH wherever signoff's post scripts or Python run.
+# It is made again only when requirements.txt changes its content, and under a
+# lock, because every clone on the machine shares it.
+$(VENV_STAMP): requirements.txt
+	@mkdir -p $(dir $(VENV))
+	flock $(VENV).lock sh -c 'cmp -s requirements.txt $@ && exit 0; \
+	    rm -rf $(VENV) && $(PYTHON) -m venv $(VENV) && \
+	    $(VENV)/bin/python3 -m pip install -q --disable-pip-version-check -r requirements.txt && \
+	    cp requirements.txt $@'
+	@touch $@
+
+# ------------------------------------------------------------------------------
 # Demo and tests
 # ------------------------------------------------------------------------------
 
 # The 25 mV burst at the typical corner, with its figures and a plot.
-demo: netlists
-	signoff sim signoff/nutask.toml frame25 --corner tt_1v80_27C
-	$(PYTHON) -m nutask.plot build/signoff/nutask.sim.frame25/spec/frame25/tt_1v80_27C build/demo/frame25_tt.png
+DEMO ?= build/demo
+
+demo: netlists layout venv
+	$(WITH_VENV) signoff sim signoff/nutask.toml frame25 --corner tt_1v80_27C --out $(DEMO)/signoff
+	$(WITH_VENV) python3 -m nutask.plot $(DEMO)/signoff/spec/frame25/tt_1v80_27C $(DEMO)/frame25_tt.png
 
 # The trip over corners and samples, from the values of the last channel run
 TRIP_VALUES ?= build/signoff/nutask/spec/values.csv
 
-trip-plot:
-	$(PYTHON) -m nutask.plot_trip $(TRIP_VALUES) doc/trip_spread.png
+trip-plot: venv
+	$(WITH_VENV) python3 -m nutask.plot_trip $(TRIP_VALUES) doc/trip_spread.png
 
-test: netlists layout model
-	$(PYTHON) -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+test: netlists layout model venv
+	$(WITH_VENV) python3 -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do $(WITH_VENV) signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # ------------------------------------------------------------------------------
@@ -81,10 +107,10 @@ CROSSINGS        := ss_1v98_m20C,ff_1v62_85C,ss_1v62_m20C_rc_low,ff_1v98_85C_rc_
 CROSSING_BENCHES := trip delay testmux limiter_dc clamp power frame50
 CROSSING_JOBS    ?= 2
 
-crossings: netlists layout
+crossings: netlists layout venv
 	@mkdir -p build/crossings
 	@status=0; for bench in $(CROSSING_BENCHES); do \
-	    signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
+	    $(WITH_VENV) signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
 	        -j $(CROSSING_JOBS) --out build/crossings/$$bench > build/crossings/$$bench.log 2>&1 \
 	        || status=1; \
 	    cat build/crossings/$$bench.log; \
@@ -136,9 +162,9 @@ SWEEP_JOBS ?= 3
 
 .PHONY: sweep
 
-sweep: netlists layout model
+sweep: netlists layout model venv
 	@mkdir -p build/sweep && rm -f build/sweep/results.json
-	@status=0; $(PYTHON) -m nutask.sweep --jobs $(SWEEP_JOBS) --out build/sweep || status=$$?; \
+	@status=0; $(WITH_VENV) python3 -m nutask.sweep --jobs $(SWEEP_JOBS) --out build/sweep || status=$$?; \
 	test -s build/sweep/results.json || exit 1; \
-	$(PYTHON) -m nutask.sweep_report build/sweep/results.json doc/model_sweep.rst doc/model_sweep.png \
+	$(WITH_VENV) python3 -m nutask.sweep_report build/sweep/results.json doc/model_sweep.rst doc/model_sweep.png \
 	    || exit 1; exit $$status
