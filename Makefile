@@ -2,7 +2,7 @@
 # Makefile  build, simulate and sign off the NUTASK channel
 # ==============================================================================
 
-PDK_ROOT ?= /opt/pdk
+export PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON   ?= python3
