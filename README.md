@@ -6,7 +6,9 @@ pause. The coil voltage is limited, peak-detected onto 5 pF, high-pass filtered 
 matched PMOS source followers into one comparator. The comparator's weak-inversion NMOS input pair has a
 res_high_po resistor in one source leg, so it trips only when its input falls about 10 mV below its idle
 value. That preset offset dominates the random one, and FMI rests high whatever the mismatch. All bias comes
-from one 1 uA reference current.
+from one 1 uA reference current. A release path takes both edges of a deep pause (100% ASK, or 10% ASK
+at a modulation index of up to 30%) from a fast envelope of its own, so that FMI is low for one pause
+width whatever the filter still holds.
 
 ```
  LA ─┬──────────────┬─ LIMITER                 TIN ──┐         TEST_EN
@@ -16,9 +18,9 @@ from one 1 uA reference current.
                                     ┌──────────── CORE ───────────────────┴──┐
                                     │ HPF: ENV ─C─ A ─R─ VB, clamps on A      │
                                     │ FOLLOWER_PAIR: A → INP, VB → INN        │
-                                    │ COMPARATOR: INP, INN → FMI (1.8 V)      │
+                                    │ COMPARATOR: INP, INN → CMP (1.8 V)      │
                                     └──────────────────────┬─────────────────┘
-                                              FMI ─────────┴── TESTMUX ── FMI_PAD
+ LA, LB ── RELEASE: ENVF, DEEP, RET, latch ──────── CMP ───┴── FMI ── TESTMUX ── FMI_PAD
 ```
 
 The limiter has a held path and a fast path. A 5 V PMOS sense device on each coil terminal, with its gate on
@@ -28,8 +30,15 @@ G holds through a pause. The fast path drives its own shunts from a larger sense
 hold, takes the field-on transient within a quarter carrier cycle and falls back within about 30 ns. Both
 thresholds come from the same kind of device and track over corners (notes/limiter_threshold.md).
 
+RELEASE handles deep pauses. Two small 5 V diodes charge its own fast envelope ENVF onto 0.5 pF, drained
+at 0.6 V/us, and a capacitive divider passes half of each ENVF step to a node D that relaxes to its rest
+level with 3 us. DEEP is set when D falls about 0.1 V below rest, RET when it rises about 65 mV above it.
+FMI is low while the comparator's output CMP is low or DEEP is set. RET seen while FMI is low holds FMI
+high until CMP returns, so a deep pause ends when the field comes back, not when the filter has settled.
+Pauses of up to 100 mV never set DEEP or RET, and the comparator times them alone (notes/release.md).
+
 CORE (filter, followers and comparator) is drawn in Magic and extracted, and every bench of the channel
-simulates it from its layout. The limiter, rectifier, bias and test mux are simulated from their
+simulates it from its layout. The limiter, rectifier, bias, test mux and RELEASE are simulated from their
 schematics. A Verilog-A model of the channel takes its parameters from block runs at each corner and
 carries the long records, a self-test counter clocked by the carrier counts and times the pauses in test
 mode, and the datasheet (doc/datasheet.rst) gives every figure with the tester procedure. What is open is

@@ -131,8 +131,18 @@ lower the level. frame50 with the limiter's instance removed, in a scratch copy 
 1.9065 V at ss_1v62_m20C_rc_low and 1.9061 V at ss_1v62_m20C, so the level with the limiter is 4% higher,
 not lower. The coil is tuned with the channel's capacitance counted, and removing the limiter removes its
 share of the tank's capacitance, which detunes the coil. The references of the three carrier rows were
-taken that way too, so the rows bound the level in both directions against a detuned tank. The miss is
-listed in signoff/pending; the row and its bounds are kept.
+taken that way too, so the rows bound the level in both directions against a detuned tank. The miss was
+listed in signoff/pending, with the row and its bounds kept.
+
+The references were then taken again with the limiter in place and its gates G, FA and FB tied to VSS, so
+that its capacitance stays in the tank, and with RELEASE in the channel (scratch configurations that
+replace the limiter's netlist). frame50 then gives 1.9629 V at tt, 1.9686 V at ss and 1.9530 V at ff at the
+default tolerance, and 1.9898 V at ss_1v62_m20C_rc_low with reltol 1e-4. The three carrier rows now lie 3%
+either side of the first three. frame50 with the working limiter at ss_1v62_m20C_rc_low and reltol 1e-4
+(`signoff sim crossings/crossings.toml frame50 --corner ss_1v62_m20C_rc_low`) gives 1.9796 V, 0.5% below
+its own reference and inside the new bounds of frame50_carrier_ss (1.910 to 2.027 V), with 47.6 mV of
+modulation and FMI lows of 9.28 to 10.03 us. The limiter therefore compresses the weak field by half a
+percent there, and the pending row was removed.
 
 ### 5.4 First run, with the first-cut limiter
 
