@@ -104,7 +104,7 @@ test: netlists layout model venv
 # Each block's shortest bench at the four crossing corners, outside CI. Every
 # bench runs to the end, and the target fails if any row is missed.
 CROSSINGS        := ss_1v98_m20C,ff_1v62_85C,ss_1v62_m20C_rc_low,ff_1v98_85C_rc_high
-CROSSING_BENCHES := trip delay testmux limiter_dc clamp power frame50
+CROSSING_BENCHES := trip delay testmux limiter_dc clamp power frame50 release
 CROSSING_JOBS    ?= 2
 
 crossings: netlists layout venv
