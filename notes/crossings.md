@@ -153,6 +153,25 @@ ff_1v98_85C_rc_high (2.35 mV). The lead came from the first-cut limiter's held g
 deck of the power bench, cut to 360 us with G saved). The revised limiter keeps G at carrier ripple under the
 weak field, and the lead there is now 0.17 mV.
 
+### 5.5 Release block at the crossings
+
+RELEASE came after the run above, and its shortest bench, release, was run alone at the four crossings
+(`signoff sim crossings/crossings.toml release --corner ss_1v98_m20C,ff_1v62_85C,ss_1v62_m20C_rc_low,ff_1v98_85C_rc_high --samples 0 -j 4`,
+RELEASE on its schematic). Every release row is met at every crossing, and the figures are given in the
+table below. The thresholds follow the resistor corner, and the smallest margin of RET over the dips of up
+to 100 mV, 27.8 mV, is at ss_1v62_m20C_rc_low. The other benches were not run again with RELEASE in place,
+except frame50 at ss_1v62_m20C_rc_low (section 5.3).
+
+| figure | ss_1v98_m20C | ff_1v62_85C | ss_1v62_m20C_rc_low | ff_1v98_85C_rc_high |
+|---|---|---|---|---|
+| V_DEEP on D (mV) | 109.6 | 83.8 | 80.9 | 113.0 |
+| V_RET on D (mV) | 72.3 | 57.7 | 53.3 | 77.9 |
+| least VH above D in the dips up to 100 mV (mV) | 47.3 | 33.2 | 27.8 | 53.7 |
+| DEEP after the falling half-depth point (us) | 0.30 to 0.57 | 0.19 to 0.43 | 0.17 to 0.43 | 0.33 to 0.60 |
+| RET after the rising half-depth point (us) | 0.28 to 0.84 | 0.23 to 0.59 | 0.19 to 0.74 | 0.33 to 0.69 |
+| FMI releases by RET (of 6) | 6 | 6 | 6 | 6 |
+| current from VDD at rest (uA) | 0.82 | 0.85 | 0.81 | 0.93 |
+
 ## 6. Margins without a row
 
 The hysteresis is the drop across a resistor that FMI switches, and it is smallest where res is low: 3.28 mV
