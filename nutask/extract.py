@@ -3,7 +3,7 @@
 # ==============================================================================
 
 import numpy as np
-from scipy.optimize import brentq
+from scipy.optimize import brentq, curve_fit
 
 from nutask.wrdata import DataError
 
@@ -188,3 +188,116 @@ def rectifier_figures(name, time, antenna, env, low, high, droop_window):
         raise DataError(f"{name}: the carrier is still on in the droop window")
     slope = np.polyfit(time[inside], env[inside], 1)[0]
     return {"gain": gain, "offset": offset, "droop": -slope, "peak": peak_high, "env": env_high}
+
+
+# ------------------------------------------------------------------------------
+# Release path
+# ------------------------------------------------------------------------------
+
+def window_mean(name, time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 10:
+        raise DataError(f"{name}: too few samples from {start * 1e6:.3f} to {stop * 1e6:.3f} us")
+    return float(values[inside].mean())
+
+
+def period_means(name, time, values, start, stop, period):
+    """Mean of values over each whole period from start to stop, at the period centres."""
+    count = int(np.floor((stop - start) / period + 1e-9))
+    if count < 1:
+        raise DataError(f"{name}: no whole period from {start * 1e6:.3f} to {stop * 1e6:.3f} us")
+    edges = start + period * np.arange(count + 1)
+    centres = (edges[:-1] + edges[1:]) / 2
+    means = np.array([window_mean(name, time, values, low, high) for low, high in zip(edges[:-1], edges[1:])])
+    return centres, means
+
+
+# The peak is taken from the antenna's RMS over whole periods, which a coarse
+# time step does not bias as it biases the largest sample.
+def envelope_line(name, time, antenna, envf, low, high, period):
+    """Gain and offset of ENVF = gain * peak - offset from two windows of steady carrier."""
+    levels = []
+    for start, stop in (low, high):
+        stop = start + period * np.floor((stop - start) / period)
+        inside = (time >= start) & (time < stop)
+        if inside.sum() < 10:
+            raise DataError(f"{name}: too few samples from {start * 1e6:.2f} to {stop * 1e6:.2f} us")
+        levels.append((float(np.sqrt(2 * np.mean(antenna[inside] ** 2))), float(envf[inside].mean())))
+    (peak_low, env_low), (peak_high, env_high) = levels
+    if peak_high - peak_low < 0.1:
+        raise DataError(f"{name}: the two carrier peaks differ by {(peak_high - peak_low) * 1e3:.1f} mV")
+    gain = (env_high - env_low) / (peak_high - peak_low)
+    if not 0 < gain <= 1:
+        raise DataError(f"{name}: ENVF gain of {gain:.3f} is outside 0 to 1")
+    return {"gain": gain, "offset": gain * peak_high - env_high, "peak_low": peak_low, "peak_high": peak_high,
+            "env_low": env_low, "env_high": env_high}
+
+
+def droop_rate(name, time, antenna, values, window):
+    """Fall rate (V/s) of values in a window with no carrier."""
+    start, stop = window
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 10:
+        raise DataError(f"{name}: too few samples from {start * 1e6:.3f} to {stop * 1e6:.3f} us")
+    if np.abs(antenna[inside]).max() > 0.1:
+        raise DataError(f"{name}: the carrier is still on in the droop window")
+    droop = -float(np.polyfit(time[inside], values[inside], 1)[0])
+    if droop <= 0:
+        raise DataError(f"{name}: the envelope rises with no carrier ({-droop * 1e-6:.3f} V/us)")
+    return droop
+
+
+def lag_decay(name, time, lag, envf, step, before, window, period):
+    """Coupling and time constant of the lagging copy after a small step of ENVF.
+
+    lag is D less its rest level; after the step at step it decays as
+    base + amplitude * exp(-(t - step) / tau). The part of D left from before the
+    step decays alike and is taken off the amplitude. The coupling is what remains
+    over the step of ENVF, from its means in before and at the end of window."""
+    centres, means = period_means(name, time, lag, window[0], window[1], period)
+    if centres.size < 8:
+        raise DataError(f"{name}: too few periods to fit the decay of D")
+    rise = window_mean(name, time, envf, window[1] - 20 * period, window[1]) - \
+        window_mean(name, time, envf, before[0], before[1])
+    if abs(rise) < 5e-3:
+        raise DataError(f"{name}: ENVF moved by {rise * 1e3:.2f} mV at the step, too little to couple")
+
+    def decay(t, base, amplitude, tau):
+        return base + amplitude * np.exp(-(t - step) / tau)
+
+    guess = (means[-1], means[0] - means[-1], (window[1] - window[0]) / 3)
+    try:
+        (base, amplitude, tau), _ = curve_fit(decay, centres, means, p0=guess, maxfev=2000)
+    except RuntimeError:
+        raise DataError(f"{name}: D does not decay after the step at {step * 1e6:.2f} us") from None
+    if not 0 < tau < 10 * (window[1] - window[0]):
+        raise DataError(f"{name}: D decays with a time constant of {tau * 1e6:.3g} us, outside the window")
+
+    # what D held, from its mean over the 12 periods that end a period before the step
+    held = (window_mean(name, time, lag, step - 13 * period, step - period) - base) * np.exp(-7 * period / tau)
+    coupling = (amplitude - held) / rise
+    if not 0 < coupling < 1:
+        raise DataError(f"{name}: coupling of {coupling:.3f} onto D is outside 0 to 1")
+    return {"coupling": coupling, "tau": float(tau), "base": float(base), "step": rise}
+
+
+# The kick also moves ENVF, which the carrier then restores, so the kick is read
+# once ENVF has settled.
+def detector_trip(name, time, lag, signal, level, after, period, guard=15e-9, settle=0.3e-6):
+    """D less its rest where an active-low detector output asserts, the kick it gives D
+    and the slope of D just before.
+
+    The trip is D's mean over the period that ends guard before the edge, carried on to the
+    edge along the slope. The kick is the change of that mean from there to a period that
+    starts settle after the edge, less the slope's part."""
+    times, senses = crossings(time, signal, level)
+    chosen = times[(senses < 0) & (times > after)]
+    if chosen.size == 0:
+        raise DataError(f"{name}: the detector never asserts after {after * 1e6:.2f} us")
+    edge = float(chosen[0])
+    before = window_mean(name, time, lag, edge - guard - period, edge - guard)
+    earlier = window_mean(name, time, lag, edge - guard - 2 * period, edge - guard - period)
+    later = window_mean(name, time, lag, edge + settle, edge + settle + period)
+    slope = (before - earlier) / period
+    kick = later - before - slope * (settle + guard + period)
+    return {"edge": edge, "trip": before + slope * (guard + period / 2), "kick": kick, "slope": slope}

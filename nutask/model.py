@@ -39,6 +39,23 @@ C_HPF      = 5e-12       # F, filter capacitor, as drawn
 RECT_IS    = 1e-6        # A, model diode at zero drive
 RECT_SLOPE = 0.04        # V, model diode drive per e-fold
 
+# release_path.sp and release_model.sp, on the timeline of release_field.spice
+CARRIER     = 13.56e6                      # Hz
+PERIOD      = 1 / CARRIER                  # s
+FIELD       = {"weak": 2.0, "nudge": 2.08, "strong": 3.3}   # V, carrier peaks
+RATE        = 150e3                        # V/s, ramp of the peak for each detector
+WEAK        = (14e-6, 22e-6)               # s, steady weak carrier, D at rest
+STRONG      = (47e-6, 55e-6)               # s, steady strong carrier
+NUDGE       = 22.01e-6                     # s, middle of the small step
+LAG_FIT     = (22.3e-6, 31.4e-6)           # s, decay of D after it
+ENVF_DROOP  = (31.55e-6, 31.72e-6)         # s, no carrier, before DEEP can set
+RET_RAMP    = 33e-6                        # s, rising ramp starts
+DEEP_RAMP   = 55e-6                        # s, falling ramp starts
+KICK_SETTLE = 0.3e-6                       # s, from a detector edge to its kick's reading
+C_ENVF      = 0.5e-12                      # F, load of ENVF, C1 with C2 in series with C3, as drawn
+DET_RATE    = 16e6                         # 1/s, model detector slew, a full swing in 62 ns
+DET_SLOPE   = 5e-3                         # V, model detector overdrive that saturates the slew
+
 
 class BenchError(Exception):
     pass
@@ -141,6 +158,52 @@ def rectifier(folder):
                                      LEVELS[0], LEVELS[1], DROOP)
 
 
+def release_figures(name, data, level):
+    """ENVF's line and droop, and D's coupling, decay and detector trips, from a run
+    on release_field.spice. level is the middle of the DEEP and RET outputs."""
+    time, antenna, envf, lag = data["time"], data["antenna"], data["envf"], data["lag"]
+    figures = extract.envelope_line(name, time, antenna, envf, WEAK, STRONG, PERIOD)
+
+    times, _ = extract.crossings(time, data["deep"], level)
+    if ((times >= ENVF_DROOP[0]) & (times <= ENVF_DROOP[1])).any():
+        raise DataError(f"{name}: DEEP set inside the droop window, which its kick would bend")
+    figures["droop"] = extract.droop_rate(name, time, antenna, envf, ENVF_DROOP)
+    figures.update(extract.lag_decay(name, time, lag, envf, NUDGE, WEAK, LAG_FIT, PERIOD))
+
+    ret = extract.detector_trip(name, time, lag, data["ret"], level, RET_RAMP, PERIOD, settle=KICK_SETTLE)
+    if not (ret["trip"] > 0 and ret["kick"] > 0 and ret["slope"] > 0):
+        raise DataError(f"{name}: RET set with D {ret['trip'] * 1e3:.1f} mV from rest, kicked by "
+                        f"{ret['kick'] * 1e3:.1f} mV, on a slope of {ret['slope'] * 1e-3:.1f} mV/us; "
+                        "each must be positive")
+    deep = extract.detector_trip(name, time, lag, data["deep"], level, DEEP_RAMP, PERIOD, settle=KICK_SETTLE)
+    if not (deep["trip"] < 0 and deep["kick"] < 0 and deep["slope"] < 0):
+        raise DataError(f"{name}: DEEP set with D {deep['trip'] * 1e3:.1f} mV from rest, kicked by "
+                        f"{deep['kick'] * 1e3:.1f} mV, on a slope of {deep['slope'] * 1e-3:.1f} mV/us; "
+                        "each must be negative")
+    figures.update(v_ret=ret["trip"], kick_ret=ret["kick"], ret_slope=ret["slope"],
+                   v_deep=-deep["trip"], kick_deep=-deep["kick"], deep_slope=-deep["slope"])
+
+    rest = (time >= WEAK[0]) & (time <= WEAK[1])
+    figures["ripple"] = float(np.ptp(lag[rest]))
+    return figures
+
+
+def release(folder, vdd):
+    run(folder, "release_path.sp", params(rate=RATE, **FIELD))
+    return read_release(folder / "release_path.txt", vdd)
+
+
+def read_release(path, vdd):
+    names = ("time", "antenna", "envf", "lag", "vmd", "deep_low", "ret_high", "deep", "ret")
+    data = read_columns(path, names)
+    figures = release_figures(path.name, data, vdd / 2)
+    rest = (data["time"] >= WEAK[0]) & (data["time"] <= WEAK[1])
+    figures["vmd"] = float(data["vmd"][rest].mean())
+    figures["deep_string"] = float(data["deep_low"][rest].mean())
+    figures["ret_string"] = float(data["ret_high"][rest].mean())
+    return figures
+
+
 def channel(folder, vdd):
     run(folder, "channel.sp")
     return servo_trip(folder / "channel.txt", vdd)
@@ -159,14 +222,28 @@ def servo_trip(path, vdd):
 
 # The model's diode needs some forward drive to replace the sink's charge at
 # each carrier peak, so that drive is taken off the measured offset.
-def diode_drive(gain, peak, droop):
-    current = C_ENV * droop
+def diode_drive(gain, peak, current):
     spread = np.sqrt(np.pi * gain * peak / (2 * RECT_SLOPE))
     return RECT_SLOPE * np.log(current * spread / RECT_IS)
 
 
+# The fast envelope's diode needs more drive at the strong level, where its
+# conduction angle is narrower, so the line is fitted through both levels with
+# that drive added, and refitted since the drive depends on the gain.
+def envelope_card(path):
+    current = C_ENVF * path["droop"]
+    low, high = path["peak_low"], path["peak_high"]
+    gain = path["gain"]
+    for _ in range(4):
+        drives = [diode_drive(gain, peak, current) for peak in (low, high)]
+        gain = (path["env_high"] - path["env_low"] + drives[1] - drives[0]) / (high - low)
+    offset = gain * high - path["env_high"] - diode_drive(gain, high, current)
+    return gain, offset
+
+
 def card(vdd, blocks):
     follower, comp, filt, rect = blocks["follower"], blocks["comparator"], blocks["hpf"], blocks["rectifier"]
+    path = blocks["release"]
 
     # The comparator's trip points were read on a ramp, so they hold its own lag.
     # The model's thresholds lie inside them by the model's lag, which narrows
@@ -177,10 +254,17 @@ def card(vdd, blocks):
     for _ in range(LAG_ROUNDS):
         rate, slope = extract.fit_integrator(comp["fall10"], comp["fall3"], large + lag, small + lag)
         lag = extract.ramp_lag(rate, slope, RAMP_SLOPE)
+
+    # Each detector's trip was read on a ramp of D, as the comparator's was, and
+    # each kick over a period from KICK_SETTLE after the edge, once it had decayed.
+    envf_gain, envf_offset = envelope_card(path)
+    decayed = np.exp(-(KICK_SETTLE + PERIOD / 2) / path["tau"])
+    deep_lag = extract.ramp_lag(DET_RATE, DET_SLOPE, path["deep_slope"])
+    ret_lag = extract.ramp_lag(DET_RATE, DET_SLOPE, path["ret_slope"])
     return {
         "vdd": vdd,
         "rect_gain": rect["gain"],
-        "rect_offset": rect["offset"] - diode_drive(rect["gain"], rect["peak"], rect["droop"]),
+        "rect_offset": rect["offset"] - diode_drive(rect["gain"], rect["peak"], C_ENV * rect["droop"]),
         "rect_is": RECT_IS,
         "rect_slope": RECT_SLOPE,
         "c_env": C_ENV,
@@ -193,6 +277,19 @@ def card(vdd, blocks):
         "hyst": comp["fall"] - comp["rise"] - 2 * lag,
         "comp_rate": rate,
         "comp_slope": slope,
+        "envf_gain": envf_gain,
+        "envf_offset": envf_offset,
+        "c_envf": C_ENVF,
+        "envf_droop": path["droop"],
+        "coupling": path["coupling"],
+        "tau_lag": path["tau"],
+        "vmd": path["vmd"],
+        "v_deep": path["v_deep"] - deep_lag,
+        "v_ret": path["v_ret"] - ret_lag,
+        "kick_deep": path["kick_deep"] / decayed,
+        "kick_ret": path["kick_ret"] / decayed,
+        "det_rate": DET_RATE,
+        "det_slope": DET_SLOPE,
     }
 
 
@@ -224,6 +321,30 @@ def model_delays(folder, values, comp):
     return fall10, fall3
 
 
+# The model on the release path's timeline, read as the block was
+def model_release(folder, values):
+    run(folder, "release_model.sp", model_lines(values) + params(rate=RATE, **FIELD), with_kit=False)
+    data = read_columns(folder / "release_model.txt", ("time", "antenna", "envf", "d", "deep", "ret"))
+    data["lag"] = data["d"] - values["vmd"]
+    return release_figures("release_model.txt", data, 0.5)
+
+
+# The model's detectors see its own ripple and its ENVF misses the block's by
+# the diode's shape, by a few millivolts each. One run on the same timeline
+# measures what it missed, and the card is moved by that.
+def trim_release(values, path, check):
+    trimmed = dict(values)
+    slope = ((check["env_high"] - path["env_high"]) - (check["env_low"] - path["env_low"])) / \
+        (path["peak_high"] - path["peak_low"])
+    trimmed["envf_gain"] = values["envf_gain"] - slope
+    trimmed["envf_offset"] = values["envf_offset"] + check["env_low"] - path["env_low"] - slope * path["peak_low"]
+    for name in ("v_deep", "v_ret"):
+        trimmed[name] = values[name] + path[name] - check[name]
+    for name in ("kick_deep", "kick_ret"):
+        trimmed[name] = values[name] * path[name] / check[name]
+    return trimmed
+
+
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
@@ -245,15 +366,19 @@ def measure(folder, vdd):
     blocks["comparator"] = comparator(folder, vdd, blocks["follower"]["inn_level"])
     blocks["hpf"] = hpf(folder)
     blocks["rectifier"] = rectifier(folder)
+    blocks["release"] = release(folder, vdd)
     circuit = channel(folder, vdd)
     values = card(vdd, blocks)
     model, blocks["model_rise"] = model_trips(folder, values)
     blocks["model_delays"] = model_delays(folder, values, blocks["comparator"])
+    values = trim_release(values, blocks["release"], model_release(folder, values))
+    blocks["model_release"] = model_release(folder, values)
     return blocks, values, circuit, model
 
 
 def figures(blocks, values, circuit, model):
     follower, comp = blocks["follower"], blocks["comparator"]
+    path, check = blocks["release"], blocks["model_release"]
     return {
         "trip_err_mv": abs(model - circuit) * 1e3,
         "circuit_trip_mv": circuit * 1e3,
@@ -276,6 +401,31 @@ def figures(blocks, values, circuit, model):
         "hpf_band": values["hpf_band"],
         "rect_gain": values["rect_gain"],
         "droop_mv_per_us": values["droop"] * 1e-3,
+        "envf_weak_v": path["env_low"],
+        "envf_strong_v": path["env_high"],
+        "envf_gain": path["gain"],
+        "envf_offset_v": path["offset"],
+        "envf_droop_mv_per_us": path["droop"] * 1e-3,
+        "coupling": path["coupling"],
+        "tau_lag_us": path["tau"] * 1e6,
+        "vmd_v": path["vmd"],
+        "v_deep_mv": path["v_deep"] * 1e3,
+        "v_ret_mv": path["v_ret"] * 1e3,
+        "v_deep_string_mv": path["deep_string"] * 1e3,
+        "v_ret_string_mv": path["ret_string"] * 1e3,
+        "kick_deep_mv": path["kick_deep"] * 1e3,
+        "kick_ret_mv": path["kick_ret"] * 1e3,
+        "ripple_mv": path["ripple"] * 1e3,
+        "model_envf_weak_v": check["env_low"],
+        "model_envf_strong_v": check["env_high"],
+        "model_envf_droop_mv_per_us": check["droop"] * 1e-3,
+        "model_coupling": check["coupling"],
+        "model_tau_lag_us": check["tau"] * 1e6,
+        "model_v_deep_mv": check["v_deep"] * 1e3,
+        "model_v_ret_mv": check["v_ret"] * 1e3,
+        "model_kick_deep_mv": check["kick_deep"] * 1e3,
+        "model_kick_ret_mv": check["kick_ret"] * 1e3,
+        "model_ripple_mv": check["ripple"] * 1e3,
     }
 
 

@@ -18,11 +18,27 @@ from nutask.wrdata import DataError, read_columns
 
 CORNERS  = ("tt_1v80_27C", "ss_1v62_m20C", "ff_1v98_85C")
 CARRIERS = (13.553e6, 13.56e6, 13.567e6)        # Hz, nominal and 7 kHz either side
-DEPTHS   = (25e-3, 50e-3, 100e-3, 200e-3, 400e-3)  # V, dip of the antenna peak
 DATA     = (0xE4, 0x0C, 0x26)   # every symbol, and 11 before 00 for the closest pauses
+FIELDS   = {"weak": 2.0, "strong": 3.3}         # V, antenna peak; strong at the limiter's level
+INDEX30  = 1 - 0.7 / 1.3                        # dip of a modulation index of 30%
 
-PEAK      = 2.0        # V, antenna peak of the weak field
+# Each depth is a field, the dip of its antenna peak (V) and a label: 25 to
+# 400 mV at the weak field, then the deep pauses that the release path takes.
+DEPTHS = (
+    ("weak", 25e-3, "25 mV"),
+    ("weak", 50e-3, "50 mV"),
+    ("weak", 100e-3, "100 mV"),
+    ("weak", 200e-3, "200 mV"),
+    ("weak", 400e-3, "400 mV"),
+    ("weak", INDEX30 * FIELDS["weak"], "46%"),
+    ("weak", FIELDS["weak"], "100%"),
+    ("strong", 400e-3, "400 mV"),
+    ("strong", INDEX30 * FIELDS["strong"], "46%"),
+    ("strong", FIELDS["strong"], "100%"),
+)
+
 FIELD_ON  = 1e-6       # s, rise of the field
+COIL_TAU  = 0.70e-6    # s, envelope time constant of the tuned coil
 SETTLE    = 400e-6     # s, frame start, once the filter has settled
 TAIL      = 60e-6      # s, after the frame
 EDGE      = 0.5e-6     # s, each pause edge, centred on the half-depth point
@@ -32,7 +48,7 @@ TOLERANCE = 1.5e-6     # s, allowed error of each FMI low
 LATE      = 5e-6       # s, latest FMI fall after a pause's end
 
 # ngspice's res_xhigh_po has no temperature coefficient, so the extremes are run
-# again with the filter's RC moved by the silicon's, taken from 27 C.
+# again with its time constants moved by the silicon's, taken from 27 C.
 XHIGH_TC  = -2.5e-3    # 1/K
 SILICON   = {"ss_1v62_m20C": -20.0, "ff_1v98_85C": 85.0}
 SUFFIX    = "_silicon_rc"
@@ -47,13 +63,13 @@ def pause_times(carrier, data=DATA):
     return [SETTLE + cycles / carrier for cycles in iso15693.pause_cycles(data)]
 
 
-def envelope_lines(carrier, depth, data=DATA):
+def envelope_lines(carrier, peak, dip, data=DATA):
     width = iso15693.PAUSE / carrier
-    low = PEAK - depth
-    points = [(0.0, 0.0), (FIELD_ON, PEAK)]
+    low = peak - dip
+    points = [(0.0, 0.0), (FIELD_ON, peak)]
     for start in pause_times(carrier, data):
-        points += [(start - EDGE / 2, PEAK), (start + EDGE / 2, low),
-                   (start + width - EDGE / 2, low), (start + width + EDGE / 2, PEAK)]
+        points += [(start - EDGE / 2, peak), (start + EDGE / 2, low),
+                   (start + width - EDGE / 2, low), (start + width + EDGE / 2, peak)]
     body = " ".join(f"{time:.9e} {value:.6f}" for time, value in points)
     return [f"venvelope ENVELOPE 0 pwl({body})"]
 
@@ -137,27 +153,32 @@ def corner_card(corner, out):
     return json.loads(card.read_text())
 
 
+# The filter's RC and the release path's tau_lag are both set by res_xhigh_po.
 def silicon_card(card, celsius):
     moved = dict(card)
-    moved["rc"] = card["rc"] * (1 + XHIGH_TC * (celsius - 27.0))
+    for name in ("rc", "tau_lag"):
+        moved[name] = card[name] * (1 + XHIGH_TC * (celsius - 27.0))
     return moved
 
 
-def case_name(corner, carrier, depth):
-    return f"{corner}_{carrier / 1e3:.0f}k_{depth * 1e3:.0f}mv"
+def case_name(corner, carrier, field, label):
+    depth = label.replace(" mV", "mv").replace("%", "pc")
+    return f"{corner}_{carrier / 1e3:.0f}k_{field}_{depth}"
 
 
 def run_case(out, corner, card, carrier, depth):
-    folder = out / "cases" / case_name(corner, carrier, depth)
+    field, dip, label = depth
+    folder = out / "cases" / case_name(corner, carrier, field, label)
     folder.mkdir(parents=True, exist_ok=True)
-    generated = model_lines(card) + [f".param carrier = {carrier:.9g}",
+    generated = model_lines(card) + [f".param carrier = {carrier:.9g}", f".param coil_tau = {COIL_TAU:.9g}",
                                      f".csparam t_stop = {stop_time(carrier):.9e}"]
-    run(folder, "frame.sp", generated + envelope_lines(carrier, depth), with_kit=False)
+    run(folder, "frame.sp", generated + envelope_lines(carrier, FIELDS[field], dip), with_kit=False)
     data = read_columns(folder / "frame.txt", ("time", "fmi", "lead"))
     np.savez_compressed(folder / "frame.npz", **{name: values.astype(np.float32) for name, values in data.items()})
     (folder / "frame.txt").unlink()
     result = check_frame(data["time"], data["fmi"], card["vdd"], pause_times(carrier))
-    result.update(corner=corner, carrier_hz=carrier, depth_mv=depth * 1e3, case=folder.name)
+    result.update(corner=corner, carrier_hz=carrier, field=field, peak_v=FIELDS[field], depth=label,
+                  depth_mv=dip * 1e3, case=folder.name)
     return result
 
 
@@ -167,7 +188,7 @@ def sweep(out, jobs):
         cards = dict(zip(CORNERS, pool.map(lambda corner: corner_card(corner, out), CORNERS)))
         for corner, celsius in SILICON.items():
             cards[corner + SUFFIX] = silicon_card(cards[corner], celsius)
-        cases = [(corner, carrier, depth) for corner in VARIANTS for carrier in CARRIERS for depth in DEPTHS]
+        cases = [(corner, carrier, depth) for corner in VARIANTS for depth in DEPTHS for carrier in CARRIERS]
         results = list(pool.map(lambda case: run_case(out, case[0], cards[case[0]], *case[1:]), cases))
     return cards, results
 
@@ -189,7 +210,8 @@ def main(argv=None):
     summary = {
         "command": "make sweep",
         "data": [f"0x{byte:02X}" for byte in DATA],
-        "peak_v": PEAK,
+        "fields_v": FIELDS,
+        "coil_tau_us": COIL_TAU * 1e6,
         "cards": cards,
         "results": results,
     }

@@ -11,6 +11,8 @@ from pathlib import Path
 from nutask.sweep import (DEPTHS, EDGE, IDLE, LATE, SETTLE, SILICON, SUFFIX, TOLERANCE, VARIANTS, WIDTH,
                           XHIGH_TC)
 
+KEYS = ("command", "data", "fields_v", "coil_tau_us", "cards", "results")
+
 CARD_COLUMNS = (
     ("trip_fall", "threshold (mV)", 1e3),
     ("hyst", "hysteresis (mV)", 1e3),
@@ -20,6 +22,18 @@ CARD_COLUMNS = (
     ("rc", "RC (us)", 1e6),
     ("rect_gain", "rectifier gain", 1),
     ("droop", "droop (mV/us)", 1e-3),
+)
+
+PATH_COLUMNS = (
+    ("envf_gain", "ENVF gain", 1),
+    ("envf_offset", "ENVF offset (V)", 1),
+    ("envf_droop", "ENVF droop (mV/us)", 1e-3),
+    ("coupling", "coupling", 1),
+    ("tau_lag", "tau_lag (us)", 1e6),
+    ("v_deep", "V_DEEP (mV)", 1e3),
+    ("v_ret", "V_RET (mV)", 1e3),
+    ("kick_deep", "DEEP kick (mV)", 1e3),
+    ("kick_ret", "RET kick (mV)", 1e3),
 )
 
 
@@ -46,6 +60,13 @@ def number(value, digits=2):
     return "n/a" if value is None else f"{value:.{digits}f}"
 
 
+def card_table(summary, columns):
+    header = ["corner"] + [title for _, title, _ in columns]
+    rows = [[corner] + [f"{summary['cards'][corner][key] * scale:.4g}" for key, _, scale in columns]
+            for corner in VARIANTS if corner in summary["cards"]]
+    return grid_table(header, rows)
+
+
 # ------------------------------------------------------------------------------
 # Page
 # ------------------------------------------------------------------------------
@@ -65,15 +86,23 @@ def page(summary):
     lines += paragraph(
         "The figures on this page come from the Verilog-A model of the channel (model/nutask.va), "
         "run in ngspice. Its parameters are extracted at each corner by the model bench from block "
-        "runs on the transistors: the rectifier with its bias on the schematic, and the filter, the "
+        "runs on the transistors: the rectifier and the release block with their bias on the schematic, "
+        "and the filter, the "
         f"follower pair and the comparator extracted from their layouts. The page was made by ``{summary['command']}``.")
+    fields = summary["fields_v"]
     lines += ["1. Conditions", "-------------", ""]
     lines += paragraph(
         "Each case is one ISO/IEC 15693 reader frame in 1-out-of-4 coding (start of frame, the data "
         f"bytes {data}, end of frame) at 26.48 kbit/s. A pause is 128 carrier cycles and a symbol 1024, "
-        f"counted on the case's own carrier. The antenna peak is {summary['peak_v']:.1f} V and falls by the "
-        f"depth in each pause, with {EDGE * 1e6:.1f} us edges. The frame starts {SETTLE * 1e6:.0f} us after "
-        "the field comes on, once the filter has settled.")
+        "counted on the case's own carrier. The reader's envelope falls by the depth in each pause, with "
+        f"{EDGE * 1e6:.1f} us edges, and the antenna follows it through the tuned coil's envelope, one pole "
+        f"of {summary['coil_tau_us']:.2f} us. The frame starts {SETTLE * 1e6:.0f} us after the field comes "
+        "on, once the filter has settled.")
+    lines += paragraph(
+        f"The antenna peak is {fields['weak']:.1f} V at the weak field and {fields['strong']:.1f} V at the "
+        "strong field, the limiter's level, which the model does not limit further. The weak field takes "
+        "dips of 25 to 400 mV, and both fields take a dip of 46% of the peak (a modulation index of 30%) "
+        "and of 100%. The strong field also takes 400 mV, the specification's largest dip.")
     lines += paragraph(
         "A case passes when every pause of the frame gives exactly one FMI low that starts within the "
         f"pause or {LATE * 1e6:.0f} us after it and lasts {WIDTH * 1e6:.2f} us within {TOLERANCE * 1e6:.1f} us, "
@@ -83,20 +112,25 @@ def page(summary):
         "threshold is the comparator's falling trip point less the lag that the model itself adds on "
         "the slow ramp of the trip measurement, and the hysteresis is narrowed by twice that lag. "
         "ngspice's res_xhigh_po has no temperature coefficient, so the cases named with the suffix "
-        f"{SUFFIX} rerun {' and '.join(SILICON)} with the filter's RC moved by {XHIGH_TC * 1e3:.1f}e-3/K "
-        "from 27 C, as on silicon; that RC is an estimate by hand, not a block run.")
-    header = ["corner"] + [title for _, title, _ in CARD_COLUMNS]
-    rows = [[corner] + [f"{summary['cards'][corner][key] * scale:.4g}" for key, _, scale in CARD_COLUMNS]
-            for corner in VARIANTS if corner in summary["cards"]]
-    lines += grid_table(header, rows)
+        f"{SUFFIX} rerun {' and '.join(SILICON)} with the filter's RC and the release path's tau_lag, both "
+        f"set by that resistor, moved by {XHIGH_TC * 1e3:.1f}e-3/K from 27 C, as on silicon. These are "
+        "estimates by hand, not block runs.")
+    lines += card_table(summary, CARD_COLUMNS)
+    lines += [""]
+    lines += paragraph(
+        "The table below gives the parameters of the deep-pause path, from a run of the release block "
+        "on ideal coil voltages at each corner. V_DEEP and V_RET are the detectors' thresholds on D "
+        "against its rest, less the lag that the model adds on the ramp of their measurement, and "
+        "trimmed by a run of the model on the same timeline.")
+    lines += card_table(summary, PATH_COLUMNS)
 
     lines += ["", "2. Results", "----------", ""]
     lines += paragraph(
         f"{len(results) - len(failed)} of {len(results)} cases pass. The table below gives each case with "
         "the count of pauses that gave one FMI low, the count of FMI lows and their shortest and longest widths.")
-    header = ["corner", "carrier (MHz)", "depth (mV)", "pauses seen", "FMI lows", "shortest (us)",
+    header = ["corner", "carrier (MHz)", "field", "depth", "pauses seen", "FMI lows", "shortest (us)",
               "longest (us)", "result"]
-    rows = [[r["corner"], f"{r['carrier_hz'] / 1e6:.3f}", f"{r['depth_mv']:.0f}", f"{r['seen']} of {r['pauses']}",
+    rows = [[r["corner"], f"{r['carrier_hz'] / 1e6:.3f}", r["field"], r["depth"], f"{r['seen']} of {r['pauses']}",
              r["lows"], number(r["low_min_us"]), number(r["low_max_us"]), "pass" if r["passed"] else "fail"]
             for r in results]
     lines += grid_table(header, rows)
@@ -121,29 +155,32 @@ def plot(summary, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(6.0, 3.4), dpi=100)
+    figure, axes = plt.subplots(figsize=(7.0, 3.6), dpi=100)
     axes.axhspan((WIDTH - TOLERANCE) * 1e6, (WIDTH + TOLERANCE) * 1e6, color="0.9", label="allowed")
 
     # one bar for each corner and depth, over the three carriers
+    spread = 0.6 / len(VARIANTS)
     for index, corner in enumerate(VARIANTS):
-        depths, lows, highs = [], [], []
-        for depth in DEPTHS:
-            cases = [r for r in summary["results"] if r["corner"] == corner
-                     and abs(r["depth_mv"] - depth * 1e3) < 1e-6 and r["low_min_us"] is not None]
+        places, lows, highs = [], [], []
+        for place, (field, _, label) in enumerate(DEPTHS):
+            cases = [r for r in summary["results"] if r["corner"] == corner and r["field"] == field
+                     and r["depth"] == label and r["low_min_us"] is not None]
             if cases:
-                depths.append(depth * 1e3 * (1 + 0.05 * (index - 2)))
+                places.append(place + spread * (index - (len(VARIANTS) - 1) / 2))
                 lows.append(min(r["low_min_us"] for r in cases))
                 highs.append(max(r["low_max_us"] for r in cases))
-        axes.vlines(depths, lows, highs, color=f"C{index}", linewidth=2, label=corner)
-        axes.plot(depths + depths, lows + highs, "_", color=f"C{index}", markersize=8)
-    axes.set_xscale("log")
-    axes.minorticks_off()
-    axes.set_xticks([depth * 1e3 for depth in DEPTHS])
-    axes.set_xticklabels([f"{depth * 1e3:.0f}" for depth in DEPTHS])
-    axes.set_xlabel("depth at the antenna (mV)")
+        axes.vlines(places, lows, highs, color=f"C{index}", linewidth=2, label=corner)
+        axes.plot(places + places, lows + highs, "_", color=f"C{index}", markersize=6)
+    strong = [place for place, (field, _, _) in enumerate(DEPTHS) if field == "strong"]
+    axes.axvline(min(strong) - 0.5, color="0.5", linewidth=0.8)
+    axes.set_xticks(range(len(DEPTHS)))
+    axes.set_xticklabels([label for _, _, label in DEPTHS], fontsize=8)
+    axes.set_xlim(-0.5, len(DEPTHS) - 0.5)
+    axes.set_ylim((WIDTH - TOLERANCE) * 1e6 - 1.0, (WIDTH + TOLERANCE) * 1e6 + 0.5)
+    axes.set_xlabel("depth at the weak field (left) and at the strong field (right)")
     axes.set_ylabel("FMI low (us)")
     axes.set_title("Channel model: shortest and longest FMI low of each frame", fontsize=9)
-    axes.legend(fontsize=7, loc="lower right")
+    axes.legend(fontsize=6.5, loc="lower right", ncol=2)
     figure.tight_layout()
     figure.savefig(path, metadata={"Description": "Generated by nutask/sweep_report.py under make sweep"})
     plt.close(figure)
@@ -163,7 +200,7 @@ def main(argv=None):
     except json.JSONDecodeError as error:
         print(f"error: {args.results}: not JSON ({error})", file=sys.stderr)
         return 1
-    missing = [key for key in ("command", "data", "peak_v", "cards", "results") if key not in summary]
+    missing = [key for key in KEYS if key not in summary]
     if missing:
         print(f"error: {args.results}: no {', '.join(missing)}", file=sys.stderr)
         return 1

@@ -2,6 +2,7 @@
 # test_model.py  model figures, frames and pause check on synthetic runs
 # ==============================================================================
 
+import json
 import os
 import subprocess
 import sys
@@ -10,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from nutask import extract, iso15693, model, sweep
+from nutask import extract, iso15693, model, sweep, sweep_report
 from nutask.wrdata import DataError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -216,6 +217,7 @@ def test_card_takes_the_model_lag_off_the_trip():
         "comparator": {"fall": 10e-3, "rise": 6e-3, "fall10": 0.155e-6, "fall3": 0.3e-6},
         "hpf": {"band": 0.99, "rc": 34e-6},
         "rectifier": {"gain": 0.85, "offset": 0.6, "peak": 2.05, "droop": 50e3},
+        "release": PATH,
     }
     card = model.card(1.8, blocks)
     lag = extract.ramp_lag(card["comp_rate"], card["comp_slope"], model.RAMP_SLOPE)
@@ -224,6 +226,11 @@ def test_card_takes_the_model_lag_off_the_trip():
     assert card["hyst"] == pytest.approx(4e-3 - 2 * lag)
     assert card["f_gain"] == pytest.approx(0.985)
     assert 0 < card["rect_offset"] < 0.6
+    # each detector threshold loses the model's own lag on its ramp, each kick its decay
+    assert card["v_deep"] == pytest.approx(0.1 - extract.ramp_lag(model.DET_RATE, model.DET_SLOPE, 28e3))
+    assert card["v_ret"] == pytest.approx(0.07 - extract.ramp_lag(model.DET_RATE, model.DET_SLOPE, 24e3))
+    assert 0.065 < card["kick_deep"] < 0.065 * 1.2
+    assert (card["coupling"], card["tau_lag"]) == (0.42, 3.7e-6)
 
 
 def test_ngspice_failure_is_reported(tmp_path, monkeypatch):
@@ -322,11 +329,291 @@ def test_inverted_fmi_fails():
 # ------------------------------------------------------------------------------
 
 def test_silicon_rc_follows_the_resistor_drift():
-    card = {"rc": 40e-6, "f_gain": 0.99}
+    card = {"rc": 40e-6, "tau_lag": 4e-6, "f_gain": 0.99}
     cold = sweep.silicon_card(card, -20.0)
     hot = sweep.silicon_card(card, 85.0)
     # -2.5e-3/K: 47 K below 27 C raises R by 11.75%, 58 K above lowers it by 14.5%
     assert cold["rc"] == pytest.approx(44.7e-6, rel=1e-6)
     assert hot["rc"] == pytest.approx(34.2e-6, rel=1e-6)
+    assert (cold["tau_lag"], hot["tau_lag"]) == pytest.approx((4.47e-6, 3.42e-6), rel=1e-6)
     assert sweep.silicon_card(card, 27.0)["rc"] == card["rc"]
     assert cold["f_gain"] == card["f_gain"] and card["rc"] == 40e-6
+
+
+# ------------------------------------------------------------------------------
+# Release path
+# ------------------------------------------------------------------------------
+
+CARRIER = 13.56e6
+STEP    = 2e-9
+
+# The peak of release_field.spice over its timeline (s, V)
+FIELD_POINTS = [(0, 0), (1e-6, 2.0), (22e-6, 2.0), (22.02e-6, 2.08), (31.5e-6, 2.08), (31.52e-6, 0),
+                (31.9e-6, 0), (31.92e-6, 2.08), (33e-6, 2.08), (37e-6, 2.68), (37.02e-6, 3.3),
+                (55e-6, 3.3), (59e-6, 2.7)]
+
+
+# A release block with no ripple: ENVF charges at once to gain * peak - offset
+# and droops at droop; D takes coupling times each step of ENVF and relaxes
+# with tau; DEEP and RET, active low, kick D by their kicks as they set and
+# clear. Thresholds are on D, V.
+def release_run(gain=0.87, offset=0.79, droop=0.76e6, coupling=0.42, tau=3.7e-6, v_deep=0.1, v_ret=0.07,
+                kick_deep=0.07, kick_ret=0.08):
+    time = np.arange(0, 59e-6, STEP)
+    peak = np.interp(time, *zip(*FIELD_POINTS))
+    envf = np.zeros_like(time)
+    lag = np.zeros_like(time)
+    deep = np.full_like(time, VDD)
+    ret = np.full_like(time, VDD)
+    level, d, deep_set, ret_set = 0.0, 0.0, False, False
+    for n in range(1, time.size):
+        target = max(gain * peak[n] - offset, 0.0)
+        new = target if target > level else max(level - droop * STEP, target)
+        d += coupling * (new - level) - d * STEP / tau
+        level = new
+        if deep_set != (d < -v_deep):
+            deep_set = not deep_set
+            d += -kick_deep if deep_set else kick_deep
+        if ret_set != (d > v_ret):
+            ret_set = not ret_set
+            d += kick_ret if ret_set else -kick_ret
+        envf[n], lag[n] = level, d
+        deep[n] = 0.0 if deep_set else VDD
+        ret[n] = 0.0 if ret_set else VDD
+    antenna = peak * np.sin(2 * np.pi * CARRIER * time)
+    return {"time": time, "antenna": antenna, "envf": envf, "lag": lag, "deep": deep, "ret": ret}
+
+
+@pytest.fixture(scope="module")
+def release_data():
+    return release_run()
+
+
+def test_release_figures_known_answer(release_data):
+    found = model.release_figures("release", release_data, VDD / 2)
+    assert found["gain"] == pytest.approx(0.87, rel=2e-3)
+    assert found["offset"] == pytest.approx(0.79, abs=3e-3)
+    assert found["droop"] == pytest.approx(0.76e6, rel=1e-3)
+    assert found["coupling"] == pytest.approx(0.42, rel=1e-2)
+    assert found["tau"] == pytest.approx(3.7e-6, rel=1e-2)
+    assert found["v_deep"] == pytest.approx(0.1, abs=1e-3)
+    assert found["v_ret"] == pytest.approx(0.07, abs=1e-3)
+    # each kick is read after settle and a half period of decay
+    decayed = np.exp(-(model.KICK_SETTLE + model.PERIOD / 2) / 3.7e-6)
+    assert found["kick_deep"] == pytest.approx(0.07 * decayed, abs=2e-3)
+    assert found["kick_ret"] == pytest.approx(0.08 * decayed, abs=2e-3)
+
+
+@pytest.mark.parametrize("v_deep, v_ret", [(0.115, 0.06), (0.085, 0.09)])
+def test_release_thresholds_follow_the_block(v_deep, v_ret):
+    found = model.release_figures("release", release_run(v_deep=v_deep, v_ret=v_ret), VDD / 2)
+    assert (found["v_deep"], found["v_ret"]) == pytest.approx((v_deep, v_ret), abs=1e-3)
+
+
+def test_release_coupling_and_decay_follow_the_block():
+    found = model.release_figures("release", release_run(coupling=0.3, tau=5e-6), VDD / 2)
+    assert found["coupling"] == pytest.approx(0.3, rel=1e-2)
+    assert found["tau"] == pytest.approx(5e-6, rel=1e-2)
+
+
+def test_release_with_swapped_detectors_fails(release_data):
+    swapped = dict(release_data, deep=release_data["ret"], ret=release_data["deep"])
+    with pytest.raises(DataError, match="must be positive"):
+        model.release_figures("release", swapped, VDD / 2)
+
+
+def test_release_with_inverted_lag_fails(release_data):
+    inverted = dict(release_data, lag=-release_data["lag"])
+    with pytest.raises(DataError):
+        model.release_figures("release", inverted, VDD / 2)
+
+
+def test_release_with_a_silent_detector_fails(release_data):
+    silent = dict(release_data, ret=np.full_like(release_data["ret"], VDD))
+    with pytest.raises(DataError, match="never asserts"):
+        model.release_figures("release", silent, VDD / 2)
+
+
+def test_release_short_run_fails(release_data):
+    short = {name: values[release_data["time"] < 40e-6] for name, values in release_data.items()}
+    with pytest.raises(DataError):
+        model.release_figures("release", short, VDD / 2)
+
+
+def write_release(path, data, garble=None):
+    columns = ["time", "antenna", "envf", "lag", "vmd", "deep_low", "ret_high", "deep", "ret"]
+    rest = np.full_like(data["time"], 0.6)
+    table = np.column_stack([data["time"], data["antenna"], data["envf"], data["lag"], rest, rest * 0 + 0.0965,
+                             rest * 0 + 0.0652, data["deep"], data["ret"]])
+    lines = [" ".join(columns)] + [" ".join(f"{value:.9g}" for value in row) for row in table]
+    if garble is not None:
+        lines[garble] = lines[garble].replace(lines[garble].split()[3], "nan?", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_read_release_takes_the_strings_at_rest(tmp_path, release_data):
+    path = tmp_path / "release_path.txt"
+    write_release(path, release_data)
+    found = model.read_release(path, VDD)
+    assert found["vmd"] == pytest.approx(0.6)
+    assert found["deep_string"] == pytest.approx(0.0965)
+    assert found["ret_string"] == pytest.approx(0.0652)
+    assert found["v_deep"] == pytest.approx(0.1, abs=1e-3)
+
+
+def test_read_release_reports_garbled_data(tmp_path, release_data):
+    path = tmp_path / "release_path.txt"
+    write_release(path, release_data, garble=100)
+    with pytest.raises(DataError, match="cannot be read as numbers"):
+        model.read_release(path, VDD)
+
+
+def test_read_release_reports_a_missing_file(tmp_path):
+    with pytest.raises(DataError, match="no such file"):
+        model.read_release(tmp_path / "release_path.txt", VDD)
+
+
+def test_lag_decay_known_answer_both_ways():
+    time = np.arange(0, 40e-6, STEP)
+    for sign in (1, -1):
+        envf = 1.0 + np.where(time > 10e-6, sign * 0.07, 0.0)
+        lag = np.where(time > 10e-6, sign * 0.4 * 0.07 * np.exp(-(time - 10e-6) / 3e-6), 0.0)
+        found = extract.lag_decay("lag", time, lag, envf, 10e-6, (2e-6, 10e-6), (10.3e-6, 30e-6), 1 / CARRIER)
+        assert found["coupling"] == pytest.approx(0.4, rel=1e-3)
+        assert found["tau"] == pytest.approx(3e-6, rel=1e-3)
+        assert found["step"] == pytest.approx(sign * 0.07, rel=1e-3)
+
+
+def test_lag_decay_with_no_step_fails():
+    time = np.arange(0, 40e-6, STEP)
+    with pytest.raises(DataError, match="too little to couple"):
+        extract.lag_decay("lag", time, np.zeros_like(time), np.ones_like(time), 10e-6, (2e-6, 10e-6),
+                          (10.3e-6, 30e-6), 1 / CARRIER)
+
+
+def test_detector_trip_reads_the_edge_and_kick():
+    time = np.arange(0, 10e-6, 1e-9)
+    lag = -30e3 * time
+    edge = time > 4e-6
+    lag[edge] -= 0.05
+    signal = np.where(edge, 0.0, VDD)
+    found = extract.detector_trip("ramp", time, lag, signal, VDD / 2, 1e-6, 1 / CARRIER)
+    assert found["edge"] == pytest.approx(4e-6, abs=2e-9)
+    assert found["trip"] == pytest.approx(-0.12, abs=0.2e-3)
+    assert found["kick"] == pytest.approx(-0.05, abs=0.2e-3)
+    assert found["slope"] == pytest.approx(-30e3, rel=2e-2)
+
+
+def test_droop_rate_known_answer_and_carrier_check():
+    time = np.arange(0, 2e-6, STEP)
+    envf = 1.0 - 0.8e6 * time
+    assert extract.droop_rate("droop", time, np.zeros_like(time), envf, (0.5e-6, 1.5e-6)) == \
+        pytest.approx(0.8e6, rel=1e-6)
+    with pytest.raises(DataError, match="carrier is still on"):
+        extract.droop_rate("droop", time, np.sin(2 * np.pi * CARRIER * time), envf, (0.5e-6, 1.5e-6))
+    with pytest.raises(DataError, match="rises"):
+        extract.droop_rate("droop", time, np.zeros_like(time), 2 - envf, (0.5e-6, 1.5e-6))
+
+
+def test_envelope_line_with_swapped_levels_fails():
+    time = np.arange(0, 20e-6, STEP)
+    peak = np.where(time < 10e-6, 3.3, 2.0)
+    antenna = peak * np.sin(2 * np.pi * CARRIER * time)
+    with pytest.raises(DataError, match="differ by"):
+        extract.envelope_line("line", time, antenna, 0.87 * peak - 0.79, (1e-6, 9e-6), (11e-6, 19e-6), 1 / CARRIER)
+
+
+# ------------------------------------------------------------------------------
+# Release card
+# ------------------------------------------------------------------------------
+
+PATH = {"gain": 0.87, "offset": 0.79, "peak_low": 2.0, "peak_high": 3.3, "env_low": 0.95, "env_high": 2.081,
+        "droop": 0.76e6, "coupling": 0.42, "tau": 3.7e-6, "vmd": 0.6, "v_deep": 0.1, "v_ret": 0.07,
+        "kick_deep": 0.065, "kick_ret": 0.075, "deep_slope": 28e3, "ret_slope": 24e3}
+
+
+def test_envelope_card_meets_both_levels_with_the_diode_drive():
+    gain, offset = model.envelope_card(PATH)
+    current = model.C_ENVF * PATH["droop"]
+    for peak, level in ((2.0, 0.95), (3.3, 2.081)):
+        assert gain * peak - offset - model.diode_drive(gain, peak, current) == pytest.approx(level, abs=1e-5)
+    assert offset < PATH["offset"]
+
+
+def test_trim_release_moves_the_card_by_the_miss():
+    values = {"envf_gain": 0.875, "envf_offset": 0.756, "v_deep": 0.098, "v_ret": 0.069,
+              "kick_deep": 0.07, "kick_ret": 0.08}
+    check = dict(PATH, env_low=0.952, env_high=2.087, v_deep=0.0985, v_ret=0.0715, kick_deep=0.06, kick_ret=0.08)
+    trimmed = model.trim_release(values, PATH, check)
+    for peak, miss in ((2.0, 0.002), (3.3, 0.006)):
+        moved = (values["envf_gain"] - trimmed["envf_gain"]) * peak + trimmed["envf_offset"] - values["envf_offset"]
+        assert moved == pytest.approx(miss, abs=1e-9)
+    # the model set DEEP short of the block and RET beyond it, so V_DEEP rises and V_RET falls
+    assert trimmed["v_deep"] == pytest.approx(0.0995)
+    assert trimmed["v_ret"] == pytest.approx(0.0675)
+    assert trimmed["kick_deep"] == pytest.approx(0.07 * 0.065 / 0.06)
+    assert trimmed["kick_ret"] == pytest.approx(0.08 * 0.075 / 0.08)
+    assert values["v_deep"] == 0.098
+
+
+def test_lag_decay_takes_off_what_d_held_before_the_step():
+    time = np.arange(0, 40e-6, STEP)
+    envf = 1.0 + np.where(time > 10e-6, 0.07, 0.0)
+    held = 0.005 * np.exp(-(time - 10e-6) / 3e-6)
+    lag = held + np.where(time > 10e-6, 0.4 * 0.07 * np.exp(-(time - 10e-6) / 3e-6), 0.0)
+    found = extract.lag_decay("lag", time, lag, envf, 10e-6, (2e-6, 10e-6), (10.3e-6, 30e-6), 1 / CARRIER)
+    assert found["coupling"] == pytest.approx(0.4, rel=5e-3)
+
+
+# ------------------------------------------------------------------------------
+# Sweep cases and page
+# ------------------------------------------------------------------------------
+
+def test_sweep_depths_at_both_fields():
+    dips = {(field, label): dip for field, dip, label in sweep.DEPTHS}
+    assert dips[("weak", "46%")] == pytest.approx(0.923, abs=1e-3)
+    assert dips[("strong", "46%")] == pytest.approx(1.523, abs=1e-3)
+    assert dips[("weak", "100%")] == 2.0 and dips[("strong", "100%")] == 3.3
+    assert dips[("weak", "25 mV")] == 0.025 and dips[("strong", "400 mV")] == 0.4
+
+
+def test_full_pause_takes_the_antenna_to_zero():
+    line = sweep.envelope_lines(13.56e6, 3.3, 3.3)[0]
+    values = [float(value) for value in line[line.index("(") + 1:-1].split()[1::2]]
+    assert max(values) == 3.3 and min(values) == 0.0
+    assert values.count(0.0) == 1 + 2 * len(sweep.pause_times(13.56e6))
+
+
+def test_case_names_differ_by_field():
+    names = {sweep.case_name("tt_1v80_27C", 13.56e6, field, label) for field, _, label in sweep.DEPTHS}
+    assert len(names) == len(sweep.DEPTHS)
+    assert "tt_1v80_27C_13560k_strong_46pc" in names
+
+
+def summary_with(results):
+    card = {key: 1.0 for key, _, _ in sweep_report.CARD_COLUMNS + sweep_report.PATH_COLUMNS}
+    return {"command": "make sweep", "data": ["0xE4"], "fields_v": sweep.FIELDS, "coil_tau_us": 0.7,
+            "cards": {corner: card for corner in sweep.VARIANTS}, "results": results}
+
+
+def test_sweep_page_lists_a_failed_case(tmp_path):
+    common = {"corner": "tt_1v80_27C", "carrier_hz": 13.56e6, "pauses": 15, "lows": 15, "extra": 0, "seen": 15}
+    results = [dict(common, field="weak", depth="100%", low_min_us=9.8, low_max_us=11.2, passed=False,
+                    case="tt_weak_100pc", reasons=["FMI low for 11.20 us from 500.00 us"]),
+               dict(common, field="strong", depth="46%", low_min_us=9.3, low_max_us=9.4, passed=True,
+                    case="tt_strong_46pc", reasons=[])]
+    page = sweep_report.page(summary_with(results))
+    assert "1 of 2 cases pass" in page
+    assert "- tt_weak_100pc: FMI low for 11.20 us from 500.00 us." in page
+    assert "| strong | 46%" in page
+    sweep_report.plot(summary_with(results), tmp_path / "sweep.png")
+    assert (tmp_path / "sweep.png").stat().st_size > 1000
+
+
+def test_sweep_report_without_fields_fails(tmp_path):
+    summary = summary_with([])
+    del summary["fields_v"]
+    path = tmp_path / "results.json"
+    path.write_text(json.dumps(summary))
+    assert sweep_report.main([str(path), str(tmp_path / "page.rst"), str(tmp_path / "plot.png")]) == 1
+    assert not (tmp_path / "page.rst").exists()

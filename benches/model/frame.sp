@@ -3,15 +3,20 @@ NUTASK model sweep: one reader frame
 * frame.sp  channel model under one reader frame
 * ==============================================================================
 
-* The sweep adds the model card chan, the carrier (Hz), t_stop (s) and the field
-* envelope ENVELOPE, the antenna peak in volts as a pwl source.
+* The sweep adds the model card chan, the carrier (Hz), coil_tau (s), t_stop
+* (s) and the reader's envelope ENVELOPE, the antenna peak in volts as a pwl
+* source.
 
 * ------------------------------------------------------------------------------
 * Field and tester pins
 * ------------------------------------------------------------------------------
 
+* The tuned coil's envelope follows the reader's with one pole.
+rcoil   ENVELOPE COIL 1k
+ccoil   COIL  0 {coil_tau / 1000}
+
 * The model reads LA - LB alone, so LB stays at ground.
-bla     LA    0 v = v(ENVELOPE) * sin(2 * pi * {carrier} * time)
+bla     LA    0 v = v(COIL) * sin(2 * pi * {carrier} * time)
 vlb     LB    0 0
 
 * normal mode, VB from VBI

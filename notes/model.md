@@ -39,7 +39,8 @@ The model has the ports in the table below, in this order. All are electrical an
 - Comparator. The state y integrates comp_rate * tanh(overdrive / comp_slope) between walls at 0 and 1
   (softplus terms of width 0.01, 1000 times the full slew). The switch h = (1 + tanh((y - 0.5) / 0.02)) / 2
   sets the threshold to -trip_fall with h at 1 and to -(trip_fall - hyst) with h at 0, which is the
-  positive feedback of the hysteresis. FMI = vdd * h.
+  positive feedback of the hysteresis. h is the comparator's output CMP, which the latch of section 7 takes
+  to FMI.
 
 No event function is used. The delay after a step of overdrive is about 0.48 / (comp_rate * tanh(overdrive /
 comp_slope)), so it grows as the overdrive falls.
@@ -75,18 +76,19 @@ charge at each peak (about 20 mV). Only the AC part of ENV reaches A.
 ## 4. Figures
 
 The table below gives the figures that the model bench printed at each corner (`signoff sim
-signoff/nutask.toml model --corner ...`). Trip points are the value at rest less the value at the falling FMI
-edge. CPU time is that of the ngspice runs in the block runs of `make sweep`. Repeated runs took 5 to 9 s,
-and about 10 s of wall time a corner on one thread.
+signoff/nutask.toml model --corner ...`, run by `make sweep` with the release path in the channel and in the
+model). Trip points are the value at rest less the value at the falling FMI edge. CPU time is that of the
+ngspice runs of the bench, of which the release block's run (release_path.sp) takes about 11 s. A corner took
+about 25 s of wall time on one thread.
 
 | figure | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C |
 |---|---|---|---|
-| circuit trip at A - VB (mV) | 10.260 | 11.363 | 9.140 |
-| model trip at A - VB (mV) | 10.186 | 11.265 | 9.205 |
-| trip_err_mv | 0.074 | 0.097 | 0.065 |
+| circuit trip at A - VB (mV) | 10.260 | 11.356 | 9.157 |
+| model trip at A - VB (mV) | 10.186 | 11.265 | 9.215 |
+| trip_err_mv | 0.074 | 0.090 | 0.058 |
 | comparator trip (mV) | 10.18 | 11.27 | 9.23 |
 | comparator hysteresis (mV) | 4.25 | 4.52 | 3.70 |
-| model hysteresis on the ramp, at the comparator (mV) | 4.13 | 4.38 | 3.55 |
+| model hysteresis on the ramp, at the comparator (mV) | 4.13 | 4.38 | 3.58 |
 | model trip_fall, hyst (mV) | 9.55, 2.98 | 10.67, 3.33 | 8.54, 2.33 |
 | delay at 10 mV, circuit and model (us) | 0.155, 0.153 | 0.145, 0.144 | 0.180, 0.176 |
 | delay at 3 mV, circuit and model (us) | 0.300, 0.292 | 0.270, 0.264 | 0.345, 0.335 |
@@ -96,7 +98,7 @@ and about 10 s of wall time a corner on one thread.
 | RC (us) | 34.36 | 43.99 | 26.12 |
 | rectifier gain | 0.850 | 0.845 | 0.853 |
 | droop (mV/us) | 53.0 | 47.6 | 59.1 |
-| CPU time (s) | 7.4 | 6.6 | 8.0 |
+| CPU time (s) | 18.9 | 19.1 | 18.1 |
 
 The rectifier gain (0.85) and droop (48 to 59 mV/us) differ from the first estimates of 0.77 and 40 mV/us.
 The sink's bias device in the bias cell (W=2, L=8 from the 0.5 uA PBIAS diode of W=2, L=4) gives about
@@ -131,8 +133,114 @@ trip, so FMI would be low with no field.
 
 ## 6. Sweep
 
-`make sweep` (SWEEP_JOBS, default 3) runs the model over depths of 25 to 400 mV on a 2.0 V carrier at
-13.553, 13.56 and 13.567 MHz, across a whole 1-out-of-4 frame (SOF, the bytes 0xE4 0x0C 0x26, EOF) at each
-corner's parameters. The results are in doc/model_sweep.rst. A case takes about 8 s of one core with a 2 ns
-largest step. With 1 ns and 0.5 ns steps the FMI widths of one case moved by up to 0.15 us, well inside the
-1.5 us tolerance.
+`make sweep` (SWEEP_JOBS, default 3) runs the model across a whole 1-out-of-4 frame (SOF, the bytes 0xE4
+0x0C 0x26, EOF) at 13.553, 13.56 and 13.567 MHz with each corner's parameters. The weak field (2.0 V peak)
+takes dips of 25 to 400 mV, 46% (a modulation index of 30%) and 100%, and the strong field (3.3 V peak)
+takes 400 mV, 46% and 100%. The results are in doc/model_sweep.rst. A case takes about 8 s of one core with
+a 2 ns largest step. With 1 ns and 0.5 ns steps the FMI widths of one case moved by up to 0.15 us, well
+inside the 1.5 us tolerance.
+
+The antenna follows the reader's envelope through one pole of 0.70 us, the tuned coil's envelope. Without
+it the sweep gave the longest low at 50 mV as 9.77 to 9.80 us, while frame50 on the transistors, through the
+coil, gives 10.03 to 10.16 us. With it the model gives 10.08 to 10.21 us. The comparator falls early on the
+dip and rises late on the coil's slow return, so the coil lengthens every low of 50 to 200 mV by about
+0.4 to 0.8 us.
+
+The _silicon_rc cases move tau_lag with the filter's RC, since R1 of RELEASE is res_xhigh_po too.
+
+The run of the table below was `make sweep SWEEP_JOBS=2`, 147 of 150 cases passing. Each cell gives the
+shortest and longest FMI low over the three carriers.
+
+| field, depth | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C | ss, silicon RC | ff, silicon RC |
+|---|---|---|---|---|---|
+| weak, 25 mV | 8.31 to 9.31 | 8.14 to 9.12 | 8.36 to 9.34 | 8.22 to 9.11 | 8.22 to 9.25 |
+| weak, 50 mV | 9.31 to 10.18 | 9.34 to 10.21 | 9.22 to 10.08 | 9.42 to 10.24 | 9.11 to 9.97 |
+| weak, 100 mV | 9.62 to 10.57 | 9.73 to 10.69 | 9.48 to 10.40 | 9.81 to 10.74 | 9.37 to 10.29 |
+| weak, 200 mV | 9.65 to 10.75 | 9.78 to 10.92 | 9.49 to 10.54 | 9.86 to 10.99 | 9.37 to 10.43 |
+| weak, 400 mV | 8.83 to 9.82 | 9.14 to 10.02 | 9.03 to 9.68 | 9.26 to 10.12 | 8.76 to 9.68 |
+| weak, 46% | 9.32 to 9.41 | 9.36 to 9.44 | 9.34 to 9.40 | 9.38 to 9.46 | 9.33 to 9.39 |
+| weak, 100% | 9.83 to 9.89 | 9.94 to 9.96 | 9.76 to 9.80 | 9.91 to 9.98 | 9.76 to 9.79 |
+| strong, 400 mV | 8.84 to 9.70 | 9.12 to 9.99 | 9.05 to 9.67 | 9.23 to 10.07 | 8.83 to 9.67 |
+| strong, 46% | 9.32 to 9.39 | 9.27 to 9.37 | 9.34 to 9.38 | 9.25 to 9.41 | 9.33 to 9.36 |
+| strong, 100% | 9.55 to 9.63 | 9.43 to 9.67 | 9.58 to 9.65 | 9.39 to 9.71 | 9.58 to 9.63 |
+
+Every deep pause gives one low of 9.25 to 9.98 us, where DEEP and RET set both edges. The three failures are
+200 mV at the weak field with the silicon RC at ss, 10.98 to 10.99 us against 10.94 us, which
+notes/release_gap.md describes.
+
+## 7. Deep-pause path
+
+The model carries RELEASE after its comparator, with no event function. The comparator's level is now CMP,
+and FMI comes from the latch.
+
+- Fast envelope. A diode of current rect_is * exp((envf_gain * antenna - envf_offset - V(envf)) /
+  rect_slope), turning resistive at rect_max, charges c_envf, and a sink of c_envf * envf_droop *
+  tanh(V(envf) / 0.1 V) drains it.
+- Lagging copy. dD/dt = coupling * dENVF/dt - (D - vmd) / tau_lag - kick_deep * d(deep)/dt + kick_ret *
+  d(ret)/dt, where deep and ret are the levels of the two detector states. The kick that each detector
+  gives D as it sets is its hysteresis, as on the block.
+- Detectors. Each state integrates det_rate * tanh(overdrive / det_slope) between walls at 0 and 1, like the
+  comparator's. DEEP's overdrive is vmd - v_deep - D, and RET's is D - vmd - v_ret.
+- Latch. With pause = 1 - cmp * (1 - deep), FMI is vdd * (1 - pause * (1 - latch)). The latch state
+  integrates latch_rate * (2 * ret * (1 - fmi) * (1 - cmp) - 2 * cmp + 0.5 * (2 * latch - 1)). RET sets it
+  only while FMI is low, CMP high clears it and wins over RET, and the last term holds it in between. Its
+  edges take about 5 ns.
+
+det_rate (16 per us, a full swing in 62 ns), det_slope (5 mV), latch_rate (100 per us) and the latch's
+feedback are set, not measured, from the block's gate delays of a few ns and its comparators' of tens of ns.
+
+### 7.1 Extraction
+
+release_path.sp runs the release block alone, with CMP held high and each coil end carrying one half wave,
+on the timeline of release_field.spice. The table below gives each parameter with the part of the run that
+gives it. D is read against VMD, which moves by about 4% of D's excursion because it is fed through about
+120 kohm, and VL and VH move with it.
+
+| parameter | part of the run | extraction |
+|---|---|---|
+| envf_gain, envf_offset | peaks of 2.0 V (14 to 22 us) and 3.3 V (47 to 55 us) | ENVF means, each peak from the antenna's RMS, line through both with the model diode's drive added |
+| envf_droop | no carrier from 31.5 us | slope of ENVF from 31.55 to 31.72 us, before DEEP can set |
+| coupling, tau_lag | peak stepped from 2.0 to 2.08 V at 22 us | exponential fitted to D - VMD over carrier periods from 22.3 to 31.4 us, amplitude less what D held before the step, over the step of ENVF |
+| v_ret, kick_ret | peak ramped up at 150 mV/us from 33 us | D - VMD over the carrier period before RETX falls, carried to the edge along its slope, less the model's lag on that slope; kick from the period 0.3 us after the edge, scaled back for its decay |
+| v_deep, kick_deep | peak ramped down at 150 mV/us from 55 us | as for RET, at DEEPB |
+| vmd | 14 to 22 us | mean of VMD |
+
+A kick also moves ENVF while it floats above the carrier's peaks, and the carrier then restores it, so the
+kick is read once ENVF has settled. Read at once it would be about 90 mV. A small step was chosen for the
+coupling because a step that sets RET kicks D within the fit.
+
+release_model.sp then runs the model on the same timeline and reads its own nodes (nchan#envf, nchan#d and
+the detector states) with the same code. On its first run its ENVF lies 2 to 7 mV above the block's and its
+trips 1.5 to 2 mV short, because its exponential diode and its ripple differ from the block's. The card is
+moved once by what the model missed, and the figures marked model below come from a second run. The model's
+ENVF jitters by about 1 mV at the sweep's 2 ns step, so its coupling reads about 1% high.
+
+### 7.2 Figures
+
+The table below gives the path's figures from the same runs as the table of section 4.
+
+| figure | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C |
+|---|---|---|---|
+| ENVF at peaks of 2.0 and 3.3 V (V) | 0.944, 2.071 | 0.843, 1.965 | 1.057, 2.188 |
+| ENVF gain, offset (V) | 0.870, 0.790 | 0.866, 0.884 | 0.873, 0.683 |
+| ENVF droop (mV/us) | 766 | 727 | 813 |
+| coupling | 0.422 | 0.427 | 0.414 |
+| tau_lag (us) | 3.73 | 4.76 | 2.85 |
+| VMD (V) | 0.594 | 0.643 | 0.539 |
+| VMD - VL and VH - VMD at rest (mV) | 96.5, 65.2 | 107.9, 71.2 | 84.8, 58.3 |
+| DEEP and RET trips on D (mV) | 101.2, 72.4 | 113.7, 78.8 | 87.8, 68.3 |
+| DEEP and RET kicks on D (mV) | 63.9, 72.8 | 61.9, 67.3 | 56.6, 68.0 |
+| ripple on D at 2.0 V (mV peak to peak) | 11.7 | 9.6 | 11.4 |
+| card v_deep, v_ret (mV) | 98.4, 69.2 | 110.6, 75.5 | 85.4, 65.3 |
+| card kick_deep, kick_ret (mV) | 69.8, 81.5 | 65.2, 75.3 | 62.6, 76.7 |
+| model ENVF at 2.0 and 3.3 V (V) | 0.944, 2.071 | 0.843, 1.965 | 1.057, 2.188 |
+| model coupling, tau_lag (us) | 0.427, 3.71 | 0.430, 4.74 | 0.419, 2.85 |
+| model DEEP and RET trips (mV) | 101.5, 72.5 | 113.7, 78.8 | 88.0, 68.3 |
+| model DEEP and RET kicks (mV) | 63.8, 73.2 | 61.7, 67.3 | 55.5, 66.9 |
+
+The strings at rest are those of the release bench (96.5 and 65.2 mV at tt). The detectors trip 3 to 6 mV
+beyond VL and 7 to 10 mV beyond VH, from their pairs' offset and delay. The block differs from its first
+estimates: the droop is 0.73 to 0.81 V/us against 0.6 V/us, the coupling 0.41 to 0.43 against
+C2/(C2+C3) = 0.5, since D also carries C5, C7, C8, the pairs' gates and the clamps, and the settled kicks are
+57 to 73 mV against 43 mV. The model has no clamps on D, which a 100% pause at the strong field comes close
+to.
