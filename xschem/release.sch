@@ -41,7 +41,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 200 0 0 {name=C2 model=cap_mim_m3_1 W=16 
 C {devices/lab_pin.sym} 1260 170 0 0 {name=l15 lab=D}
 C {devices/lab_pin.sym} 1260 230 0 0 {name=l16 lab=ENVF}
 T {0.5 pF, bottom plate on the driven ENVF} 1300 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 200 0 0 {name=C3 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 200 0 0 {name=C3 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 170 0 0 {name=l17 lab=D}
 C {devices/lab_pin.sym} 1520 230 0 0 {name=l18 lab=VSS}
 T {equal to C2: D moves by half of ENVF, so a 100% strong-field pause stays within the clamps} 1560 250 0 0 0.2 0.2 {}
@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 1000 470 0 1 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 960 500 0 0 {name=l44 lab=PBIAS}
 C {devices/lab_pin.sym} 1000 500 0 1 {name=l45 lab=VDD}
 T {0.135 uA down the threshold string} 1020 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1240 500 0 0 {name=R2 W=0.35 L=489 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1240 500 0 0 {name=R2 W=0.35 L=430 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1240 530 0 0 {name=l46 lab=VMD}
 C {devices/lab_pin.sym} 1240 470 0 0 {name=l47 lab=VH}
 C {devices/lab_pin.sym} 1220 500 0 0 {name=l48 lab=VSS}
@@ -157,7 +157,7 @@ C {devices/lab_pin.sym} 2300 830 0 1 {name=l88 lab=DEEPB}
 C {devices/lab_pin.sym} 2300 770 0 1 {name=l89 lab=VDD}
 C {devices/lab_pin.sym} 2260 800 0 0 {name=l90 lab=DEEP}
 C {devices/lab_pin.sym} 2300 800 0 1 {name=l91 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 800 0 0 {name=C7 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 800 0 0 {name=C7 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2540 770 0 0 {name=l92 lab=D}
 C {devices/lab_pin.sym} 2540 830 0 0 {name=l93 lab=DEEPB}
 T {50 fF: DEEPB falling steps D down by 43 mV, hysteresis above the ripple} 2580 850 0 0 0.2 0.2 {}
@@ -212,7 +212,7 @@ C {devices/lab_pin.sym} 2300 1130 0 1 {name=l126 lab=RET}
 C {devices/lab_pin.sym} 2300 1070 0 1 {name=l127 lab=VDD}
 C {devices/lab_pin.sym} 2260 1100 0 0 {name=l128 lab=RETB}
 C {devices/lab_pin.sym} 2300 1100 0 1 {name=l129 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 1100 0 0 {name=C8 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 1100 0 0 {name=C8 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2540 1070 0 0 {name=l130 lab=D}
 C {devices/lab_pin.sym} 2540 1130 0 0 {name=l131 lab=RET}
 T {50 fF: RET rising steps D up by 43 mV} 2580 1150 0 0 0.2 0.2 {}
