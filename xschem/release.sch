@@ -19,7 +19,7 @@ C {devices/lab_pin.sym} 220 170 0 1 {name=l1 lab=LA}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l2 lab=ENVF}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l3 lab=LA}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l4 lab=VSS}
-T {diode from LA, a fifth of the rectifier's: refills 0.5 pF within one carrier peak} 240 250 0 0 0.2 0.2 {}
+T {diode from LA, a fifth of the rectifier's: refills ENVF's 0.4 pF within one carrier peak} 240 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 460 200 0 0 {name=M2 W=2 L=0.5 nf=1 mult=1 ad=1.0 pd=5 as=1.0 ps=5 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 480 170 0 1 {name=l5 lab=LB}
 C {devices/lab_pin.sym} 480 230 0 1 {name=l6 lab=ENVF}
@@ -31,11 +31,11 @@ C {devices/lab_pin.sym} 740 170 0 1 {name=l9 lab=ENVF}
 C {devices/lab_pin.sym} 740 230 0 1 {name=l10 lab=VSS}
 C {devices/lab_pin.sym} 700 200 0 0 {name=l11 lab=NB5}
 C {devices/lab_pin.sym} 740 200 0 1 {name=l12 lab=VSS}
-T {sink from the coil, 1.5 NB5 units (0.3 uA): ENVF droops 0.6 V/us, 11 mV ripple on D} 760 250 0 0 0.2 0.2 {}
+T {sink from the coil, 1.5 NB5 units (0.3 uA): ENVF droops 0.8 to 0.9 V/us, 11 mV ripple on D} 760 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 980 200 0 0 {name=C1 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 980 170 0 0 {name=l13 lab=ENVF}
 C {devices/lab_pin.sym} 980 230 0 0 {name=l14 lab=VSS}
-T {hold, 0.25 pF; with C2 in series with C3 ENVF carries 0.5 pF} 1020 250 0 0 0.2 0.2 {}
+T {hold, 0.25 pF; with C2 in series with C3 ENVF carries about 0.4 pF} 1020 250 0 0 0.2 0.2 {}
 T {coupling onto D} 1220 120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 200 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 170 0 0 {name=l15 lab=D}
@@ -44,12 +44,12 @@ T {0.5 pF, bottom plate on the driven ENVF} 1300 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 200 0 0 {name=C3 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 170 0 0 {name=l17 lab=D}
 C {devices/lab_pin.sym} 1520 230 0 0 {name=l18 lab=VSS}
-T {equal to C2: D moves by half of ENVF, so a 100% strong-field pause stays within the clamps} 1560 250 0 0 0.2 0.2 {}
+T {0.3 pF: D takes 0.54 of each ENVF step, enough for a 200 mV dip to clear V_RET at ss while a 100 mV dip stays under it at ff} 1560 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 1780 200 0 0 {name=R1 W=0.35 L=405 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1780 230 0 0 {name=l19 lab=D}
 C {devices/lab_pin.sym} 1780 170 0 0 {name=l20 lab=VMD}
 C {devices/lab_pin.sym} 1760 200 0 0 {name=l21 lab=VSS}
-T {3 Mohm: with C2 and C3 the lagging copy has a 3 us time constant} 1820 250 0 0 0.2 0.2 {}
+T {3 Mohm: the lagging copy follows with 2.2 to 3.7 us over corners} 1820 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2040 200 0 0 {name=M4 W=1 L=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2060 170 0 1 {name=l22 lab=D}
 C {devices/lab_pin.sym} 2060 230 0 1 {name=l23 lab=VSS}
@@ -93,12 +93,12 @@ C {sky130_fd_pr/res_high_po.sym} 1240 500 0 0 {name=R2 W=0.35 L=430 model=res_hi
 C {devices/lab_pin.sym} 1240 530 0 0 {name=l46 lab=VMD}
 C {devices/lab_pin.sym} 1240 470 0 0 {name=l47 lab=VH}
 C {devices/lab_pin.sym} 1220 500 0 0 {name=l48 lab=VSS}
-T {V_RET: 65 mV on D, 130 mV of ENVF rise} 1280 550 0 0 0.2 0.2 {}
+T {V_RET: 57 mV on D at tt, about 105 mV of ENVF rise} 1280 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1500 500 0 0 {name=R3 W=0.35 L=740 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 530 0 0 {name=l49 lab=VL}
 C {devices/lab_pin.sym} 1500 470 0 0 {name=l50 lab=VMD}
 C {devices/lab_pin.sym} 1480 500 0 0 {name=l51 lab=VSS}
-T {V_DEEP: 97 mV on D, 195 mV of ENVF fall; high_po keeps its temperature coefficient} 1540 550 0 0 0.2 0.2 {}
+T {V_DEEP: 97 mV on D at tt, about 180 mV of ENVF fall; high_po keeps its temperature coefficient} 1540 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1760 500 0 0 {name=M9 W=1 L=8 nf=1 mult=1 ad=0.5 pd=3 as=0.5 ps=3 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 470 0 1 {name=l52 lab=VL}
 C {devices/lab_pin.sym} 1780 530 0 1 {name=l53 lab=VSS}
@@ -160,7 +160,7 @@ C {devices/lab_pin.sym} 2300 800 0 1 {name=l91 lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 800 0 0 {name=C7 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2540 770 0 0 {name=l92 lab=D}
 C {devices/lab_pin.sym} 2540 830 0 0 {name=l93 lab=DEEPB}
-T {50 fF: DEEPB falling steps D down by 43 mV, hysteresis above the ripple} 2580 850 0 0 0.2 0.2 {}
+T {32 fF: DEEPB falling kicks D down by 43 to 50 mV, hysteresis well above the ripple} 2580 850 0 0 0.2 0.2 {}
 T {RET: D above VH} 160 1020 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1100 0 0 {name=M19 W=4 L=1 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 1130 0 1 {name=l94 lab=RD}
@@ -215,7 +215,7 @@ C {devices/lab_pin.sym} 2300 1100 0 1 {name=l129 lab=VDD}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 1100 0 0 {name=C8 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2540 1070 0 0 {name=l130 lab=D}
 C {devices/lab_pin.sym} 2540 1130 0 0 {name=l131 lab=RET}
-T {50 fF: RET rising steps D up by 43 mV} 2580 1150 0 0 0.2 0.2 {}
+T {32 fF: RET rising kicks D up by 53 to 59 mV} 2580 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 1100 0 0 {name=M28 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 1070 0 1 {name=l132 lab=RETX}
 C {devices/lab_pin.sym} 2820 1130 0 1 {name=l133 lab=VSS}
