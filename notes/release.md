@@ -3,15 +3,15 @@
 ## 1. Design
 
 RELEASE takes both edges of a deep pause from a fast envelope ENVF, so that neither depends on the
-filter's baseline. Two 5 V diodes from LA and LB charge about 0.5 pF, which a 0.3 uA sink from NB5 drains
-at 0.6 V/us with no carrier. ENVF is coupled onto D through C2 against C3, so D moves by half of ENVF,
-and R1 (3 Mohm) pulls D back to its rest level VMD with a 3 us time constant. D against VMD is therefore
-the step of ENVF against a lagging copy of itself. ENVF sits near 2 V at the strong field, so it never
-reaches a 1.8 V gate directly.
+filter's baseline. Two 5 V diodes from LA and LB charge about 0.4 pF, which a 0.3 uA sink from NB5 drains
+at 0.8 to 0.9 V/us with no carrier. ENVF is coupled onto D through C2 against C3, so D moves by 0.54 of
+each ENVF step, and R1 (3 Mohm) pulls D back to its rest level VMD with 2.2 to 3.7 us over the corners. D
+against VMD is therefore the step of ENVF against a lagging copy of itself. ENVF sits near 2 V at the
+strong field, so it never reaches a 1.8 V gate directly.
 
 DEEP is set while D is below VL = VMD - V_DEEP, and RET while D is above VH = VMD + V_RET. Each
 detector is a weak-inversion lvt PMOS pair with a second stage and an inverter, and the inverter kicks D
-through 50 fF in the direction of the change, which gives about 43 mV of hysteresis. The latch holds FMI
+through 32 fF in the direction of the change, which gives 43 to 59 mV of hysteresis. The latch holds FMI
 low while the comparator's output CMP is low or DEEP is set. RET seen while FMI is low holds FMI high
 until CMP returns high, and RET is ignored while FMI is high. No state outlives a pause.
 
@@ -22,31 +22,40 @@ with the comparator's output replaced by a source that returns 2.5 us after each
 is 2.0 V peak and the strong level 3.3 V. The bench reads D against VL and VH at rest and at its closest
 approach in the dips of 25, 50 and 100 mV. The table below gives the figures of
 `signoff sim signoff/nutask.toml release --corner tt_1v80_27C,ss_1v62_m20C,ff_1v98_85C`, on the schematic.
+The rows below the line come from the model bench (`signoff sim signoff/nutask.toml model`), whose
+release block run ramps the field slowly and reads where each detector sets.
 
 | figure | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C |
 |---|---|---|---|
 | V_DEEP, D above VL at rest (mV) | 96.5 | 107.9 | 84.8 |
-| V_RET, VH above D at rest (mV) | 65.2 | 71.2 | 58.3 |
-| carrier ripple on D, peak to peak (mV) | 7.8 | 7.6 | 7.7 |
-| least D above VL in the dips up to 100 mV (mV) | 69.6 | 79.5 | 59.7 |
-| least VH above D in the dips up to 100 mV (mV) | 40.1 | 46.3 | 33.8 |
+| V_RET, VH above D at rest (mV) | 57.4 | 62.6 | 51.3 |
+| carrier ripple on D, peak to peak (mV) | 11.1 | 11.0 | 11.3 |
+| least D above VL in the dips up to 100 mV (mV) | 63.2 | 72.5 | 54.0 |
+| least VH above D in the dips up to 100 mV (mV) | 24.8 | 29.5 | 20.2 |
 | DEEP or RET events on steady drive and in those dips | 0 | 0 | 0 |
-| DEEP after the falling half-depth point, six deep pauses (us) | 0.22 to 0.51 | 0.34 to 0.56 | 0.15 to 0.44 |
-| RET after the rising half-depth point, six deep pauses (us) | 0.24 to 0.72 | 0.31 to 0.86 | 0.21 to 0.58 |
+| DEEP after the falling half-depth point, six deep pauses (us) | 0.10 to 0.40 | 0.22 to 0.44 | 0.11 to 0.34 |
+| RET after the rising half-depth point, six deep pauses (us) | 0.18 to 0.64 | 0.22 to 0.76 | 0.16 to 0.53 |
 | current from VDD with the field steady (uA) | 0.80 | 0.81 | 0.93 |
+| D's share of an ENVF step | 0.543 | 0.549 | 0.532 |
+| lagging copy's time constant (us) | 2.91 | 3.71 | 2.22 |
+| DEEP sets, D below rest on a slow ramp (mV) | 102.3 | 115.1 | 88.1 |
+| RET sets, D above rest on a slow ramp (mV) | 66.6 | 72.2 | 59.8 |
 
-ENVF falls by about 0.85 times the antenna's dip, so a 100 mV dip moves D by about 42 mV and a 300 mV
-dip by about 128 mV. V_DEEP lies between the two, and V_RET is lower, because at the end of a 100% pause
-ENVF has drained to zero and can rise only once the ringing antenna passes a diode threshold. The
-thresholds are the drop of 0.13 uA across res_high_po, which keeps its temperature coefficient in the
-simulator. They spread with the resistor corner (ss high, ff low). The 400 mV dip at the strong level sets
-DEEP 1.4 us after its half-depth point, after the comparator has fallen, so the path does not shape it.
+ENVF moves by 0.87 times the antenna's change. At the end of a pause D therefore rises by 0.47 times the
+antenna's dip, less what the lagging copy has followed during the pause (4 to 8%). A 100 mV dip lifts D by
+about 45 mV and a 200 mV dip by about 88 mV at ss, so RET's trip lies between the two at every corner, and
+it ends every pause of 200 mV or more when the field returns. V_DEEP is higher, because the comparator
+already falls within half a microsecond for every pause but the third of a deep burst. The thresholds are the
+drop of 0.13 uA across res_high_po, which keeps its temperature coefficient in the simulator, and they
+spread with the resistor corner (ss high, ff low). The 400 mV dip at the strong level sets DEEP after the
+comparator has fallen, so the path shapes only its end.
 
 ## 3. Coil tuning
 
 The new diodes, ENVF's hold and the coupling capacitors hang on LA and LB, so the coil's tuning at tt was
 checked with scratch runs of the weak field alone (40 us, the antenna peak read from 35 to 40 us), with the
-channel as landed and with RELEASE, at several values of ctune. The table gives the peaks in volts.
+channel as landed and with RELEASE (C3 still at 16 um, before section 4.6; the diodes and the sink, which
+load the coil, are unchanged since), at several values of ctune. The table gives the peaks in volts.
 
 | ctune (pF) | 67.00 | 67.20 | 67.35 | 67.50 |
 |---|---|---|---|---|
@@ -81,12 +90,22 @@ there. The pairs are lvt, and the rest level is a weak-inversion diode at 0.54 t
 ### 4.4 RET hovering at its threshold
 
 At ss, after a 46% pause, D hovered at VH for about 200 ns while ENVF came back slowly with its ripple, and
-the RET stage's output dipped halfway several times. The 50 fF kick on D gives each detector hysteresis
-above the ripple, and the latch reads RET only after the inverter that drives the kick, so it never sees a
-half swing.
+the RET stage's output dipped halfway several times. A kick on D through a small capacitor (now 32 fF)
+gives each detector hysteresis above the ripple, and the latch reads RET only after the inverter that
+drives the kick, so it never sees a half swing.
 
 ### 4.5 Releases counted with the comparator
 
 The bench's first count of FMI releases ahead of the comparator counted every pause at ss and ff, because FMI
 rises within a few ns of CMP when CMP releases it, and the two crossings fell into one 2 ns sample. A
 release is now counted only when CMP is still low 50 ns after FMI has risen.
+
+### 4.6 Pauses of 200 mV at ss
+
+With D taking 0.42 of each ENVF step and V_RET at 65 mV, a 200 mV dip lifted D by about 74 mV at ss,
+under RET's trip of 79 mV, so the comparator ended the low about 2 us after the drive's half-depth point.
+The model sweep gave 10.98 us at ss with the filter's silicon RC, against 10.94 us, and a transistor run at
+ss gave 10.87 us (the release gap note). C3 was made smaller, so that D takes 0.54 of each step, the kick
+capacitors were cut to 32 fF to keep the hysteresis near 50 mV, and V_RET was lowered to 57 mV at tt. A
+200 mV dip now lifts D about 15 mV past RET's trip at ss, and a 100 mV dip stays 14 mV under it at ff.
+
