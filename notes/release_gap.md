@@ -29,10 +29,24 @@ and no threshold may act on them.
 The sweep before this one drove the antenna with linear 0.5 us edges and gave 9.91 us for this case. The
 coil's 0.70 us envelope, which the sweep now applies, delays the comparator's release more than its fall.
 
-## 3. Fix
+## 3. First attempt
 
-Not fixed yet, and RELEASE is unchanged. RET's trip on D must fall below D's step after a 200 mV dip at
-every corner (about 73 mV) with room for the 10 mV of carrier ripple, while staying above its step after a
-100 mV dip (about 37 mV). A trip near 55 mV at ss meets both. The string gives 71 mV at ss
-against 65 mV at tt, and the pair adds 6 to 10 mV, so VH would move down by about 20 mV. Until then the sweep
-records the three cases as failed, and no frame bench at 200 mV on the weak field is in the sign-off set.
+C3 was made smaller, so that D takes 0.54 of each ENVF step instead of 0.43, the kick capacitors were cut
+to 32 fF, and V_RET was lowered from 65 to 57 mV at tt (release note, section 4.6). The model bench then
+gives RET's trip on D as 66.6, 72.2 and 59.8 mV at tt, ss and ff. `make sweep SWEEP_JOBS=3` again gave 147
+of 150 cases, with the same three failing at 10.97 to 10.98 us (the first pause of the frame).
+
+A scratch run of the failing case with the model's inner nodes saved showed why. At the end of the pause
+ENVF comes back by 150 to 170 mV only as the coil rings up, which takes about 2 us with its 0.70 us
+envelope, and the lagging copy (4.15 us with the silicon RC at ss) follows a third of that meanwhile. D
+therefore rises only 57 mV above rest against a trip of 68 mV. The ring-up costs about 40% of the step, so
+a trip that catches a 200 mV dip at ss (under about 50 mV there) would leave RET only a few millivolts above
+the rise after a 100 mV dip at ff (about 31 mV with the ripple), which the plan keeps free of either
+detector.
+
+## 4. State
+
+The three cases stay failed in doc/model_sweep.rst and are listed in signoff/pending, with one attempt
+recorded. Every row of the specification and every deep-pause row is met on the transistors. A 200 mV dip at
+the weak field is an index of 5.3%, below the 10 to 30% of ISO/IEC 15693-2, and the transistor run at ss
+with ngspice's RC gave 10.87 us, inside the window.
