@@ -30,6 +30,20 @@ therefore the shortest of the burst, and it stays in the window only because its
 
 ## 3. Fix
 
-Both edges of a deep pause are to be taken from a fast envelope, so that neither depends on the filter's
-baseline (the RELEASE block of the NUTASK architecture, section 8.1). Until it is built, the two
-low_max rows stay open in signoff/pending with the figures above.
+Both edges of a deep pause are now taken from a fast envelope by RELEASE (the release note), so that
+neither depends on the filter's baseline. The same four benches, run again with RELEASE in the channel
+(`signoff sim signoff/nutask.toml BENCH --corner CORNER`, CORE extracted and the rest on the schematic),
+give the figures below, and every deep-pause row is met.
+
+| bench | corner | low_min_us | low_max_us | fall1 to fall4 (us) | rise1 to rise4 (us) |
+|---|---|---|---|---|---|
+| deep_weak100   | ss_1v62_m20C | 9.89 | 9.90 | 0.29, 0.29, 0.29, 0.29 | 0.74, 0.75, 0.75, 0.75 |
+| deep_weak100   | ff_1v98_85C  | 9.76 | 9.77 | 0.20, 0.20, 0.19, 0.20 | 0.52, 0.52, 0.52, 0.52 |
+| deep_weak46    | ff_1v98_85C  | 9.35 | 9.36 | 0.34, 0.35, 0.34, 0.35 | 0.26, 0.26, 0.26, 0.26 |
+| deep_strong100 | ff_1v98_85C  | 9.46 | 9.47 | 0.03, 0.03, 0.02, 0.03 | 0.05, 0.05, 0.05, 0.05 |
+| deep_strong46  | ff_1v98_85C  | 9.29 | 9.30 | 0.05, 0.05, 0.04, 0.05 | -0.09, -0.09, -0.09, -0.09 |
+
+The third pause now falls with the others, because DEEP sets on ENVF's fall whatever the filter still
+holds, and every low ends when RET sees the field come back. At the strong field with an index of 30% FMI
+rises 0.09 us before the drive's half-depth point, after the drive's rising edge has begun, because the
+held shunts let the antenna ring up within a fraction of a microsecond.

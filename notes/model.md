@@ -148,25 +148,26 @@ dip and rises late on the coil's slow return, so the coil lengthens every low of
 
 The _silicon_rc cases move tau_lag with the filter's RC, since R1 of RELEASE is res_xhigh_po too.
 
-The run of the table below was `make sweep SWEEP_JOBS=2`, 147 of 150 cases passing. Each cell gives the
-shortest and longest FMI low over the three carriers.
+The run of the table below was `make sweep SWEEP_JOBS=3` with the final release path (C3 at 12 um, V_RET at
+57 mV at tt), 147 of 150 cases passing. Each cell gives the shortest and longest FMI low over the three
+carriers.
 
 | field, depth | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C | ss, silicon RC | ff, silicon RC |
 |---|---|---|---|---|---|
 | weak, 25 mV | 8.31 to 9.31 | 8.14 to 9.12 | 8.36 to 9.34 | 8.22 to 9.11 | 8.22 to 9.25 |
-| weak, 50 mV | 9.31 to 10.18 | 9.34 to 10.21 | 9.22 to 10.08 | 9.42 to 10.24 | 9.11 to 9.97 |
-| weak, 100 mV | 9.62 to 10.57 | 9.73 to 10.69 | 9.48 to 10.40 | 9.81 to 10.74 | 9.37 to 10.29 |
-| weak, 200 mV | 9.65 to 10.75 | 9.78 to 10.92 | 9.49 to 10.54 | 9.86 to 10.99 | 9.37 to 10.43 |
-| weak, 400 mV | 8.83 to 9.82 | 9.14 to 10.02 | 9.03 to 9.68 | 9.26 to 10.12 | 8.76 to 9.68 |
-| weak, 46% | 9.32 to 9.41 | 9.36 to 9.44 | 9.34 to 9.40 | 9.38 to 9.46 | 9.33 to 9.39 |
-| weak, 100% | 9.83 to 9.89 | 9.94 to 9.96 | 9.76 to 9.80 | 9.91 to 9.98 | 9.76 to 9.79 |
-| strong, 400 mV | 8.84 to 9.70 | 9.12 to 9.99 | 9.05 to 9.67 | 9.23 to 10.07 | 8.83 to 9.67 |
-| strong, 46% | 9.32 to 9.39 | 9.27 to 9.37 | 9.34 to 9.38 | 9.25 to 9.41 | 9.33 to 9.36 |
-| strong, 100% | 9.55 to 9.63 | 9.43 to 9.67 | 9.58 to 9.65 | 9.39 to 9.71 | 9.58 to 9.63 |
+| weak, 50 mV | 9.31 to 10.18 | 9.34 to 10.21 | 9.22 to 10.08 | 9.42 to 10.24 | 9.11 to 9.98 |
+| weak, 100 mV | 9.63 to 10.57 | 9.74 to 10.69 | 9.48 to 10.40 | 9.81 to 10.75 | 9.37 to 10.29 |
+| weak, 200 mV | 9.65 to 10.74 | 9.78 to 10.91 | 9.48 to 10.54 | 9.86 to 10.98 | 9.37 to 10.43 |
+| weak, 400 mV | 9.10 to 9.47 | 8.98 to 9.50 | 9.16 to 9.43 | 9.02 to 9.50 | 9.13 to 9.43 |
+| weak, 46% | 9.34 to 9.36 | 9.36 to 9.39 | 9.33 to 9.36 | 9.37 to 9.40 | 9.33 to 9.35 |
+| weak, 100% | 9.87 to 9.89 | 9.95 to 9.98 | 9.79 to 9.83 | 9.95 to 9.99 | 9.79 to 9.81 |
+| strong, 400 mV | 9.10 to 9.47 | 8.99 to 9.49 | 9.17 to 9.43 | 9.03 to 9.49 | 9.14 to 9.43 |
+| strong, 46% | 9.35 to 9.37 | 9.34 to 9.39 | 9.34 to 9.38 | 9.31 to 9.41 | 9.34 to 9.36 |
+| strong, 100% | 9.66 to 9.70 | 9.58 to 9.72 | 9.63 to 9.68 | 9.54 to 9.75 | 9.63 to 9.67 |
 
-Every deep pause gives one low of 9.25 to 9.98 us, where DEEP and RET set both edges. The three failures are
-200 mV at the weak field with the silicon RC at ss, 10.98 to 10.99 us against 10.94 us, which
-notes/release_gap.md describes.
+Every pause of 400 mV or deeper gives one low of 8.98 to 9.99 us, where RET ends it and DEEP takes the fall
+of the deep ones. The three failures are 200 mV at the weak field with the silicon RC at ss, 10.97 to
+10.98 us against 10.94 us, which notes/release_gap.md describes.
 
 ## 7. Deep-pause path
 
@@ -199,7 +200,7 @@ gives it. D is read against VMD, which moves by about 4% of D's excursion becaus
 | parameter | part of the run | extraction |
 |---|---|---|
 | envf_gain, envf_offset | peaks of 2.0 V (14 to 22 us) and 3.3 V (47 to 55 us) | ENVF means, each peak from the antenna's RMS, line through both with the model diode's drive added |
-| envf_droop | no carrier from 31.5 us | slope of ENVF from 31.55 to 31.72 us, before DEEP can set |
+| envf_droop | no carrier from 31.5 us | slope of ENVF from 31.55 to 31.65 us, before DEEP can set |
 | coupling, tau_lag | peak stepped from 2.0 to 2.08 V at 22 us | exponential fitted to D - VMD over carrier periods from 22.3 to 31.4 us, amplitude less what D held before the step, over the step of ENVF |
 | v_ret, kick_ret | peak ramped up at 150 mV/us from 33 us | D - VMD over the carrier period before RETX falls, carried to the edge along its slope, less the model's lag on that slope; kick from the period 0.3 us after the edge, scaled back for its decay |
 | v_deep, kick_deep | peak ramped down at 150 mV/us from 55 us | as for RET, at DEEPB |
@@ -217,30 +218,27 @@ ENVF jitters by about 1 mV at the sweep's 2 ns step, so its coupling reads about
 
 ### 7.2 Figures
 
-The table below gives the path's figures from the same runs as the table of section 4.
+The table below gives the path's figures from the model bench of the CI run of 23 December 2026 (the same
+runs as the table of section 4), with C3 at 12 um and V_RET's resistor at 430 um (release note, section
+4.6).
 
 | figure | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C |
 |---|---|---|---|
-| ENVF at peaks of 2.0 and 3.3 V (V) | 0.944, 2.071 | 0.843, 1.965 | 1.057, 2.188 |
+| ENVF at peaks of 2.0 and 3.3 V (V) | 0.943, 2.071 | 0.843, 1.965 | 1.057, 2.188 |
 | ENVF gain, offset (V) | 0.870, 0.790 | 0.866, 0.884 | 0.873, 0.683 |
-| ENVF droop (mV/us) | 766 | 727 | 813 |
-| coupling | 0.422 | 0.427 | 0.414 |
-| tau_lag (us) | 3.73 | 4.76 | 2.85 |
+| ENVF droop (mV/us) | 867 | 823 | 918 |
+| coupling | 0.543 | 0.549 | 0.532 |
+| tau_lag (us) | 2.91 | 3.71 | 2.22 |
 | VMD (V) | 0.594 | 0.643 | 0.539 |
-| VMD - VL and VH - VMD at rest (mV) | 96.5, 65.2 | 107.9, 71.2 | 84.8, 58.3 |
-| DEEP and RET trips on D (mV) | 101.2, 72.4 | 113.7, 78.8 | 87.8, 68.3 |
-| DEEP and RET kicks on D (mV) | 63.9, 72.8 | 61.9, 67.3 | 56.6, 68.0 |
-| ripple on D at 2.0 V (mV peak to peak) | 11.7 | 9.6 | 11.4 |
-| card v_deep, v_ret (mV) | 98.4, 69.2 | 110.6, 75.5 | 85.4, 65.3 |
-| card kick_deep, kick_ret (mV) | 69.8, 81.5 | 65.2, 75.3 | 62.6, 76.7 |
-| model ENVF at 2.0 and 3.3 V (V) | 0.944, 2.071 | 0.843, 1.965 | 1.057, 2.188 |
-| model coupling, tau_lag (us) | 0.427, 3.71 | 0.430, 4.74 | 0.419, 2.85 |
-| model DEEP and RET trips (mV) | 101.5, 72.5 | 113.7, 78.8 | 88.0, 68.3 |
-| model DEEP and RET kicks (mV) | 63.8, 73.2 | 61.7, 67.3 | 55.5, 66.9 |
+| VMD - VL and VH - VMD at rest (mV) | 96.5, 57.4 | 107.9, 62.6 | 84.8, 51.3 |
+| DEEP and RET trips on D (mV) | 102.3, 66.6 | 115.1, 72.2 | 88.1, 59.8 |
+| DEEP and RET kicks on D (mV) | 49.8, 55.7 | 49.4, 53.1 | 43.1, 58.9 |
+| ripple on D at 2.0 V (mV peak to peak) | 14.2 | 12.7 | 14.3 |
+| model coupling, tau_lag (us) | 0.549, 2.90 | 0.553, 3.72 | 0.538, 2.24 |
+| model DEEP and RET trips (mV) | 102.2, 66.7 | 115.4, 72.0 | 88.4, 59.9 |
+| model DEEP and RET kicks (mV) | 50.5, 56.1 | 49.9, 55.0 | 42.9, 60.4 |
 
-The strings at rest are those of the release bench (96.5 and 65.2 mV at tt). The detectors trip 3 to 6 mV
-beyond VL and 7 to 10 mV beyond VH, from their pairs' offset and delay. The block differs from its first
-estimates: the droop is 0.73 to 0.81 V/us against 0.6 V/us, the coupling 0.41 to 0.43 against
-C2/(C2+C3) = 0.5, since D also carries C5, C7, C8, the pairs' gates and the clamps, and the settled kicks are
-57 to 73 mV against 43 mV. The model has no clamps on D, which a 100% pause at the strong field comes close
-to.
+The detectors trip 3 to 7 mV beyond VL and 8 to 10 mV beyond VH, from their pairs' offset and delay. The
+block differs from its first estimates: the droop is 0.82 to 0.92 V/us against 0.6 V/us, and the coupling
+0.53 to 0.55 against C2/(C2+C3) = 0.64, since D also carries C5, C7, C8, the pairs' gates and the clamps.
+The model has no clamps on D, which a 100% pause at the strong field comes close to.
