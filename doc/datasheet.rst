@@ -21,6 +21,14 @@ Every bias current is mirrored from the 1 uA reference on IREF. A test mux lets 
 filter's reference VB through TIN, and a self-test counter clocked by the carrier counts and times the
 pauses in test mode.
 
+Deep pauses (100% ASK, or 10% ASK at a modulation index of up to 30%) are taken by a release path. Two
+small 5 V diodes charge a fast envelope ENVF of its own, and a capacitive divider passes 0.54 of each ENVF
+step to a node D that relaxes to its rest level within 2 to 4 us. DEEP is set when D falls about 0.1 V
+below rest and RET when it rises about 60 mV above it. FMI is low while the comparator's output is low or
+DEEP is set, and RET seen while FMI is low holds FMI high until the comparator returns, so a deep pause ends
+when the field comes back rather than when the filter has settled. Pauses of up to 100 mV set neither
+detector.
+
 The blocks are listed in the table below.
 
 .. list-table::
@@ -46,8 +54,11 @@ The blocks are listed in the table below.
      - PMOS followers A to INP and VB to INN, each in its own n-well
      - schematic and Magic layout
    * - comparator
-     - preset-offset comparator with 4 mV hysteresis and a 1.8 V output stage
+     - preset-offset comparator with 4 mV hysteresis and a 1.8 V output stage (CMP)
      - schematic and Magic layout
+   * - release
+     - fast envelope, DEEP and RET detectors and the latch that makes FMI from CMP
+     - xschem schematic
    * - testmux
      - VB = TEST_EN ? TIN : VBI, FMI to FMI_PAD in test mode
      - xschem schematic
@@ -182,8 +193,8 @@ FMI_PAD drives 5 pF.
 The figures in this section come from the CI run of `.ci/run` on a clean clone on 23 December 2026
 (`signoff run signoff/nutask.toml`, verdict SIGNOFF PASS, and `signoff run signoff/core.toml`, SIGNOFF
 PASS). In that run the filter, the followers and the comparator are extracted from their layouts
-(capacitance only), and the limiter, rectifier, bias and test mux are simulated from their schematics with
-junction areas and estimated wire loads. signoff's own table calls such a figure "on the schematic",
+(capacitance only), and the limiter, rectifier, bias, test mux and release block are simulated from their
+schematics with junction areas and estimated wire loads. signoff's own table calls such a figure "on the schematic",
 because not every block is drawn. The model row compares the Verilog-A model with that same netlist.
 
 The specification's rows are given in the table below. frame25 and the stretch row frame20 hold at the
@@ -193,30 +204,30 @@ typical corner alone. The power bench runs each corner's process and supply at 2
 figure                              limit              tt     ss     ff     unit
 ==================================  =================  =====  =====  =====  ====
 frame25 pauses seen, FMI lows       4 of 4, at most 4  4
-frame25 shortest FMI low            at least 7.94      8.23                 us
-frame25 longest FMI low             at most 10.94      9.17                 us
-frame25 modulation at the antenna   at most 25         23.51                mV
+frame25 shortest FMI low            at least 7.94      8.33                 us
+frame25 longest FMI low             at most 10.94      9.20                 us
+frame25 modulation at the antenna   at most 25         23.48                mV
 frame50 pauses seen, FMI lows       4 of 4, at most 4  4      4      4
-frame50 shortest FMI low            at least 7.94      9.35   9.34   9.20   us
-frame50 longest FMI low             at most 10.94      10.12  10.16  10.03  us
-frame50 modulation                  at most 50         46.8   46.1   46.6   mV
+frame50 shortest FMI low            at least 7.94      9.34   9.43   9.16   us
+frame50 longest FMI low             at most 10.94      10.10  10.17  10.03  us
+frame50 modulation                  at most 50         46.6   47.4   46.5   mV
 frame50 edges in the idle window    0                  0      0      0
 frame400 pauses seen, FMI lows      4 of 4, at most 4  4      4      4
-frame400 shortest FMI low           at least 7.94      8.77   8.82   8.71   us
-frame400 longest FMI low            at most 10.94      9.70   9.67   9.75   us
-frame400 modulation                 at least 400       421.9  425.5  425.8  mV
+frame400 shortest FMI low           at least 7.94      9.25   9.22   9.30   us
+frame400 longest FMI low            at most 10.94      9.26   9.23   9.30   us
+frame400 modulation                 at least 400       421.1  425.8  425.9  mV
 frame400 edges in the idle window   0                  0      0      0
 falling trip, no mismatch           5 to 30            10.18  11.27  9.07   mV
-delay, 10 mV overdrive, falling     at most 1          0.166  0.155  0.196  us
-delay, 10 mV overdrive, rising      at most 1          0.194  0.195  0.182  us
-antenna peak, 20 mA excess drive    at most 3.6        3.29   3.19   3.38   V
-rail power at 27 C                  at most 30         11.0   10.0   12.1   uW
-model trip against the channel      at most 3          0.074  0.097  0.065  mV
+delay, 10 mV overdrive, falling     at most 1          0.166  0.151  0.196  us
+delay, 10 mV overdrive, rising      at most 1          0.193  0.194  0.182  us
+antenna peak, 20 mA excess drive    at most 3.6        3.29   3.20   3.38   V
+rail power at 27 C                  at most 30         12.5   11.3   13.7   uW
+model trip against the channel      at most 3          0.074  0.090  0.058  mV
 20 mV burst, pauses seen (stretch)  4 of 4             4
 ==================================  =================  =====  =====  =====  ====
 
 The falling trip of 30 mismatch samples at each corner (trip_mismatch, 5 to 30 mV) lies within 6.97 to
-13.31 mV at tt, 8.02 to 14.48 mV at ss and 5.83 to 12.19 mV at ff. The plot below gives every sample; it is
+13.32 mV at tt, 8.02 to 14.47 mV at ss and 5.83 to 12.18 mV at ff. The plot below gives every sample; it is
 drawn by `make trip-plot` (nutask/plot_trip.py) from the values of the same CI run.
 
 .. image:: trip_spread.png
@@ -227,17 +238,18 @@ The project's own rows, from the same run, are given in the table below.
 ====================================  =============  =====  =====  =====  ====
 figure                                limit          tt     ss     ff     unit
 ====================================  =============  =====  =====  =====  ====
-delay, 3 mV overdrive                 at most 0.5    0.321  0.289  0.383  us
-filter lead at 350 us, weak field     at most 1      0.52   0.47   0.06   mV
-filter lead at 350 us, strong field   at most 1      0.06   0.44   0.03   mV
-frame50_limiting shortest low         at least 7.94  9.03   9.07   9.02   us
-frame50_limiting longest low          at most 10.94  9.44   9.44   9.47   us
-frame400 modulation, upper bound      at most 440    421.9  425.5  425.8  mV
+delay, 3 mV overdrive                 at most 0.5    0.321  0.286  0.381  us
+filter lead at 350 us, weak field     at most 1      0.20   0.63   0.07   mV
+filter lead at 350 us, strong field   at most 1      0.06   0.61   0.04   mV
+frame50_limiting shortest low         at least 7.94  9.03   9.02   9.06   us
+frame50_limiting longest low          at most 10.94  9.41   9.50   9.45   us
+frame400 modulation, upper bound      at most 440    421.1  425.8  425.9  mV
+weak-field carrier level              own corner     1.953  1.961  1.943  V
 limiter held threshold (DC)           2.2 to 2.9     2.578  2.482  2.671  V
 fast threshold above held             at least 0     0.128  0.121  0.135  V
 fast path 20 mA point                 at most 3.4    2.793  2.684  2.913  V
 limiter step, antenna peak            at most 3.6    3.28   3.19   3.37   V
-limiter step, ENV wander              at most 0.3    0.116  0.096  0.147  mV
+limiter step, ENV wander              at most 0.3    0.114  0.141  0.151  mV
 noise margin (trip over total noise)  at least 7.5   45.8   69.1   40.5
 offset resistors' input noise         at least 1     28.4   26.4   25.7   uV
 tester's DC step search               5.04 to 30.2   11.0   12.0   10.0   mV
@@ -245,6 +257,36 @@ test mode entry, TIN at 0.4 V, edges  0              0      0      0
 test mode exit, TIN at 1.4 V, edges   0              0      0      0
 ====================================  =============  =====  =====  =====  ====
 
+The carrier level's bounds are 3% either side of each corner's level with the limiter's gates held at VSS
+(1.904 to 2.021 V at tt, 1.910 to 2.027 V at ss, 1.895 to 2.011 V at ff).
+
+The rows of the release path are given in the table below, from the same run. The release bench runs
+RELEASE alone on ideal coil voltages at every corner. The deep-pause frames run the channel on the frame
+timeline with four pauses, where they bind: 100% at the weak field at ss and ff, and an index of 30% at the
+weak field and both depths at the strong field at ff. Each gives four pauses seen, four lows and no edge in
+the idle window.
+
+=======================================  =============  =====  =====  =====  ====
+figure                                   limit          tt     ss     ff     unit
+=======================================  =============  =====  =====  =====  ====
+DEEP or RET, steady or dips to 100 mV    0              0      0      0
+DEEP after the falling point, latest     at most 1.2    0.40   0.44   0.34   us
+RET after the rising point, latest       at most 1.2    0.64   0.76   0.53   us
+RET after the rising edge begins         at least 0     0.43   0.47   0.41   us
+FMI released by RET, of six deep pauses  6              6      6      6
+release block current at rest            at most 1.5    0.80   0.81   0.93   uA
+100%, weak field, lows                   7.94 to 10.94         9.89   9.76   us
+                                                               9.90   9.77   us
+index 30%, weak field, lows              7.94 to 10.94                9.35   us
+                                                                      9.36   us
+100%, strong field, lows                 7.94 to 10.94                9.46   us
+                                                                      9.47   us
+index 30%, strong field, lows            7.94 to 10.94                9.29   us
+                                                                      9.30   us
+=======================================  =============  =====  =====  =====  ====
+
+Each frame row gives its shortest low above its longest. Before the release path, a 100% pause at the weak
+field left FMI low for up to 12.08 us at ss and an index of 30% for 11.14 us at ff.
 
 The drawn cells are also held alone, extracted, by `signoff run signoff/core.toml` in the same run, with
 zero DRC errors and an LVS match for each. The figures are given in the table below.
@@ -253,12 +295,15 @@ zero DRC errors and an LVS match for each. The figures are given in the table be
 figure                            limit          tt     ss     ff     unit
 ================================  =============  =====  =====  =====  ====
 filter time constant (hpf_rc)     20.8 to 46     33.99  43.62  25.74  us
-follower offset, A at VB          at most 0.5    0      0      0      mV
+follower lag, INP behind INN      at most 318    100.4  102.4  102.2  ns
+follower mismatch, sigma (30)     at most 1.33   0.667                mV
 follower gain                     at least 0.95  0.994  0.993  0.994
 comparator delay, 10 mV, falling  at most 1      0.167  0.155  0.195  us
 ================================  =============  =====  =====  =====  ====
 
-The follower offset reads zero because no wire resistance is extracted and both sides are drawn alike.
+The follower lag is the difference of the first moments of INP's and INN's responses to one 10 mV rise of
+VBI, which reaches A through the filter resistor, so it grows with the pair's load on A. It replaces a DC
+offset row that a capacitance-only extraction could not move.
 
 The planted faults are listed in the table below. Each is a patch that signoff applies to a copy of the
 project, and each was caught in the CI run.
@@ -270,6 +315,7 @@ F1     offset resistors in the other source leg, both views             trip: -1
 F2     INN follower's current source at half width, both views          model_trip: 31.8 to 40.4 mV
 F3     offset resistor routed to the wrong source, layout only          LVS of the comparator
 F4     width counter not restarted when a pause starts                  logic bench: 2 failures
+F5     latch's RET input tied inactive, release schematic                release_ret_releases: 0 of 6
 =====  ===============================================================  ===================================
 
 F2 moves the channel's trip by more than the plan's 15 to 21 mV, while the comparator's own trip moves by
@@ -300,8 +346,8 @@ With 20 mA of excess drive the antenna peaks at 3.19 to 3.38 V at field on and a
 row), and at 3.56 V at ss with 1.98 V (own row clamp_high_supply). After a drive step of +10% the envelope
 settles to within 1 mV in 2.6 to 3.6 us, and after -10% in 36.6 to 46.5 us, which is G following at the
 bleed's rate (limiter_step bench, no limit cycle: ENV wanders by 0.10 to 0.15 mV in the quiet windows).
-With the weak field the carrier level is 0.6 to 2.0% above the level with the limiter removed (frame50_carrier
-rows), so the idle limiter does not compress it.
+With the weak field the carrier level is 0.4 to 0.5% below the level with the limiter's gates held at VSS
+(frame50_carrier rows, 3% either side), so the idle limiter compresses it by half a percent at most.
 
 The filter's time constant is given in the table below. The simulated figures are from the hpf_corner bench
 of `signoff run signoff/core.toml` in the last CI run, on the extracted filter. ngspice's res_xhigh_po has
@@ -320,8 +366,9 @@ were run once at ss_1v62_m20C with the filter resistor lengthened by 11.75% (L =
 simulated from the schematics, `signoff sim ... --schematic`): the lead at 350 us, where the idle window
 opens, read 0.38 mV and 0.97 mV against the own rows' 1 mV, and every frame row was met (shortest low 9.39
 and 8.87 us). The strong field is the one with little margin there. The model sweep (section 8) reruns the
-slow and fast corners with the silicon time constant, and every frame is still detected within
-9.44 +- 1.5 us.
+slow and fast corners with the silicon time constant. Every pause is still seen once, and every low is
+within 9.44 +- 1.5 us except the 200 mV dip at the weak field at ss, 0.03 to 0.04 us too long (section
+12).
 
 6. Crossing corners
 -------------------
@@ -331,13 +378,13 @@ slow and cold at 1.98 V (ss_1v98_m20C), fast and hot at 1.62 V (ff_1v62_85C), an
 passives and the reverse at the locked supplies. The runs are `make crossings` (crossings/crossings.toml,
 with the extracted core and reltol 1e-4), and every figure is in the crossings note.
 
-Every row held at the crossings is met there except one own row. The carrier level of the weak field at
-ss_1v62_m20C_rc_low, 1.9853 V, is 1.3 mV above the upper bound of frame50_carrier_ss. The row guards
-against compression of the weak field by the limiter, and the same crossing with the limiter removed gives
-1.9065 V, so the level with the limiter is the higher one; removing the limiter detunes the coil, which is
-tuned with the channel's capacitance counted. The case is listed in signoff/pending. The highest clamp
-figure at a crossing is 3.553 V at ss_1v98_m20C, and the held threshold at ff_1v62_85C is 2.312 V; both
-are kept as own rows at the locked corners run at the other supply.
+Every row held at the crossings is met there. The weak-field carrier level at ss_1v62_m20C_rc_low, which
+once read above the old upper bound of frame50_carrier_ss, reads 1.9796 V with RELEASE in place, inside
+the bounds taken with the limiter's capacitance in the tank (section 5 and the crossings note). The release
+bench meets every row at the four crossings, with RET 27.8 mV above D's rise after a 100 mV dip at
+ss_1v62_m20C_rc_low, its least margin. The highest clamp figure at a crossing is 3.553 V at ss_1v98_m20C, and
+the held threshold at ff_1v62_85C is 2.312 V; both are kept as own rows at the locked corners run at the
+other supply. The other benches were not run again at the crossings with RELEASE in place.
 
 7. Noise
 --------
@@ -376,20 +423,24 @@ no events. A smooth diode charges 5 pF against the droop current, the high-pass 
 gain from the filter's block run, the followers apply their measured gain to A - VB, and the comparator's
 state integrates comp_rate * tanh(overdrive / comp_slope) between soft walls at 0 and 1, so its delay grows
 as the overdrive falls. The hysteresis is a smooth positive-feedback term that moves the threshold as the
-state passes its middle. The limiter is not modelled, so the model stands for the weak field. The model's
-ports are la, lb, test_en, tin, fmi, a and vb, in that order.
+state passes its middle. The release path follows the comparator: a second smooth diode charges ENVF
+against its own droop, D is the high-pass of the coupling times ENVF about VMD with its lag time constant,
+DEEP and RET are states like the comparator's that kick D as they set, and a latch state with positive
+feedback makes FMI by the release block's rule. The limiter is not modelled, so the antenna's level is set
+by the stimulus. The model's ports are la, lb, test_en, tin, fmi, a and vb, in that order.
 
-The model bench (python3 -m nutask.model) runs the blocks on the transistors at its corner (rectifier and
-bias on the schematic, filter, followers and comparator extracted), extracts the model's parameters, and
+The model bench (python3 -m nutask.model) runs the blocks on the transistors at its corner (rectifier,
+release block and bias on the schematic, filter, followers and comparator extracted), extracts the model's
+parameters, and
 compares the model's falling trip with the whole channel's on the same test-mode ramp, both at the filter
 output. The figures in the table below are from the model bench of the last CI run.
 
 ==========================================  ======  ======  ======  =====
 figure                                      tt      ss      ff      unit
 ==========================================  ======  ======  ======  =====
-channel's falling trip at A - VB            10.260  11.363  9.140   mV
-model's falling trip at A - VB              10.186  11.265  9.205   mV
-error (model_trip, at most 3)               0.074   0.097   0.065   mV
+channel's falling trip at A - VB            10.260  11.356  9.157   mV
+model's falling trip at A - VB              10.186  11.265  9.215   mV
+error (model_trip, at most 3)               0.074   0.090   0.058   mV
 comparator's own falling trip               10.18   11.27   9.23    mV
 comparator's own hysteresis                 4.25    4.52    3.70    mV
 comparator delay, 10 mV, circuit            0.155   0.145   0.180   us
@@ -400,6 +451,11 @@ follower gain                               0.9938  0.9935  0.9939
 filter RC, loaded by the followers          34.36   43.99   26.12   us
 rectifier incremental gain                  0.850   0.845   0.853
 envelope droop with no carrier              53.0    47.6    59.1    mV/us
+ENVF droop with no carrier                  867     823     918     mV/us
+share of an ENVF step on D                  0.543   0.549   0.532
+lag time constant of D                      2.91    3.71    2.22    us
+DEEP trip on D, slow ramp                   102.3   115.1   88.1    mV
+RET trip on D, slow ramp                    66.6    72.2    59.8    mV
 ==========================================  ======  ======  ======  =====
 
 The model's trip point agrees with the circuit's to 0.1 mV, against the specification's 3 mV, and its
@@ -407,11 +463,15 @@ delays to within 3%. The rectifier's incremental gain is 0.85 and its droop 48 t
 0.77 and 40 mV/us, because the discharge sink runs at about 0.25 uA. The model takes the measured figures.
 
 `make sweep` runs the model over whole ISO/IEC 15693 reader frames in 1-out-of-4 coding (start of frame,
-three data bytes and end of frame, 15 pauses) at depths of 25, 50, 100, 200 and 400 mV, on carriers of
-13.553, 13.56 and 13.567 MHz, at each corner's parameters and at the slow and fast corners with the silicon
-time constant. Every one of the 75 cases detects all 15 pauses once, with FMI low for 8.36 to 10.00 us
-against 9.44 +- 1.5 us, and no other edge. The silicon time constant moves the widths by under 0.1 us.
-The model sweep page (doc/model_sweep.rst) gives every case, and the plot below its widths.
+three data bytes and end of frame, 15 pauses) on carriers of 13.553, 13.56 and 13.567 MHz, at each corner's
+parameters and at the slow and fast corners with the silicon time constant. The antenna follows the
+reader's envelope through the coil's 0.70 us envelope. The weak field (2.0 V) takes dips of 25 to 400 mV,
+46% and 100%, and the strong field (3.3 V) 400 mV, 46% and 100%. 147 of the 150 cases detect every pause
+once within 9.44 +- 1.5 us with no other edge. Pauses of 400 mV or deeper give lows of 8.98 to 9.99 us at
+either field. The three failures are a 200 mV dip at the weak field at ss with the silicon time constant,
+10.97 to 10.98 us against 10.94 us, where neither detector acts and the comparator releases late; they are
+listed as open (section 12). The model sweep page (doc/model_sweep.rst) gives every case, and the plot
+below its widths.
 
 .. image:: model_sweep.png
    :width: 80%
@@ -526,14 +586,14 @@ left to right, the filter (four 25 um MIM units and the res_xhigh_po snake), the
 interdigitated current sources, and the comparator with its common-centroid input pair and dummies and the
 offset resistors beside the INN-side source. Its cell areas are 4972 um2 (hpf), 2841 um2 (follower_pair)
 and 2314 um2 (comparator). The picture is drawn by `make plot` (layout/plot.py with KLayout) from the GDS
-that `make layout` writes. The limiter, rectifier, bias and test mux are not drawn.
+that `make layout` writes. The limiter, rectifier, bias, test mux and release block are not drawn.
 
 .. image:: core_layout.png
    :width: 90%
 
 The burst of the 25 mV frame at tt_1v80_27C with the extracted core is plotted below: the antenna, ENV, the
 comparator input and FMI. It is drawn by `make demo` (nutask/plot.py) from a `signoff sim` run of frame25
-with the current design, which gave the same figures as the CI run (shortest low 8.23 us, 23.51 mV).
+with the current design, which gave the same figures as the CI run (shortest low 8.33 us, 23.48 mV).
 
 .. image:: frame25_tt.png
    :width: 90%
@@ -544,11 +604,12 @@ with the current design, which gave the same figures as the CI run (shortest low
 signoff/pending, which CI prints, holds what is not met. At the last CI run it held only items of the
 project's own, outside the specification's rows, and both configurations gave SIGNOFF PASS.
 
-The open item at the last change of this datasheet is given in the table below.
+The open items at the last change of this datasheet are given in the table below.
 
-==============================  ==========================================================================
-item                            state
-==============================  ==========================================================================
-crossings_frame50_carrier_ss    1.9853 V against the own bound of 1.984 V at ss_1v62_m20C_rc_low, outside CI
-==============================  ==========================================================================
-
+================================  ========================================================================
+item                              state
+================================  ========================================================================
+sweep_weak_200mv_ss_silicon_rc    model sweep, outside CI: 10.97 to 10.98 us against 10.94 us for a 200 mV
+                                  dip at the weak field at ss with the filter's silicon RC; one attempt
+ci_wall_time                      32 min 10 s of .ci/run on 8 cores against the 30 minutes that CI aims at
+================================  ========================================================================

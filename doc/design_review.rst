@@ -100,8 +100,10 @@ is listed in signoff/pending.
        Drift by hand (datasheet, section 5): RC of 48.7 us at ss -20 C and 22.0 us at ff 85 C on silicon,
        against 43.6 and 25.7 us simulated, so the slow corner leaves the plan's 46 us by 2.7 us. A scratch
        run at ss with the resistor 11.75% longer meets every frame row, with the filter lead at 350 us at
-       0.38 mV (weak field) and 0.97 mV (strong field) against the own 1 mV; the model sweep with the
-       silicon RC passes every frame.
+       0.38 mV (weak field) and 0.97 mV (strong field) against the own 1 mV. The model sweep with the
+       silicon RC, run again with the release path and the coil's envelope, sees every pause once, but a
+       200 mV dip at the weak field at ss gives 10.97 to 10.98 us against 10.94 us (listed in
+       signoff/pending).
 
 2. Second review
 ----------------
@@ -222,3 +224,57 @@ mux from their schematics, the core extracted), and at the crossings from `make 
        350 us after field on, since the filter's load on ENV settles over the first 250 us.
      - limiter_step: wander 0.10 to 0.15 mV, row limiter_step_wander (0.3 mV) met. frame400_settled
        0.03 to 0.44 mV, met.
+
+4. Review beyond the specification
+----------------------------------
+
+Once the specification was signed off, the plan's deep-pause path, reference range and whole-channel
+layout were read by one reviewer with no part in them, against the landed schematics, benches and figures.
+Its burst timing was checked by a short calculation, not by a circuit simulation. The table gives the cases
+found and the runs that now cover them. Unless a row says otherwise, each result comes from the CI run of
+`signoff run signoff/nutask.toml` (the filter, followers and comparator extracted, the other blocks and
+RELEASE from their schematics).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 27 25
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by, result now
+   * - R16
+     - high
+     - A release at the field's return ends every low on time, but the third pause of a deep burst starts
+       9.44 us after the second while the filter still leads by 55 to 100 mV, so it falls 1.1 to 1.5 us
+       late. Before the path was built, FMI was low up to 12.08 us after a 100% pause at the weak field at
+       ss and 11.14 us after an index of 30% at ff.
+     - RELEASE takes both edges of a deep pause from its own fast envelope ENVF: DEEP from its fall and RET
+       from its rise against a lagging copy, sensed through a capacitive divider, with a latch beside the
+       comparator's output. Pauses of up to 100 mV set neither detector.
+     - Deep-pause rows met: 100% at the weak field 9.76 to 9.90 us (ss and ff), an index of 30% at the
+       weak field 9.35 to 9.36 us (ff), 100% and an index of 30% at the strong field 9.29 to 9.47 us (ff).
+       The third pause falls 0.02 to 0.34 us after its half-depth point (signoff sim of the same benches).
+       Release bench at every corner: no DEEP or RET on steady drive or in dips up to 100 mV, DEEP at most
+       0.44 us and RET at most 0.76 us after the half-depth points. frame25 and frame50 moved by at most
+       0.10 us; frame400 gives 9.22 to 9.30 us. Model sweep: every pause of 400 mV or more at either field
+       passes; 200 mV at the weak field at ss with the silicon RC gives 10.98 us, listed in signoff/pending.
+   * - R17
+     - high
+     - The preset offset scales with IREF while the pair's random offset does not, so no nominal trip meets
+       both ends of 0.8 to 1.2 uA.
+     - The offset leg's current is to come from VBI over a matched res_high_po, through an amplifier with
+       its own stability bench, after the channel is drawn.
+     - Not built. The channel is still judged at 1.0 uA alone.
+   * - R18
+     - medium
+     - Deep-pause frames at every corner and both fields, every row at both IREF ends and the extracted
+       limiter would take CI to about 250 core-minutes, over 40 minutes on 8 cores.
+     - New transistor rows run only where they bind: 100% at the weak field at ss and ff, an index of 30%
+       at the weak field at ff, and both depths at the strong field at ff. The release bench is short and
+       runs at every corner. The full set of depths runs on the model sweep.
+     - Met for the rows: the five deep-pause frame runs take about 36 core-minutes. Not met for the wall
+       time: CI took 32 min 10 s on 8 cores (222 core-minutes), because RELEASE adds about a quarter to
+       every channel bench and limiter_step, the longest run, takes about 19 min a corner. Listed in
+       signoff/pending.

@@ -3,11 +3,12 @@
 # ==============================================================================
 
 import argparse
+import os
 import sys
 
 import numpy as np
 
-from nutask.frame import fmi_edges, find_pauses
+from nutask.frame import _supply, fmi_edges, find_pauses, format_figures
 from nutask.wrdata import DataError, check_samples, data_path, read_columns
 
 FILE_NAME   = "release.txt"
@@ -93,7 +94,7 @@ def level_figures(path, data, level, threshold, log):
     return pauses, steady, shallow_events, margins, falls, rises, deep_count
 
 
-def fmi_figures(path, data, level, threshold, pauses):
+def fmi_figures(data, level, threshold):
     time = data["time"]
     times, falling, _, _ = fmi_edges(time, data[f"fmi_{level}"], threshold)
     late = times > SETTLE
@@ -118,7 +119,7 @@ def measure(path, data, vdd, log=None):
         pauses, steady, shallow, level_margins, level_falls, level_rises, deep_count = level_figures(
             path, data, level, threshold, log)
         margins += level_margins
-        lows, ahead = fmi_figures(path, data, level, threshold, pauses)
+        lows, ahead = fmi_figures(data, level, threshold)
         figures[f"pauses_{level}"] = len(pauses)
         figures[f"lows_{level}"] = lows
         falls += level_falls
@@ -154,33 +155,26 @@ def measure(path, data, vdd, log=None):
     return figures
 
 
-def format_figures(figures):
-    return [f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}"
-            for name, value in figures.items()]
-
-
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    import os
     parser = argparse.ArgumentParser(prog="python3 -m nutask.release",
                                      description="DEEP and RET timing of the release bench.")
     parser.add_argument("--file", help=f"data file (default $SIGNOFF_DIR/{FILE_NAME})")
-    parser.add_argument("--vdd", type=float, help="supply in V (default $SIGNOFF_VDD)")
+    parser.add_argument("--vdd", help="supply in V (default $SIGNOFF_VDD)")
     options = parser.parse_args(argv)
     try:
         path = data_path(options.file, FILE_NAME)
-        vdd = options.vdd
-        if vdd is None:
-            if not os.environ.get("SIGNOFF_VDD"):
-                raise ReleaseError("no supply: give --vdd or set SIGNOFF_VDD")
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        if not vdd > 0:
-            raise ReleaseError(f"supply {vdd} is not a positive voltage")
+        if options.vdd is not None:
+            vdd = _supply(options.vdd, "--vdd")
+        elif os.environ.get("SIGNOFF_VDD"):
+            vdd = _supply(os.environ["SIGNOFF_VDD"], "SIGNOFF_VDD")
+        else:
+            raise ReleaseError("no supply: give --vdd or set SIGNOFF_VDD")
         figures = measure(path, read_columns(path, columns()), vdd, log=sys.stderr)
-    except (ReleaseError, ValueError) as error:
+    except ReleaseError as error:
         print(f"release: error: {error}", file=sys.stderr)
         return 1
     print("\n".join(format_figures(figures)))

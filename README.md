@@ -30,12 +30,13 @@ G holds through a pause. The fast path drives its own shunts from a larger sense
 hold, takes the field-on transient within a quarter carrier cycle and falls back within about 30 ns. Both
 thresholds come from the same kind of device and track over corners (notes/limiter_threshold.md).
 
-RELEASE handles deep pauses. Two small 5 V diodes charge its own fast envelope ENVF onto 0.5 pF, drained
-at 0.6 V/us, and a capacitive divider passes half of each ENVF step to a node D that relaxes to its rest
-level with 3 us. DEEP is set when D falls about 0.1 V below rest, RET when it rises about 65 mV above it.
-FMI is low while the comparator's output CMP is low or DEEP is set. RET seen while FMI is low holds FMI
-high until CMP returns, so a deep pause ends when the field comes back, not when the filter has settled.
-Pauses of up to 100 mV never set DEEP or RET, and the comparator times them alone (notes/release.md).
+RELEASE handles deep pauses. Two small 5 V diodes charge its own fast envelope ENVF onto about 0.4 pF,
+drained at 0.8 to 0.9 V/us, and a capacitive divider passes 0.54 of each ENVF step to a node D that relaxes
+to its rest level within 2 to 4 us. DEEP is set when D falls about 0.1 V below rest, RET when it rises
+about 60 mV above it. FMI is low while the comparator's output CMP is low or DEEP is set. RET seen while
+FMI is low holds FMI high until CMP returns, so a deep pause ends when the field comes back, not when the
+filter has settled. Pauses of up to 100 mV never set DEEP or RET, and the comparator times them alone
+(notes/release.md).
 
 CORE (filter, followers and comparator) is drawn in Magic and extracted, and every bench of the channel
 simulates it from its layout. The limiter, rectifier, bias, test mux and RELEASE are simulated from their
@@ -49,64 +50,92 @@ listed in signoff/pending, which CI prints.
 The table below gives the figures of the locked rows. They come from the CI run of `make test`
 (`signoff run signoff/nutask.toml`) on a clean clone on 23 December 2026, at the three corners tt_1v80_27C,
 ss_1v62_m20C and ff_1v98_85C unless a row names one. In that run the filter, the followers and the comparator
-are extracted from their layouts (capacitance only), and the limiter, rectifier, bias and test mux are
-simulated from their schematics with junction areas and estimated wire loads; signoff's table calls this
+are extracted from their layouts (capacitance only), and the limiter, rectifier, bias, test mux and RELEASE
+are simulated from their schematics with junction areas and estimated wire loads; signoff's table calls this
 "on the schematic" because not every block is drawn.
 
 | row | limit | figure (least to greatest over the corners) | worst at | status |
 |---|---|---|---|---|
 | frame25_pauses, frame25_lows | 4 of 4, at most 4 | 4, 4 | tt only | met |
-| frame25_low_min | at least 7.94 us | 8.23 us | tt only | met |
-| frame25_low_max | at most 10.94 us | 9.17 us | tt only | met |
-| frame25_mod | at most 25 mV | 23.51 mV | tt only | met |
+| frame25_low_min | at least 7.94 us | 8.33 us | tt only | met |
+| frame25_low_max | at most 10.94 us | 9.20 us | tt only | met |
+| frame25_mod | at most 25 mV | 23.48 mV | tt only | met |
 | frame50_pauses, frame50_lows, frame50_idle | 4, at most 4, no edge | 4, 4, 0 | every corner | met |
-| frame50_low_min | at least 7.94 us | 9.20 to 9.35 us | ff | met |
-| frame50_low_max | at most 10.94 us | 10.03 to 10.16 us | ss | met |
-| frame50_mod | at most 50 mV | 46.1 to 46.8 mV | tt | met |
+| frame50_low_min | at least 7.94 us | 9.16 to 9.43 us | ff | met |
+| frame50_low_max | at most 10.94 us | 10.03 to 10.17 us | ss | met |
+| frame50_mod | at most 50 mV | 46.5 to 47.4 mV | ss | met |
 | frame400_pauses, frame400_lows, frame400_idle | 4, at most 4, no edge | 4, 4, 0 | every corner | met |
-| frame400_low_min | at least 7.94 us | 8.71 to 8.82 us | ff | met |
-| frame400_low_max | at most 10.94 us | 9.67 to 9.75 us | ff | met |
-| frame400_mod | at least 400 mV | 422 to 426 mV | tt | met |
+| frame400_low_min | at least 7.94 us | 9.22 to 9.30 us | ss | met |
+| frame400_low_max | at most 10.94 us | 9.23 to 9.30 us | ff | met |
+| frame400_mod | at least 400 mV | 421 to 426 mV | tt | met |
 | trip (falling, with sign) | 5 to 30 mV | 9.07 to 11.27 mV | ff | met |
-| trip_mismatch (30 samples a corner) | 5 to 30 mV | 5.83 to 14.48 mV | ff, sample 17 | met |
-| delay_fall (10 mV overdrive) | at most 1 us | 0.155 to 0.196 us | ff | met |
-| delay_rise (10 mV overdrive) | at most 1 us | 0.182 to 0.195 us | ss | met |
-| clamp (both carrier polarities) | at most 3.6 V | 3.19 to 3.38 V | ff | met |
-| power (27 C) | at most 30 uW | 10.0 to 12.1 uW | ff_1v98_85C, run at 27 C | met |
-| model_trip (model against the channel at A - VB) | at most 3 mV | 0.065 to 0.097 mV | ss | met |
+| trip_mismatch (30 samples a corner) | 5 to 30 mV | 5.83 to 14.47 mV | ff | met |
+| delay_fall (10 mV overdrive) | at most 1 us | 0.151 to 0.196 us | ff | met |
+| delay_rise (10 mV overdrive) | at most 1 us | 0.182 to 0.194 us | ss | met |
+| clamp (both carrier polarities) | at most 3.6 V | 3.20 to 3.38 V | ff | met |
+| power (27 C) | at most 30 uW | 11.3 to 13.7 uW | ff_1v98_85C, run at 27 C | met |
+| model_trip (model against the channel at A - VB) | at most 3 mV | 0.058 to 0.090 mV | ss | met |
 | logic_bench, logic_reset | no failure, no unknown | 0, 0 | tt only | met |
 | flow_setup, flow_hold (slow and fast Liberty, 5% derate) | at least 0 ns | 21.48 ns, 0.104 ns | fast, for hold | met |
 | flow_route | no violation | 0 | | met |
 | frame20_pauses (stretch) | 4 of 4 | 4 | tt only | met |
 
-The project's own rows are in the next table, from the same run.
+frame25 and frame50 keep their lows within 0.10 us of the run before RELEASE (frame25 8.23 and 9.17 us
+then). frame400's lows moved from 8.71 to 9.75 us to 9.22 to 9.30 us, because RET now ends its pauses when
+the field returns. RELEASE draws 0.80 to 0.93 uA from VDD, which the power row includes.
+
+The rows of the deep-pause path are given in the next table, from the same run. The frame rows run where
+they bind (architecture section 8.1): each deck is the frame timeline with four pauses, the third 9.44 us
+after a deep second one, and every low of the burst is judged.
+
+| own row | limit | figure | corners | status |
+|---|---|---|---|---|
+| deep_weak100 pauses, lows, idle (100%, weak field) | 4, at most 4, no edge | 4, 4, 0 | ss, ff | met |
+| deep_weak100 low_min, low_max | 7.94 to 10.94 us | 9.76 to 9.90 us | ss, ff | met |
+| deep_weak46 pauses, lows, idle (index 30%, weak field) | 4, at most 4, no edge | 4, 4, 0 | ff | met |
+| deep_weak46 low_min, low_max | 7.94 to 10.94 us | 9.35 to 9.36 us | ff | met |
+| deep_strong100 pauses, lows, idle (100%, strong field) | 4, at most 4, no edge | 4, 4, 0 | ff | met |
+| deep_strong100 low_min, low_max | 7.94 to 10.94 us | 9.46 to 9.47 us | ff | met |
+| deep_strong46 pauses, lows, idle (index 30%, strong field) | 4, at most 4, no edge | 4, 4, 0 | ff | met |
+| deep_strong46 low_min, low_max | 7.94 to 10.94 us | 9.29 to 9.30 us | ff | met |
+| release_steady, release_shallow (DEEP or RET on steady drive, in dips up to 100 mV) | none | 0, 0 | every corner | met |
+| release_deep_fall (DEEP after the falling half-depth point, latest) | at most 1.2 us | 0.34 to 0.44 us | every corner | met |
+| release_ret_rise (RET after the rising half-depth point, latest) | at most 1.2 us | 0.53 to 0.76 us | every corner | met |
+| release_ret_after_edge (RET after the rising edge begins, earliest) | at least 0 us | 0.41 to 0.47 us | every corner | met |
+| release_ret_releases (FMI released by RET ahead of the comparator) | 6 of 6 | 6 | every corner | met |
+| release_lows_weak, release_lows_strong (one low a pause) | 6, 4 | 6, 4 | every corner | met |
+| release_rest_current | at most 1.5 uA | 0.80 to 0.93 uA | every corner | met |
+
+The project's other own rows are in the next table, from the same run.
 
 | own row | limit | figure | worst at | status |
 |---|---|---|---|---|
-| delay_fall3 (3 mV overdrive) | at most 0.5 us | 0.289 to 0.383 us | ff | met |
-| frame50_settled (lead A - VB at 350 us) | at most 1 mV | 0.06 to 0.52 mV | tt | met |
-| frame400_settled | at most 1 mV | 0.03 to 0.44 mV | ss | met |
+| delay_fall3 (3 mV overdrive) | at most 0.5 us | 0.286 to 0.381 us | ff | met |
+| frame50_settled (lead A - VB at 350 us) | at most 1 mV | 0.07 to 0.63 mV | ss | met |
+| frame400_settled | at most 1 mV | 0.04 to 0.61 mV | ss | met |
 | frame50_limiting pauses, lows | 4, at most 4 | 4, 4 | every corner | met |
-| frame50_limiting low_min, low_max | 7.94 to 10.94 us | 9.02 to 9.47 us | ff | met |
-| frame400_mod_max | at most 440 mV | 425.8 mV | ff | met |
-| frame50_carrier_tt, _ss, _ff (3% of the level with no limiter) | 1.873 to 1.988 V, 1.869 to 1.984 V, 1.878 to 1.993 V | 1.957, 1.964, 1.947 V | each at its corner | met |
+| frame50_limiting low_min, low_max | 7.94 to 10.94 us | 9.02 to 9.50 us | ss | met |
+| frame400_mod_max | at most 440 mV | 425.9 mV | ff | met |
+| frame50_carrier_tt, _ss, _ff (3% either side of the level with the limiter's gates at VSS) | 1.904 to 2.021 V, 1.910 to 2.027 V, 1.895 to 2.011 V | 1.953, 1.961, 1.943 V | each at its corner | met |
 | limiter_held_threshold (DC) | 2.2 to 2.9 V | 2.48 to 2.67 V | ff | met |
 | limiter_held_threshold_low_supply (ff at 1.62 V) | 2.2 to 2.9 V | 2.31 V | ff only | met |
 | limiter_fast_above_held (DC) | at least 0 V | 0.121 to 0.135 V | ss | met |
 | limiter_fast_20ma (DC) | at most 3.4 V | 2.68 to 2.91 V | ff | met |
 | clamp_high_supply (ss at 1.98 V) | at most 3.6 V | 3.56 V | ss only | met |
 | limiter_step_peak | at most 3.6 V | 3.19 to 3.37 V | ff | met |
-| limiter_step_wander (ENV, carrier-period means) | at most 0.3 mV | 0.10 to 0.15 mV | ff | met |
+| limiter_step_wander (ENV, carrier-period means) | at most 0.3 mV | 0.11 to 0.15 mV | ff | met |
 | limiter_gate_idle, limiter_fast_idle (no field) | at most 50 mV | under 1e-10 mV | | met |
-| testmux_entry (TIN at 0.4 V) | no edge | 0 | tt | met |
-| testmux_exit (TIN at 1.4 V) | no edge | 0 | tt | met |
+| testmux_entry (TIN at 0.4 V) | no edge | 0 | every corner | met |
+| testmux_exit (TIN at 1.4 V) | no edge | 0 | every corner | met |
 | tester_step_trip (tester's DC step search at A - VB) | 5.04 to 30.2 mV | 10.0 to 12.0 mV | ff | met |
 | tester_step_misses, tester_step_rest | none | 0, 0 | | met |
 | noise_margin (falling trip over input noise with kT/C) | at least 7.5 sigma | 40.5 to 69.1 | ff | met |
 | noise_offset_resistors (their input-referred noise) | at least 1 uV | 25.7 to 28.4 uV | ff | met |
 
-limiter_step also prints the settling of ENV to within 1 mV after each drive step: 2.6 to 3.6 us after the
-+10% step and 36.6 to 46.5 us after the -10% step, where G follows at the bleed's rate.
+The carrier rows' references were taken again with the limiter in place and its gates at VSS, so that its
+capacitance stays in the coil's tuning (notes/crossings.md, section 5.3). limiter_step also prints the
+settling of ENV to within 1 mV after each drive step, where G follows at the bleed's rate after the -10%
+step.
 
 The drawn core is signed off by `signoff run signoff/core.toml` in the same CI run, with SIGNOFF PASS:
 zero DRC errors in KLayout's deck and Magic's rules, an LVS match and a capacitance extraction for hpf,
@@ -115,19 +144,58 @@ follower_pair and comparator, and the rows in the table below, each on its block
 | core row | limit | figure (tt, ss, ff) | status |
 |---|---|---|---|
 | hpf_rc (time constant from the -3 dB frequency) | 20.8 to 46 us | 25.7 to 43.6 us | met |
-| follower_offset (INP - INN with A at VB) | at most 0.5 mV | 0 mV (no wire resistance is extracted, and both sides are drawn alike) | met |
+| follower_lag (mean delay of INP less that of INN after the same step on VBI) | at most 318 ns | 100.4 to 102.4 ns | met |
+| follower_mismatch (INP - INN, sigma of 30 samples at tt) | at most 1.33 mV | 0.667 mV | met |
 | follower_gain | at least 0.95 | 0.993 to 0.994 | met |
 | comparator_delay (10 mV overdrive, falling) | at most 1 us | 0.155 to 0.195 us | met |
+
+follower_lag replaces a DC offset row that read 0 mV by construction, since a capacitance-only extraction
+cannot move a DC offset. The lag sees the pair's load on A: 5 fF added to A in a scratch copy of the
+extracted netlist moved it from 100.4 to 132.0 ns (notes/core_layout.md, section 7).
 
 The planted faults are all caught in the same run. F1, the offset resistors moved into the other source
 leg of the comparator (in its schematic and in its layout), is caught by the trip row (-10.19 to -6.83 mV).
 F2, the INN follower's current source at half width (schematic and layout), is caught by model_trip (31.8
-to 40.4 mV). F3, the offset resistor routed to the wrong source in the layout alone, is caught by LVS, and
-F4, the width counter left running across pauses, by the logic bench (2 failures). Both configurations end
-with SIGNOFF PASS. The only open item, outside CI, is a carrier-level row at one crossing corner
-(signoff/pending and notes/crossings.md). CI took 19 min 58 s of wall time on 8 cores.
+to 40.4 mV). F3, the offset resistor routed to the wrong source in the layout alone, is caught by LVS. F4,
+the width counter left running across pauses, is caught by the logic bench (2 failures). F5, the latch's
+RET input tied inactive in the release schematic, is caught by release_ret_releases (0 of 6 at every
+corner). Both configurations end with SIGNOFF PASS. The open items are a case of the model sweep, outside CI
+(section 2), and CI's wall time, both in signoff/pending.
 
-## 2. Pins
+CI took 32 min 10 s of wall time on 8 cores (222 core-minutes), in a run of `.ci/run` on a clean clone with
+an empty HOME and PATH=/usr/local/bin:/usr/bin:/bin, which gave the same figures as the run above (34 min
+5 s with the machine's PATH, before the rows of the longest benches were moved first). That is over the
+30 minutes that CI aims at, and it stands in signoff/pending. RELEASE adds about a quarter to every channel
+bench, the deep-pause frames add about 36 core-minutes, and limiter_step (about 19 min a corner) is the
+longest single run.
+
+## 2. Modes
+
+ISO/IEC 15693-2 lets a reader use 10% ASK at a modulation index (a - b)/(a + b) of 10 to 30%, which is a
+dip of 18 to 46% of the carrier, or 100% ASK. The specification's rows cover dips of 25 to 440 mV at the
+antenna. The comparator times shallow pauses alone. Deep pauses are taken by RELEASE, whose DEEP sets on
+the fall of its fast envelope and whose RET ends the low when the field returns, so the low no longer waits
+for the filter to settle. The table below gives, for each mode, the widest range of FMI lows found, with
+the run that gave it.
+
+| mode | dip at the antenna | what times the low | FMI low | run |
+|---|---|---|---|---|
+| 10% ASK, shallow | 25 to 100 mV (weak field) | comparator alone | 8.14 to 10.75 us | model sweep, three corners and silicon RC |
+| 10% ASK | 200 mV (weak field) | comparator alone | 9.37 to 10.98 us, 10.98 us a miss at ss with the silicon RC | model sweep |
+| 10% ASK, up to an index of 30% | 400 mV to 46% (both fields) | comparator falls, RET ends | 8.98 to 9.50 us | model sweep |
+| 10% ASK, index 30% | 46% (weak field) | DEEP or the comparator, RET | 9.35 to 9.36 us | deep_weak46 at ff, CI run, schematic with extracted core |
+| 10% ASK, index 30% | 46% (strong field) | DEEP or the comparator, RET | 9.29 to 9.30 us | deep_strong46 at ff, CI run |
+| 100% ASK | 100% (weak field) | DEEP or the comparator, RET | 9.76 to 9.90 us | deep_weak100 at ss and ff, CI run |
+| 100% ASK | 100% (strong field) | DEEP or the comparator, RET | 9.46 to 9.47 us | deep_strong100 at ff, CI run |
+
+Before RELEASE, FMI stayed low for up to 12.08 us after a 100% pause at the weak field at ss and 11.14 us
+after an index of 30% at ff, against 10.94 us (notes/deep_pauses.md). The model sweep (`make sweep`,
+doc/model_sweep.rst) runs every depth at three carriers and five corner variants and passes 147 of 150
+cases. The three failures are the 200 mV dip at the weak field at ss with the filter's silicon RC, where
+neither detector acts and the comparator releases 0.03 to 0.04 us too late (notes/release_gap.md). They
+stand in signoff/pending. A 200 mV dip at 2.0 V is an index of 5.3%, below the standard's range.
+
+## 3. Pins
 
 The channel has the pins in the table below.
 
@@ -145,19 +213,19 @@ The channel has the pins in the table below.
 TIN must be at 0.4 V when TEST_EN rises and at 1.4 V when it falls. Either step the other way moves VB by
 up to 1 V while the filter output lags, and FMI then shows a false pause of tens to hundreds of microseconds.
 
-## 3. Layout of the project
+## 4. Layout of the project
 
 The project is organised as follows.
 
 | path            | contents                                                             |
 |-----------------|----------------------------------------------------------------------|
-| xschem/         | leaf blocks: limiter, rectifier, bias, hpf, follower_pair, comparator, testmux |
+| xschem/         | leaf blocks: limiter, rectifier, bias, hpf, follower_pair, comparator, testmux, release |
 | spice/          | CORE and the channel NUTASK, hand-written above the leaf blocks      |
 | layout/         | Magic script that draws CORE's three cells, KLayout script for its picture |
 | model/          | Verilog-A model of the channel (nutask_channel)                      |
 | rtl/            | self-test counter (SystemVerilog)                                    |
 | flow/           | OpenROAD flow script, configuration and constraints of the counter   |
-| benches/        | ngspice decks, the coil fixture, the frame timeline, the test-mode ramp; model/ block runs of the model bench; logic/ the counter's reset test and logic bench |
+| benches/        | ngspice decks, the coil fixture, the frame timeline, the test-mode ramp, the release block bench, the deep-pause frames; model/ block runs of the model bench; logic/ the counter's reset test and logic bench |
 | nutask/         | measurement and extraction code, the model bench and sweep, plotting (Python) |
 | tests/          | pytest tests of the measurement code, hand-made cases, planted faults |
 | signoff/        | sign-off configurations (channel and drawn core), locked limits, pending list |
@@ -165,7 +233,7 @@ The project is organised as follows.
 | doc/            | datasheet, design review, model sweep, plots                         |
 | notes/          | design failures met, with cause and fix                              |
 
-## 4. Use
+## 5. Use
 
 The project needs the tools listed below the table, Python 3 with the packages of requirements.txt, and
 the sign-off command `signoff`, which judges every figure against the locked limits.
@@ -178,8 +246,9 @@ failed is on the pending list, which is not a sign-off.
 | `make layout`    | draws CORE's cells in Magic into build/layout/*.gds                                           |
 | `make model`     | compiles model/nutask.va with OpenVAF into build/model/nutask.osdi                            |
 | `make plot`      | redraws doc/core_layout.png from that GDS with KLayout ($PYTHON_EXE)                          |
-| `make demo`      | simulates the 25 mV burst at tt_1v80_27C, prints its figures and writes build/demo/frame25_tt.png |
-| `make test`      | builds the netlists, the layout and the model, runs pytest, runs `signoff run` on each configuration in signoff/, prints signoff/pending |
+| `make venv`      | puts the Python packages of requirements.txt into a virtual environment outside the clone (VENV, default ~/.cache/nutask/venv) |
+| `make demo`      | builds what it needs, simulates the 25 mV burst at tt_1v80_27C, prints its figures and writes build/demo/frame25_tt.png |
+| `make test`      | builds the netlists, the layout, the model and the venv, runs pytest, runs `signoff run` on each configuration in signoff/, prints signoff/pending |
 | `make trip-plot` | redraws doc/trip_spread.png from the values of the last `signoff run signoff/nutask.toml`      |
 | `make flow`      | takes the counter through the stock OpenROAD flow for sky130hd in build/flow and prints its slacks |
 | `make plot-selftest` | redraws doc/selftest_layout.png from the flow's GDS                                       |
@@ -189,37 +258,44 @@ failed is on the pending list, which is not a sign-off.
 The tools are ngspice, xschem, Magic, Netgen, KLayout, OpenVAF, Icarus Verilog, Yosys and OpenROAD with its
 flow scripts in $FLOW_HOME, as installed on the build machine, with the sky130A PDK under $PDK_ROOT.
 
-CI (.ci/run) installs what it needs, puts the Python packages into a virtual environment (Debian's
-python3 refuses pip installs), and calls `make test`.
+On a fresh machine `make demo` and `make test` do all the set-up between them. The Python packages go into
+the Makefile's virtual environment, because Debian's python3 refuses pip installs, and the targets that run
+Python or signoff put it first on PATH. CI (.ci/run) installs the system packages, builds the netlists, the
+layout, the model and the venv, then runs `make demo` beside `make test` and fails if either fails.
 
-## 5. Run times
+## 6. Run times
 
-The table below gives the time of one run of each bench at one corner.
+The table below gives the time of one run of each bench at one corner, read from the run folders of the CI
+run named in section 1, where eight runs share the machine's eight cores. RELEASE adds about 50 devices to
+every channel bench, and the channel benches take half to three quarters longer than before it.
 
 | bench            | time at tt_1v80_27C     | run length                          |
 |------------------|-------------------------|-------------------------------------|
-| frame25          | about 4 min             | 740 us, 2 ns steps                  |
-| frame20          | about 4 min             | 740 us                              |
-| frame50          | about 4 min             | 740 us                              |
-| frame50_limiting | about 5 min             | 740 us                              |
-| frame400         | about 5 min             | 740 us                              |
-| trip             | about 1 s               | no carrier, servoed filter lead     |
-| delay            | about 3 s               | two transients                      |
-| clamp            | about 1.2 min           | 70 us, twice (both carrier polarities) |
-| power            | about 2.5 min           | 450 us                              |
-| testmux          | about 5 s               | 1.3 ms, no carrier                  |
-| limiter_dc       | under 1 s               | DC sweep of LA                      |
-| limiter_step     | about 11 min            | 670 us, 1 ns steps, reltol 1e-4     |
-| tester_step      | about 14 s              | 12.6 ms, no carrier, 20 steps of TIN |
-| noise            | about 10 s              | slow ramp, AC and .noise            |
-| model            | about 10 s              | block runs, channel and model ramps |
+| frame25          | about 7 min             | 740 us, 2 ns steps                  |
+| frame20          | about 6.5 min           | 740 us                              |
+| frame50          | about 7 min             | 740 us                              |
+| frame50_limiting | about 9 min             | 740 us                              |
+| frame400         | about 9 min             | 740 us                              |
+| deep_weak100, deep_weak46 | about 6.5 min  | 740 us (at ss and ff)               |
+| deep_strong100, deep_strong46 | about 8 min | 740 us (at ff)                     |
+| release          | about 1.3 min           | 215 us, RELEASE alone, two levels   |
+| trip             | about 3 s               | no carrier, servoed filter lead     |
+| delay            | about 7 s               | two transients                      |
+| clamp            | about 2 min             | 70 us, twice (both carrier polarities) |
+| power            | about 4 min             | 450 us                              |
+| testmux          | about 9 s               | 1.3 ms, no carrier                  |
+| limiter_dc       | about 1 s               | DC sweep of LA                      |
+| limiter_step     | about 19 min            | 670 us, 1 ns steps, reltol 1e-4     |
+| tester_step      | about 15 s              | 12.6 ms, no carrier, 20 steps of TIN |
+| noise            | about 1 s               | slow ramp, AC and .noise            |
+| model            | about 25 s              | block runs, release block, channel and model ramps |
 | logic            | about 20 s              | reset test; 740 us of carrier with d_cosim, no corner |
-| flow             | about 1.9 min           | the ORFS flow on two threads, no corner |
-| hpf_corner, follower_offset, comparator_delay | 0.2 s, 0.3 s, 1.3 s | core blocks alone (signoff/core.toml) |
+| flow             | about 2 min             | the ORFS flow on two threads, no corner |
+| hpf_corner, follower_step, comparator_delay | under 2 s each | core blocks alone (signoff/core.toml); follower_step also 30 samples at tt |
 
-Each time is the wall time of one `signoff sim` run on one thread on a shared 8-core machine, so it is
-approximate. The trip row also runs 30 mismatch samples at each corner. `make crossings` took 22 min
-of wall time with five runs at a time and reltol 1e-4, and `make sweep` about 3 min with three.
+The trip row also runs 30 mismatch samples at each corner. `make crossings` took 22 min of wall time with
+five runs at a time and reltol 1e-4 before RELEASE, and its release bench about 2 min at four crossings at
+once. `make sweep` took about 17 min with three jobs on a shared machine.
 
 ![Drawn core: filter, follower pair and comparator](doc/core_layout.png)
 
@@ -232,7 +308,7 @@ its common-centroid input pair and the offset resistors beside the INN-side sour
 
 The plot shows the burst of the 25 mV frame at tt_1v80_27C with the extracted core: the antenna, ENV, the
 comparator input and FMI. It was drawn by `make demo`'s plot step (nutask.plot) from a `signoff sim` run of
-frame25 with the current design (shortest low 8.23 us, modulation 23.51 mV, as in CI).
+frame25 with the current design (shortest low 8.33 us, modulation 23.48 mV, as in CI).
 
 ![Falling trip over corners and mismatch samples](doc/trip_spread.png)
 
