@@ -164,7 +164,8 @@ corner). Both configurations end with SIGNOFF PASS. The open items are a case of
 
 CI took 32 min 10 s of wall time on 8 cores (222 core-minutes), in a run of `.ci/run` on a clean clone with
 an empty HOME and PATH=/usr/local/bin:/usr/bin:/bin, which gave the same figures as the run above (34 min
-5 s with the machine's PATH, before the rows of the longest benches were moved first). That is over the
+5 s with the machine's PATH before the rows of the longest benches were moved first, and 33 min 8 s with it
+after). That is over the
 30 minutes that CI aims at, and it stands in signoff/pending. RELEASE adds about a quarter to every channel
 bench, the deep-pause frames add about 36 core-minutes, and limiter_step (about 19 min a corner) is the
 longest single run.
