@@ -180,14 +180,8 @@ def rectifier_figures(name, time, antenna, env, low, high, droop_window):
     gain = (env_high - env_low) / (peak_high - peak_low)
     offset = gain * peak_high - env_high
 
-    start, stop = droop_window
-    inside = (time >= start) & (time <= stop)
-    if inside.sum() < 10:
-        raise DataError(f"{name}: too few samples from {start * 1e6:.2f} to {stop * 1e6:.2f} us")
-    if np.abs(antenna[inside]).max() > 0.1:
-        raise DataError(f"{name}: the carrier is still on in the droop window")
-    slope = np.polyfit(time[inside], env[inside], 1)[0]
-    return {"gain": gain, "offset": offset, "droop": -slope, "peak": peak_high, "env": env_high}
+    droop = droop_rate(name, time, antenna, env, droop_window)
+    return {"gain": gain, "offset": offset, "droop": droop, "peak": peak_high, "env": env_high}
 
 
 # ------------------------------------------------------------------------------
