@@ -21,8 +21,8 @@ DEEP_DIP    = 0.3         # a pause of at least this drive depth must be taken b
 EDGE        = 0.5e-6      # drive edge, centred on each half-depth point
 RETURN_SPAN = 5e-6        # RET is looked for this long after a deep pause ends
 AHEAD       = 50e-9       # FMI rose ahead of the comparator if CMP is still low this long after
-INDEX10_DIP = (0.15, 0.21)  # drive depth of the weak level's index of 10% (an 18% dip)
-CARRIER     = 1 / 13.56e6   # D's ripple averages out over whole carrier periods
+INDEX10_DIP = (0.15, 0.21)
+CARRIER     = 1 / 13.56e6 # D's ripple averages out over whole carrier periods
 KICK_GUARD  = 20e-9       # RET starts to lift D this long before RETX crosses
 KICK_SETTLE = 2           # carrier periods for ENVF, lifted with D, to drain back
 
@@ -112,7 +112,7 @@ def kick_free_rise(path, time, d, ret, pause, window, threshold, log):
     if edge is None:
         raise ReleaseError(f"{path}: RET never set after the weak 18% dip")
 
-    # one carrier period each: two before the edge, one after ENVF has drained
+    # carrier periods about the edge
     last = edge - KICK_GUARD
     after_start = edge + KICK_SETTLE * CARRIER
     periods = [(time >= start) & (time < start + CARRIER)
