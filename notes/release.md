@@ -20,10 +20,11 @@ until CMP returns high, and RET is ignored while FMI is high. No state outlives 
 The choice comes from the release bench (benches/release.sp): RELEASE alone on ideal coil voltages,
 with the comparator's output replaced by a source that returns 2.5 us after each deep pause. The weak level
 is 2.0 V peak and the strong level 3.3 V. The bench reads D against VL and VH at rest and at its closest
-approach in the dips of 25, 50 and 100 mV. The table below gives the figures of
-`signoff sim signoff/nutask.toml release --corner tt_1v80_27C,ss_1v62_m20C,ff_1v98_85C`, on the schematic.
-The rows below the line come from the model bench (`signoff sim signoff/nutask.toml model`), whose
-release block run ramps the field slowly and reads where each detector sets.
+approach in the dips of 25, 50 and 100 mV. A seventh weak pause, an index of 10% (an 18% dip), must be
+ended by RET, and section 6 gives what the bench reads of D about its rest. The table below gives the
+figures of `signoff sim signoff/nutask.toml release --corner tt_1v80_27C,ss_1v62_m20C,ff_1v98_85C`, on the
+schematic. The rows below the line come from the model bench (`signoff sim signoff/nutask.toml model`),
+whose release block run ramps the field slowly and reads where each detector sets.
 
 | figure | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C |
 |---|---|---|---|
@@ -109,3 +110,82 @@ ss gave 10.87 us (the release gap note). C3 was made smaller, so that D takes 0.
 capacitors were cut to 32 fF to keep the hysteresis near 50 mV, and V_RET was lowered to 57 mV at tt. A
 200 mV dip now lifts D about 15 mV past RET's trip at ss, and a 100 mV dip stays 14 mV under it at ff.
 
+## 5. Step of the release bench
+
+RELEASE on ideal coil voltages has no tank for the step to detune, so a 4 ns ceiling was tried against the
+2 ns one. The trial ran at ff_1v98_85C, where the quiet dips leave the least margin to VL and VH, the
+ripple on D is largest and the lagging copy is fastest, so that the figures there move most with the step.
+Both runs were `signoff sim signoff/nutask.toml release --corner ff_1v98_85C` on the schematic, with the
+deck's run line at `tran 2n 256u 0 2n` and at `tran 4n 256u 0 4n`, each timed with /usr/bin/time. The
+table gives every printed figure of the two runs.
+
+| figure | 2 ns | 4 ns | within tolerance |
+|---|---|---|---|
+| pauses_weak, lows_weak | 7, 7 | 7, 7 | yes |
+| pauses_strong, lows_strong | 4, 4 | 4, 4 | yes |
+| v_deep_mv | 84.7525 | 84.7513 | yes |
+| v_ret_mv | 51.3022 | 51.3037 | yes |
+| ripple_mv | 11.3363 | 10.2023 | no |
+| quiet_deep_margin_mv | 54.0402 | 54.4416 | no |
+| quiet_ret_margin_mv | 20.1517 | 20.5752 | no |
+| quiet_deep_fall_mv | 33.8802 | 33.4131 | no |
+| quiet_ret_rise_mv | 34.9872 | 34.4515 | no |
+| rise18_mv | 96.6074 | 96.8783 | no |
+| steady_events, shallow_events | 0, 0 | 0, 0 | yes |
+| deep_pauses, ret_releases | 6, 7 | 6, 7 | yes |
+| deep_fall_min_us, deep_fall_max_us | 0.1118, 0.3437 | 0.1116, 0.3433 | yes |
+| ret_rise_min_us, ret_rise_max_us | 0.1560, 0.5259 | 0.1540, 0.5263 | yes |
+| ret_after_edge_us | 0.4060 | 0.4040 | yes |
+| rest_ua | 0.9322 | 0.9322 | yes |
+| time points | 128290 | 64323 | |
+| CPU time, signoff sim with the post script (s) | 97.6 | 54.3 | |
+
+The timings hold within 0.02 us and the counts are equal, but the ripple on D reads 1.13 mV less at 4 ns,
+and the quiet margins, D's excursions and the kick-free rise move by 0.27 to 0.54 mV, beyond the 0.2 mV
+allowed. The 2 ns run, read at every other point, gives the same ripple of 11.34 mV, so the difference lies
+in the solution, where the diodes conduct briefly at each carrier peak, and not in the sampling. A 4 ns run
+at ss_1v62_m20C read 9.60 mV of ripple against 11.01 mV. The bench keeps its 2 ns step.
+
+## 6. Thresholds over mismatch
+
+The release bench reads three figures of D against its rest mean at the weak level, all on the schematic at
+the 2 ns step. D's largest fall and largest rise in and after the dips of up to 100 mV are read point by
+point, so they include the ripple's trough and crest, and neither detector may act there. After the 18% dip
+RET sets on the way up and its kick lifts D further, so the bench takes the kick off the peak. The kick is
+D's jump across RETX's edge, read in carrier-period means. The mean of the last period before the edge is
+carried forward on the slope between the last two periods and compared with the period that begins two
+periods after the edge, by which time ENVF, which the kick lifts too, has drained back through its sink. The
+peak is read in carrier-period means from that point on. The whole kick is taken off although R1 has drained
+part of it by the peak, so the figure is a lower bound of the natural rise. A scratch run of the release
+bench at each corner, on the schematic's netlist with C8 tied to VSS in place of RET so that there is no
+kick, read a natural rise of 105.6, 108.1 and 99.4 mV (tt, ss, ff) in carrier-period means and 113.4, 115.4
+and 107.9 mV point by point, above the bench's figures.
+
+The threshold bench (benches/release_threshold.sp) holds D at an offset from VMD with a controlled source
+on the block's inner nets, with no field and CMP high, and sweeps the offset from +150 to -180 mV in
+0.1 mV steps. It reads where DEEPB and RETX cross VDD/2. Since the source holds D, the kicks give no
+hysteresis, and each figure is the detector's own threshold. Without mismatch it reads 95.65 and 58.15 mV
+at tt, 107.15 and 63.35 mV at ss and 82.14 and 52.25 mV at ff for DEEP and RET, within 2.7 mV of
+V_DEEP and V_RET in section 2.
+
+Each corner has its own rows, whose bounds are the release bench's figures at that corner from
+`signoff sim signoff/nutask.toml release --corner CORNER`, each lower bound rounded up and each upper one
+down. DEEP's threshold must lie beyond D's largest fall, and RET's beyond D's largest rise and within the
+kick-free rise after the 18% dip. The table gives the bounds and the least and greatest thresholds over 30
+mismatch samples from `signoff sim signoff/nutask.toml release_threshold --corner
+tt_1v80_27C,ss_1v62_m20C,ff_1v98_85C -j 3`, on the schematic.
+
+| figure (mV) | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C |
+|---|---|---|---|
+| D's largest fall in the dips up to 100 mV, DEEP's bound | 36.03 | 37.74 | 33.89 |
+| D's largest rise after those dips, RET's lower bound | 36.05 | 35.98 | 34.99 |
+| kick-free rise after the 18% dip, RET's upper bound | 102.27 | 105.43 | 96.60 |
+| DEEP threshold, least to greatest | 72.95 to 118.66 | 82.65 to 133.54 | 61.48 to 101.76 |
+| RET threshold, least to greatest | 46.95 to 70.55 | 51.05 to 76.05 | 42.35 to 64.55 |
+| DEEP's least margin | 36.92 | 44.91 | 27.59 |
+| RET's least margin above the quiet rise | 10.90 | 15.07 | 7.36 |
+| RET's least margin below the 18% rise | 31.72 | 29.38 | 32.05 |
+
+Every sample holds at every corner. The spread is wide, with a sigma of 8.6 to 10.8 mV for DEEP and 6.8
+to 7.1 mV for RET over the samples, and RET's margin above the quiet rise is the smallest. At ff it is
+7.4 mV in the worst sample and about 2.5 sigma from the threshold without mismatch.
