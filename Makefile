@@ -79,12 +79,14 @@ $(VENV_STAMP): requirements.txt
 # Demo and tests
 # ------------------------------------------------------------------------------
 
-# The 25 mV burst at the typical corner, with its figures and a plot.
+# The 25 mV burst at the typical corner, from a settled filter, with its
+# figures and a plot of the burst.
 DEMO ?= build/demo
 
 demo: netlists layout venv
-	$(WITH_VENV) signoff sim signoff/nutask.toml frame25 --corner tt_1v80_27C --out $(DEMO)/signoff
-	$(WITH_VENV) python3 -m nutask.plot $(DEMO)/signoff/spec/frame25/tt_1v80_27C $(DEMO)/frame25_tt.png
+	$(WITH_VENV) signoff sim signoff/nutask.toml demo --corner tt_1v80_27C --out $(DEMO)/signoff
+	$(WITH_VENV) python3 -m nutask.plot $(DEMO)/signoff/spec/demo/tt_1v80_27C $(DEMO)/frame25_tt.png \
+	    --start 140e-6 --stop 440e-6
 
 # The trip over corners and samples, from the values of the last channel run
 TRIP_VALUES ?= build/signoff/nutask/spec/values.csv

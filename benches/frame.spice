@@ -8,9 +8,11 @@
 * Timeline (s)
 * ------------------------------------------------------------------------------
 
-* Start-up to 350 us, idle carrier 350 to 450 us, burst of four pauses from 450 us
-* (symbols 00, 11, 00, 01). Each pause time is its half-depth point.
-.param burst = 450u
+* Start-up to the idle window at start, 100 us of idle carrier, then a burst of
+* four pauses (symbols 00, 11, 00, 01). Each pause time is its half-depth point.
+* The including deck sets start: 350 us from field on, or 50 us where the filter
+* is held through start-up (settled.spice).
+.param burst = {start + 100u}
 .param p1 = {burst + 9.44u}
 .param p2 = {burst + 141.60u}
 .param p3 = {burst + 160.48u}
@@ -18,6 +20,9 @@
 .param width = 9.44u
 .param edge  = 0.5u
 .param low   = {1 - depth}
+.csparam stop      = {burst + 290u}
+.csparam lead_from = {start - 5u}
+.csparam lead_to   = {start}
 
 * ------------------------------------------------------------------------------
 * Tester pins
@@ -49,20 +54,18 @@ bfield  DRIVE 0 v = (1 - exp(-time / 0.5u)) * v(PAUSE)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 740u 0 2n
+tran 2n $&stop 0 2n
 let drive = v(drive)
 let fmi = v(fmi)
 let antenna = v(la) - v(lb)
 let env = v(xdut.env)
 let input = v(xdut.xcore.inp) - v(xdut.xcore.inn)
 
-* filter lead A - VB through start-up; the idle window must open on a settled filter
-* Each value is a 5 us mean, because the carrier ripple on ENV passes the filter to A.
+* filter lead A - VB as the idle window opens, a 5 us mean, because the
+* carrier ripple on ENV passes the filter to A
 let lead = (v(xdut.xcore.a) - v(xdut.vb)) * 1000
-meas tran lead_150_mv avg lead from=145u to=150u
-meas tran lead_250_mv avg lead from=245u to=250u
-meas tran lead_350_mv avg lead from=345u to=350u
-let settle_mv = abs(lead_350_mv)
+meas tran lead_mv avg lead from=$&lead_from to=$&lead_to
+let settle_mv = abs(lead_mv)
 print settle_mv
 
 linearize drive fmi antenna env input

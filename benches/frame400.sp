@@ -1,5 +1,5 @@
 * frame400  burst of at least 400 mV at the strong field
-* CPU time about 2 min 40 s of one core at tt_1v80_27C
+* CPU time about 5 min of one core at tt_1v80_27C
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
@@ -9,6 +9,11 @@
 * The limiter compresses the dip, so the depth was set by runs for 400 to 440 mV
 * at the antenna: 421 mV at tt, 426 mV at ss -20 C and 423 mV at ff 85 C.
 .param depth = 0.150
+
+* start from a settled filter: held to 30 us, idle window from 50 us
+.param start    = 50u
+.param hold_end = 30u
+.include benches/settled.spice
 
 .include benches/frame.spice
 .end

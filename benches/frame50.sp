@@ -6,5 +6,8 @@
 .param ipeak = 0.397m
 .param depth = 0.0250
 
+* field-on start-up judged in full: the idle window opens 350 us after field on
+.param start = 350u
+
 .include benches/frame.spice
 .end

@@ -1,5 +1,5 @@
 * frame50_limiting  50 mV burst with the limiter conducting
-* CPU time about 2 min 40 s of one core at tt_1v80_27C
+* CPU time about 5.5 min of one core at tt_1v80_27C
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
@@ -11,6 +11,11 @@
 * takes back part of the dip, so the depth was set by runs for 50 mV at the
 * antenna at tt.
 .param depth = 0.050
+
+* start from a settled filter: held to 30 us, idle window from 50 us
+.param start    = 50u
+.param hold_end = 30u
+.include benches/settled.spice
 
 .include benches/frame.spice
 .end

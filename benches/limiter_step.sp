@@ -1,5 +1,5 @@
 * limiter_step  held limiter loop under drive steps at the strong field
-* CPU time about 10 min of one core at tt_1v80_27C
+* CPU time about 11 min of one core at ff_1v98_85C
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
@@ -20,16 +20,19 @@ vtin    TSRC  0 0.5
 * ------------------------------------------------------------------------------
 
 * No field to 20 us, then the strong field with a 0.5 us time constant. The
-* drive steps by +10% at 420 us and by -10% of that level at 570 us, each step
-* with a 0.5 us edge. Quiet windows of 50 us precede both steps; the first one
-* opens 350 us after field on, once the filter's load on ENV has settled.
-.param on    = 20u
-.param up    = 420u
-.param down  = 570u
-.param edge  = 0.5u
+* drive steps by +10% at 120 us and by -10% of that level at 270 us, each step
+* with a 0.5 us edge. Quiet windows of 50 us precede both steps. The filter is
+* held until 50 us, so the first window opens on a settled load on ENV.
+.param on      = 20u
+.param up      = 120u
+.param down    = 270u
+.param edge    = 0.5u
+.param hold_end = 50u
 
 vstep   STEP  0 pwl(0 1 {up} 1 {up + edge} 1.1 {down} 1.1 {down + edge} 0.99)
 bfield  DRIVE 0 v = (time > {on} ? 1 - exp(-(time - {on}) / 0.5u) : 0) * v(STEP)
+
+.include benches/settled.spice
 
 * ------------------------------------------------------------------------------
 * Run
@@ -45,7 +48,7 @@ bfield  DRIVE 0 v = (time > {on} ? 1 - exp(-(time - {on}) / 0.5u) : 0) * v(STEP)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 1n 670u 0 1n
+tran 1n 370u 0 1n
 
 * gates with no field, as magnitudes
 let gate = abs(v(xdut.xlimiter.g))

@@ -18,6 +18,7 @@ REGION_LEVEL   = 0.1       # dip fraction that bounds a pause region
 FLAT_LEVEL     = 0.9       # dip fraction that marks a pause's flat part
 FULL_LEVEL     = 1e-3      # drive floor, fraction of its full level, of a full pause
 QUIET_SHARE    = 0.05      # antenna left in a full pause, fraction of the carrier
+NOISE_SHARE    = 0.05      # half cycles below this share of the largest peak are noise
 MIN_HALF_CYCLE = 4         # samples in a carrier half cycle
 MIN_PEAKS      = 10        # carrier peaks needed in each amplitude window
 PEAK_SHARE     = 0.5       # and this share of the half cycles there
@@ -161,15 +162,21 @@ def carrier_peaks(path, time, antenna):
         raise FrameError(f"{path}: no carrier in antenna")
     starts, stops = flips[:-1], flips[1:]
     lengths = stops - starts
-    typical = float(np.median(lengths))
-    if typical < MIN_HALF_CYCLE:
-        raise FrameError(f"{path}: no carrier in antenna (half cycles of {typical:.1f} samples, "
-                         f"at least {MIN_HALF_CYCLE} needed)")
 
     # Peak of each half cycle, the first sample at the half cycle's maximum.
     magnitude = np.abs(antenna)
     span = magnitude[starts[0]:stops[-1]]
     highest = np.maximum.reduceat(span, starts - starts[0])
+
+    # In a full pause the antenna rings down to noise that changes sign at
+    # almost every sample, and in a short run those slivers can outnumber the
+    # carrier's half cycles. Only half cycles that reach a share of the
+    # largest peak give the typical length.
+    carrier = highest >= NOISE_SHARE * float(highest.max())
+    typical = float(np.median(lengths[carrier]))
+    if typical < MIN_HALF_CYCLE:
+        raise FrameError(f"{path}: no carrier in antenna (half cycles of {typical:.1f} samples, "
+                         f"at least {MIN_HALF_CYCLE} needed)")
     segment = np.repeat(np.arange(starts.size), lengths)
     hits = np.flatnonzero(span == highest[segment])
     first = np.concatenate(([True], segment[hits][1:] != segment[hits][:-1]))

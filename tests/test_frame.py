@@ -248,6 +248,20 @@ def test_full_pause_through_the_coil():
     assert run_short(frame, depth="smallest")["mod_mv"] == pytest.approx(1153.8, abs=5)
 
 
+def test_full_pause_with_noise_that_changes_sign():
+    # At the strong field the antenna rings down to microvolts that change sign
+    # at almost every sample, more often than the carrier does in a short run.
+    frame = short(depths=[FULL] * 4)
+    quiet = np.abs(frame["antenna"]) < 1e-9
+    sign = np.where(np.arange(quiet.size) % 2 == 0, 1.0, -1.0)
+    frame["antenna"] = np.where(quiet, 1e-6 * sign, frame["antenna"])
+    flips = np.count_nonzero(np.diff(frame["antenna"] >= 0))
+    assert np.count_nonzero(quiet) > flips / 2
+    figures = run_short(frame)
+    assert figures["mod_mv"] == pytest.approx(2500.0, abs=5)
+    assert figures["carrier_v"] == pytest.approx(PEAK, abs=0.01)
+
+
 def test_full_pause_with_carrier_left_fails():
     frame = short(depths=[FULL] * 4)
     frame["antenna"] = short(depths=[1.15] * 4)["antenna"]
