@@ -19,6 +19,9 @@ electrical env, state, envf, d, deep_state, ret_state, latch_state;
 // Parameters (tt_1v80_27C figures of the model bench)
 // ------------------------------------------------------------------------------
 
+// The defaults are the model bench's final card at tt, after its trim of the
+// release thresholds. The bench passes its own card at every corner.
+
 parameter real vdd         = 1.8      from (0:inf);   // V     supply and FMI high level
 parameter real vbi         = 0.5      from (0:inf);   // V     filter reference outside test mode
 parameter real rect_gain   = 0.8496   from (0:1];     // V/V   dENV/d(antenna peak)
@@ -45,17 +48,17 @@ parameter real wall_gain   = 1000     from (0:inf);   // 1     wall strength aga
 // Deep-pause path parameters (tt_1v80_27C figures of the model bench)
 // ------------------------------------------------------------------------------
 
-parameter real envf_gain   = 0.8750   from (0:1];     // V/V   dENVF/d(antenna peak)
-parameter real envf_offset = 0.7560;                  // V     ENVF below envf_gain times the peak
+parameter real envf_gain   = 0.8743   from (0:1];     // V/V   dENVF/d(antenna peak)
+parameter real envf_offset = 0.7505;                  // V     ENVF below envf_gain times the peak
 parameter real c_envf      = 0.5e-12  from (0:inf);   // F     load of ENVF
-parameter real envf_droop  = 766.3e3  from [0:inf);   // V/s   ENVF slope with no carrier
-parameter real coupling    = 0.4222   from (0:1);     // V/V   step of D over the step of ENVF
-parameter real tau_lag     = 3.728e-6 from (0:inf);   // s     D back to its rest
-parameter real vmd         = 0.5941   from (0:inf);   // V     rest of D
-parameter real v_deep      = 98.41e-3 from (0:inf);   // V     DEEP set with D this far below rest
-parameter real v_ret       = 69.22e-3 from (0:inf);   // V     RET set with D this far above rest
-parameter real kick_deep   = 69.82e-3 from [0:inf);   // V     D stepped down as DEEP sets
-parameter real kick_ret    = 81.46e-3 from [0:inf);   // V     D stepped up as RET sets
+parameter real envf_droop  = 866.9e3  from [0:inf);   // V/s   ENVF slope with no carrier
+parameter real coupling    = 0.5429   from (0:1);     // V/V   step of D over the step of ENVF
+parameter real tau_lag     = 2.905e-6 from (0:inf);   // s     D back to its rest
+parameter real vmd         = 0.5942   from (0:inf);   // V     rest of D
+parameter real v_deep      = 98.55e-3 from (0:inf);   // V     DEEP set with D this far below rest
+parameter real v_ret       = 62.85e-3 from (0:inf);   // V     RET set with D this far above rest
+parameter real kick_deep   = 56.46e-3 from [0:inf);   // V     D stepped down as DEEP sets
+parameter real kick_ret    = 62.82e-3 from [0:inf);   // V     D stepped up as RET sets
 parameter real det_rate    = 16e6     from (0:inf);   // 1/s   full-scale slew of a detector state
 parameter real det_slope   = 5e-3     from (0:inf);   // V     overdrive that saturates the slew
 parameter real latch_rate  = 100e6    from (0:inf);   // 1/s   slew of the latch state
