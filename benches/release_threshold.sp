@@ -3,7 +3,7 @@ NUTASK release detector thresholds about D's rest
 * release_threshold.sp  DEEP and RET thresholds with D forced about VMD
 * ==============================================================================
 
-* CPU time about 14 s of one core a run, over the 90 runs of the mismatch rows
+* CPU time about 2 s of one core a run, over the 90 runs of the mismatch rows
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 
@@ -38,7 +38,9 @@ eforce  xdut.d xdut.vmd FORCE 0 1
 
 .control
 set num_threads=1
-dc vforce 0.15 -0.18 -0.1m
+* 1 mV steps; each crossing is interpolated between two points. Against steps
+* of 0.1 mV the thresholds at tt moved by at most 0.35 mV, at a ninth of the time.
+dc vforce 0.15 -0.18 -1m
 
 let half = v(vdd)[0] / 2
 let deep_low = v(xdut.deepb) lt half
