@@ -190,12 +190,14 @@ FMI_PAD drives 5 pF.
 4. Results at every corner
 --------------------------
 
-The figures in this section come from the CI run of `.ci/run` on a clean clone on 23 December 2026
-(`signoff run signoff/nutask.toml`, verdict SIGNOFF PASS, and `signoff run signoff/core.toml`, SIGNOFF
-PASS). In that run the filter, the followers and the comparator are extracted from their layouts
+The figures in this section come from the CI run of `.ci/run` on a clean clone on 23 December 2026, which
+took 28 min 2 s and 189.1 core-minutes on 8 cores (`signoff run signoff/nutask.toml`, verdict SIGNOFF
+PASS, and `signoff run signoff/core.toml`, SIGNOFF PASS). In that run the filter, the followers and the comparator are extracted from their layouts
 (capacitance only), and the limiter, rectifier, bias, test mux and release block are simulated from their
 schematics with junction areas and estimated wire loads. signoff's own table calls such a figure "on the schematic",
 because not every block is drawn. The model row compares the Verilog-A model with that same netlist.
+frame25 and frame50 start at field on, with the idle window at 350 us. The other frames, limiter_step and
+power start from a filter held through start-up by a bench element, with the first window at 50 to 70 us.
 
 The specification's rows are given in the table below. frame25 and the stretch row frame20 hold at the
 typical corner alone. The power bench runs each corner's process and supply at 27 C.
@@ -213,9 +215,9 @@ frame50 longest FMI low             at most 10.94      10.10  10.17  10.03  us
 frame50 modulation                  at most 50         46.6   47.4   46.5   mV
 frame50 edges in the idle window    0                  0      0      0
 frame400 pauses seen, FMI lows      4 of 4, at most 4  4      4      4
-frame400 shortest FMI low           at least 7.94      9.25   9.22   9.30   us
+frame400 shortest FMI low           at least 7.94      9.25   9.23   9.30   us
 frame400 longest FMI low            at most 10.94      9.26   9.23   9.30   us
-frame400 modulation                 at least 400       421.1  425.8  425.9  mV
+frame400 modulation                 at least 400       420.7  425.8  425.0  mV
 frame400 edges in the idle window   0                  0      0      0
 falling trip, no mismatch           5 to 30            10.18  11.27  9.07   mV
 delay, 10 mV overdrive, falling     at most 1          0.166  0.151  0.196  us
@@ -240,16 +242,16 @@ figure                                limit          tt     ss     ff     unit
 ====================================  =============  =====  =====  =====  ====
 delay, 3 mV overdrive                 at most 0.5    0.321  0.286  0.381  us
 filter lead at 350 us, weak field     at most 1      0.20   0.63   0.07   mV
-filter lead at 350 us, strong field   at most 1      0.06   0.61   0.04   mV
-frame50_limiting shortest low         at least 7.94  9.03   9.02   9.06   us
-frame50_limiting longest low          at most 10.94  9.41   9.50   9.45   us
-frame400 modulation, upper bound      at most 440    421.1  425.8  425.9  mV
+filter lead, held start, strong       at most 1      0.24   0.14   0.08   mV
+frame50_limiting shortest low         at least 7.94  9.11   9.09   9.00   us
+frame50_limiting longest low          at most 10.94  9.45   9.42   9.52   us
+frame400 modulation, upper bound      at most 440    420.7  425.8  425.0  mV
 weak-field carrier level              own corner     1.953  1.961  1.943  V
 limiter held threshold (DC)           2.2 to 2.9     2.578  2.482  2.671  V
 fast threshold above held             at least 0     0.128  0.121  0.135  V
 fast path 20 mA point                 at most 3.4    2.793  2.684  2.913  V
-limiter step, antenna peak            at most 3.6    3.28   3.19   3.37   V
-limiter step, ENV wander              at most 0.3    0.114  0.141  0.151  mV
+limiter step, antenna peak            at most 3.6    3.29   3.19   3.37   V
+limiter step, ENV wander              at most 0.3    0.144  0.227  0.124  mV
 noise margin (trip over total noise)  at least 7.5   45.8   69.1   40.5
 offset resistors' input noise         at least 1     28.4   26.4   25.7   uV
 tester's DC step search               5.04 to 30.2   11.0   12.0   10.0   mV
@@ -273,7 +275,7 @@ DEEP or RET, steady or dips to 100 mV    0              0      0      0
 DEEP after the falling point, latest     at most 1.2    0.40   0.44   0.34   us
 RET after the rising point, latest       at most 1.2    0.64   0.76   0.53   us
 RET after the rising edge begins         at least 0     0.43   0.47   0.41   us
-FMI released by RET, of six deep pauses  6              6      6      6
+FMI released by RET, of seven pauses     7              7      7      7
 release block current at rest            at most 1.5    0.80   0.81   0.93   uA
 100%, weak field, lows                   7.94 to 10.94         9.89   9.76   us
                                                                9.90   9.77   us
@@ -284,6 +286,22 @@ index 30%, weak field, lows              7.94 to 10.94                9.35   us
 index 30%, strong field, lows            7.94 to 10.94                9.29   us
                                                                       9.30   us
 =======================================  =============  =====  =====  =====  ====
+
+The release bench's seven weak pauses are dips of 25, 50 and 100 mV, an index of 30%, two of 100% and an
+index of 10% (an 18% dip). The detector thresholds over 30 mismatch samples at each corner, from the
+release_threshold bench in the same run, are given in the table below. Each bound is a figure of the release
+bench at that corner: D's largest fall and rise in and after the dips of up to 100 mV, ripple included, and
+its rise after the 18% dip with RET's kick taken off.
+
+=====================================  =======  ==============  ==============  ==============  ====
+figure                                 bound    tt              ss              ff              unit
+=====================================  =======  ==============  ==============  ==============  ====
+DEEP below rest, least to greatest     above    72.5 to 118.5   82.5 to 133.5   61.5 to 101.5   mV
+DEEP's bound, D's largest fall                  36.03           37.74           33.89           mV
+RET above rest, least to greatest      between  46.5 to 70.5    51.5 to 76.5    42.5 to 64.5    mV
+RET's lower bound, D's largest rise             36.05           35.98           34.99           mV
+RET's upper bound, rise after 18%               102.27          105.43          96.60           mV
+=====================================  =======  ==============  ==============  ==============  ====
 
 Each frame row gives its shortest low above its longest. Before the release path, a 100% pause at the weak
 field left FMI low for up to 12.08 us at ss and an index of 30% for 11.14 us at ff.
@@ -315,7 +333,7 @@ F1     offset resistors in the other source leg, both views             trip: -1
 F2     INN follower's current source at half width, both views          model_trip: 31.8 to 40.4 mV
 F3     offset resistor routed to the wrong source, layout only          LVS of the comparator
 F4     width counter not restarted when a pause starts                  logic bench: 2 failures
-F5     latch's RET input tied inactive, release schematic                release_ret_releases: 0 of 6
+F5     latch's RET input tied inactive, release schematic                release_ret_releases: 0 of 7
 =====  ===============================================================  ===================================
 
 F2 moves the channel's trip by more than the plan's 15 to 21 mV, while the comparator's own trip moves by
@@ -592,8 +610,9 @@ that `make layout` writes. The limiter, rectifier, bias, test mux and release bl
    :width: 90%
 
 The burst of the 25 mV frame at tt_1v80_27C with the extracted core is plotted below: the antenna, ENV, the
-comparator input and FMI. It is drawn by `make demo` (nutask/plot.py) from a `signoff sim` run of frame25
-with the current design, which gave the same figures as the CI run (shortest low 8.33 us, 23.48 mV).
+comparator input and FMI. It is drawn by `make demo` (nutask/plot.py) from a `signoff sim` run of the demo
+bench, the burst of frame25 from a filter held through start-up, with the current design (shortest low
+8.14 us, longest 9.07 us, 23.12 mV, where frame25 in the CI run gives 8.33 us, 9.20 us and 23.48 mV).
 
 .. image:: frame25_tt.png
    :width: 90%
@@ -611,5 +630,6 @@ item                              state
 ================================  ========================================================================
 sweep_weak_200mv_ss_silicon_rc    model sweep, outside CI: 10.97 to 10.98 us against 10.94 us for a 200 mV
                                   dip at the weak field at ss with the filter's silicon RC; one attempt
-ci_wall_time                      32 min 10 s of .ci/run on 8 cores against the 30 minutes that CI aims at
+ci_cost                           189.1 core-minutes and 28 min 2 s of .ci/run on 8 cores, against 120
+                                  core-minutes and 20 min; within the 30 minutes that CI aims at
 ================================  ========================================================================

@@ -274,7 +274,66 @@ RELEASE from their schematics).
      - New transistor rows run only where they bind: 100% at the weak field at ss and ff, an index of 30%
        at the weak field at ff, and both depths at the strong field at ff. The release bench is short and
        runs at every corner. The full set of depths runs on the model sweep.
-     - Met for the rows: the five deep-pause frame runs take about 36 core-minutes. Not met for the wall
-       time: CI took 32 min 10 s on 8 cores (222 core-minutes), because RELEASE adds about a quarter to
-       every channel bench and limiter_step, the longest run, takes about 19 min a corner. Listed in
-       signoff/pending.
+     - Met for the rows. The deep-pause frames now start from a held filter, so the five runs take about
+       27 core-minutes in that CI run. CI's wall time is within its 30-minute aim (R19).
+
+5. Review of the reference range and CI's cost
+----------------------------------------------
+
+After the release path landed, the reference range and its work order were read by one reviewer with no part
+in them, against the plan, the landed comparator and release schematics, the operating points and run times
+of a CI run, and the kit's resistor model. Nothing was simulated in the review. The cost finding comes from
+that CI run's folders, and the release spread from a scratch run of the release bench at ff with 8 samples.
+The table below gives each fault with its fix and the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 27 25
+
+   * - id
+     - severity
+     - failing case
+     - fix or reason for none
+     - covered by, result now
+   * - R19
+     - high
+     - One CI run cost 232 core-minutes (33 min 48 s on 8 cores): half of every frame run was field-on
+       start-up at a 2 ns ceiling, and limiter_step ran 670 us at 1 ns. On a 2-core machine, where CI has
+       120 minutes, it would not land.
+     - frame25 and frame50 keep their field-on start-up; the other frames, limiter_step and power hold the
+       filter through start-up with a bench element and open their first window 20 us after letting it go.
+       Steps and tolerances change only with a convergence run.
+     - Not met. CI took 189.1 core-minutes and 28 min 2 s on 8 cores, on a clean clone with an empty HOME
+       and the system PATH (232 and 33 min 48 s before), within the 30-minute aim. Trials of a coarser step for limiter_step, the release bench and the clamp, of
+       chgtol and of device bypass moved figures beyond the stated amounts and were not taken (CI cost note,
+       section 3). Listed in signoff/pending.
+   * - R20
+     - medium
+     - RELEASE's thresholds had never run over mismatch; 8 samples at ff gave V_DEEP of 70 to 89 mV and a
+       least RET margin of 16.1 mV in a shallow dip.
+     - The release_threshold bench holds D about its rest with a bench source and sweeps it in 1 mV steps,
+       30 samples at each corner, with rows against D's largest fall and rise in and after dips of up to
+       100 mV and its rise after an index of 10% (an 18% dip), each from the release bench at that corner.
+     - Met in every sample (signoff run of signoff/nutask.toml, schematic): DEEP sets 72.5 to 118.5 mV
+       below rest at tt, 82.5 to 133.5 mV at ss and 61.5 to 101.5 mV at ff, against bounds of 36.0, 37.7
+       and 33.9 mV; RET sets 46.5 to 70.5, 51.5 to 76.5 and 42.5 to 64.5 mV above rest, against 36.1 to
+       102.2, 36.0 to 105.4 and 35.0 to 96.6 mV. The least margin is 7.5 mV, RET above the quiet rise at ff.
+   * - R21
+     - high
+     - The offset is M2's drain current, half the tail that M4 mirrors from IREF, so a converter current
+       added beside the tail would leave about half the trip scaling with IREF.
+     - M4 moves onto the converter's mirror, so CORE gains a bias net and is drawn again, as RELEASE is.
+     - Not built. The channel is still judged at 1.0 uA alone.
+   * - R22
+     - high
+     - The nominal trip is bound from both sides: the worst ff sample at 0.8 uA needs about 10.8 mV at tt,
+       and frame25 at tt loses about 0.35 us a mV.
+     - Both bounds stand; the converter's gain spread stays under 3% sigma, and the random offset comes
+       down if both cannot hold.
+     - Not built.
+   * - R23
+     - medium
+     - With the tail at VBI over a resistor the comparator follows the resistor corner, and the 3 mV delay
+       at ff 85 C with slow resistors and 0.8 uA rises to about 0.52 us.
+     - The crossings run again with the converter, and the 3 mV delay runs at 0.8 uA at ff.
+     - Not built.

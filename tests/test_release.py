@@ -272,24 +272,18 @@ def test_command_prints_figures(tmp_path):
     assert "deep_fall_max_us = 0.5" in result.stdout
 
 
-def test_command_fails_on_missing_column(tmp_path):
-    path = write_run(tmp_path / "release.txt", make_run(), names=[n for n in columns() if n != "ret_weak"])
+@pytest.mark.parametrize("missing", ["ret_weak", "d_weak"])
+def test_command_fails_on_missing_column(tmp_path, missing):
+    path = write_run(tmp_path / "release.txt", make_run(), names=[n for n in columns() if n != missing])
     result = run_command(tmp_path, path)
     assert result.returncode == 1
-    assert "no column ret_weak" in result.stderr
+    assert f"no column {missing}" in result.stderr
 
 
 def test_command_fails_on_missing_file(tmp_path):
     result = run_command(tmp_path, tmp_path / "none.txt")
     assert result.returncode == 1
     assert "no such file" in result.stderr
-
-
-def test_command_fails_on_missing_d_column(tmp_path):
-    path = write_run(tmp_path / "release.txt", make_run(), names=[n for n in columns() if n != "d_weak"])
-    result = run_command(tmp_path, path)
-    assert result.returncode == 1
-    assert "no column d_weak" in result.stderr
 
 
 def test_command_fails_on_garbled_d_value(tmp_path):

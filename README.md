@@ -52,7 +52,9 @@ The table below gives the figures of the locked rows. They come from the CI run 
 ss_1v62_m20C and ff_1v98_85C unless a row names one. In that run the filter, the followers and the comparator
 are extracted from their layouts (capacitance only), and the limiter, rectifier, bias, test mux and RELEASE
 are simulated from their schematics with junction areas and estimated wire loads; signoff's table calls this
-"on the schematic" because not every block is drawn.
+"on the schematic" because not every block is drawn. frame25 and frame50 start at field on and open their
+idle window at 350 us. The other frames, limiter_step and power start from a filter held through start-up by a
+bench element, and open their first window at 50 to 70 us (notes/ci_time.md).
 
 | row | limit | figure (least to greatest over the corners) | worst at | status |
 |---|---|---|---|---|
@@ -65,7 +67,7 @@ are simulated from their schematics with junction areas and estimated wire loads
 | frame50_low_max | at most 10.94 us | 10.03 to 10.17 us | ss | met |
 | frame50_mod | at most 50 mV | 46.5 to 47.4 mV | ss | met |
 | frame400_pauses, frame400_lows, frame400_idle | 4, at most 4, no edge | 4, 4, 0 | every corner | met |
-| frame400_low_min | at least 7.94 us | 9.22 to 9.30 us | ss | met |
+| frame400_low_min | at least 7.94 us | 9.23 to 9.30 us | ss | met |
 | frame400_low_max | at most 10.94 us | 9.23 to 9.30 us | ff | met |
 | frame400_mod | at least 400 mV | 421 to 426 mV | tt | met |
 | trip (falling, with sign) | 5 to 30 mV | 9.07 to 11.27 mV | ff | met |
@@ -81,7 +83,7 @@ are simulated from their schematics with junction areas and estimated wire loads
 | frame20_pauses (stretch) | 4 of 4 | 4 | tt only | met |
 
 frame25 and frame50 keep their lows within 0.10 us of the run before RELEASE (frame25 8.23 and 9.17 us
-then). frame400's lows moved from 8.71 to 9.75 us to 9.22 to 9.30 us, because RET now ends its pauses when
+then). frame400's lows moved from 8.71 to 9.75 us to 9.23 to 9.30 us, because RET now ends its pauses when
 the field returns. RELEASE draws 0.80 to 0.93 uA from VDD, which the power row includes.
 
 The rows of the deep-pause path are given in the next table, from the same run. The frame rows run where
@@ -102,9 +104,16 @@ after a deep second one, and every low of the burst is judged.
 | release_deep_fall (DEEP after the falling half-depth point, latest) | at most 1.2 us | 0.34 to 0.44 us | every corner | met |
 | release_ret_rise (RET after the rising half-depth point, latest) | at most 1.2 us | 0.53 to 0.76 us | every corner | met |
 | release_ret_after_edge (RET after the rising edge begins, earliest) | at least 0 us | 0.41 to 0.47 us | every corner | met |
-| release_ret_releases (FMI released by RET ahead of the comparator) | 6 of 6 | 6 | every corner | met |
-| release_lows_weak, release_lows_strong (one low a pause) | 6, 4 | 6, 4 | every corner | met |
+| release_ret_releases (FMI released by RET ahead of the comparator, six deep pauses and an index of 10%) | 7 of 7 | 7 | every corner | met |
+| release_lows_weak, release_lows_strong (one low a pause) | 7, 4 | 7, 4 | every corner | met |
 | release_rest_current | at most 1.5 uA | 0.80 to 0.93 uA | every corner | met |
+| release_deep_threshold_tt, _ss, _ff (DEEP below rest, 30 samples a corner) | above 36.03, 37.74, 33.89 mV | 72.5 to 118.5, 82.5 to 133.5, 61.5 to 101.5 mV | each at its corner | met |
+| release_ret_threshold_tt, _ss, _ff (RET above rest, 30 samples a corner) | 36.05 to 102.27, 35.98 to 105.43, 34.99 to 96.60 mV | 46.5 to 70.5, 51.5 to 76.5, 42.5 to 64.5 mV | each at its corner | met |
+
+The threshold rows' bounds are D's largest fall and rise in and after dips of up to 100 mV, ripple
+included, and its rise after an 18% dip (an index of 10%), each from the release bench at that corner. The
+release_threshold bench holds D about its rest with a bench source and sweeps it in 1 mV steps
+(notes/release.md, section 6).
 
 The project's other own rows are in the next table, from the same run.
 
@@ -112,9 +121,9 @@ The project's other own rows are in the next table, from the same run.
 |---|---|---|---|---|
 | delay_fall3 (3 mV overdrive) | at most 0.5 us | 0.286 to 0.381 us | ff | met |
 | frame50_settled (lead A - VB at 350 us) | at most 1 mV | 0.07 to 0.63 mV | ss | met |
-| frame400_settled | at most 1 mV | 0.04 to 0.61 mV | ss | met |
+| frame400_settled (20 us after the start-up hold is let go) | at most 1 mV | 0.08 to 0.24 mV | tt | met |
 | frame50_limiting pauses, lows | 4, at most 4 | 4, 4 | every corner | met |
-| frame50_limiting low_min, low_max | 7.94 to 10.94 us | 9.02 to 9.50 us | ss | met |
+| frame50_limiting low_min, low_max | 7.94 to 10.94 us | 9.00 to 9.52 us | ff | met |
 | frame400_mod_max | at most 440 mV | 425.9 mV | ff | met |
 | frame50_carrier_tt, _ss, _ff (3% either side of the level with the limiter's gates at VSS) | 1.904 to 2.021 V, 1.910 to 2.027 V, 1.895 to 2.011 V | 1.953, 1.961, 1.943 V | each at its corner | met |
 | limiter_held_threshold (DC) | 2.2 to 2.9 V | 2.48 to 2.67 V | ff | met |
@@ -123,7 +132,7 @@ The project's other own rows are in the next table, from the same run.
 | limiter_fast_20ma (DC) | at most 3.4 V | 2.68 to 2.91 V | ff | met |
 | clamp_high_supply (ss at 1.98 V) | at most 3.6 V | 3.56 V | ss only | met |
 | limiter_step_peak | at most 3.6 V | 3.19 to 3.37 V | ff | met |
-| limiter_step_wander (ENV, carrier-period means) | at most 0.3 mV | 0.11 to 0.15 mV | ff | met |
+| limiter_step_wander (ENV, carrier-period means) | at most 0.3 mV | 0.12 to 0.23 mV | ss | met |
 | limiter_gate_idle, limiter_fast_idle (no field) | at most 50 mV | under 1e-10 mV | | met |
 | testmux_entry (TIN at 0.4 V) | no edge | 0 | every corner | met |
 | testmux_exit (TIN at 1.4 V) | no edge | 0 | every corner | met |
@@ -135,7 +144,9 @@ The project's other own rows are in the next table, from the same run.
 The carrier rows' references were taken again with the limiter in place and its gates at VSS, so that its
 capacitance stays in the coil's tuning (notes/crossings.md, section 5.3). limiter_step also prints the
 settling of ENV to within 1 mV after each drive step, where G follows at the bleed's rate after the -10%
-step.
+step. Its wander now peaks at 0.23 mV at ss, in the quiet window that follows the +10% step by 100 us as
+before, against 0.11 to 0.15 mV in the run with the full start; a 2 ns ceiling read 0.22 mV where 1 ns read
+0.12 mV at ff, so the figure scatters by about 0.1 mV with the time steps (notes/ci_time.md, section 3).
 
 The drawn core is signed off by `signoff run signoff/core.toml` in the same CI run, with SIGNOFF PASS:
 zero DRC errors in KLayout's deck and Magic's rules, an LVS match and a capacitance extraction for hpf,
@@ -158,17 +169,18 @@ leg of the comparator (in its schematic and in its layout), is caught by the tri
 F2, the INN follower's current source at half width (schematic and layout), is caught by model_trip (31.8
 to 40.4 mV). F3, the offset resistor routed to the wrong source in the layout alone, is caught by LVS. F4,
 the width counter left running across pauses, is caught by the logic bench (2 failures). F5, the latch's
-RET input tied inactive in the release schematic, is caught by release_ret_releases (0 of 6 at every
+RET input tied inactive in the release schematic, is caught by release_ret_releases (0 of 7 at every
 corner). Both configurations end with SIGNOFF PASS. The open items are a case of the model sweep, outside CI
-(section 2), and CI's wall time, both in signoff/pending.
+(section 2), and CI's cost, both in signoff/pending.
 
-CI took 32 min 10 s of wall time on 8 cores (222 core-minutes), in a run of `.ci/run` on a clean clone with
-an empty HOME and PATH=/usr/local/bin:/usr/bin:/bin, which gave the same figures as the run above (34 min
-5 s with the machine's PATH before the rows of the longest benches were moved first, and 33 min 8 s with it
-after). That is over the
-30 minutes that CI aims at, and it stands in signoff/pending. RELEASE adds about a quarter to every channel
-bench, the deep-pause frames add about 36 core-minutes, and limiter_step (about 19 min a corner) is the
-longest single run.
+CI took 28 min 2 s of wall time on 8 cores and 189.1 core-minutes of user and system time (user 187.4 min,
+system 1.7 min, as .ci/run prints them), in the run of `.ci/run` on a clean clone of the commit "Pending: CI
+cost with the held-filter starts and the attempts that were not taken" with an empty HOME and
+PATH=/usr/local/bin:/usr/bin:/bin, which gave the figures above. Before the held-filter starts it took
+33 min 48 s and 232 core-minutes. That is within the 30 minutes that CI aims at, but over the 120
+core-minutes that a 2-core machine allows, and it stands in signoff/pending. limiter_step, at 1 ns and reltol
+1e-4, is the longest run (about 13 min a corner), and the trials of coarser steps and looser tolerances that
+did not hold are in notes/ci_time.md.
 
 ## 2. Modes
 
@@ -226,7 +238,7 @@ The project is organised as follows.
 | model/          | Verilog-A model of the channel (nutask_channel)                      |
 | rtl/            | self-test counter (SystemVerilog)                                    |
 | flow/           | OpenROAD flow script, configuration and constraints of the counter   |
-| benches/        | ngspice decks, the coil fixture, the frame timeline, the test-mode ramp, the release block bench, the deep-pause frames; model/ block runs of the model bench; logic/ the counter's reset test and logic bench |
+| benches/        | ngspice decks, the coil fixture, the frame timeline, the test-mode ramp, the release block and threshold benches, the deep-pause frames, the held start; model/ block runs of the model bench; logic/ the counter's reset test and logic bench |
 | nutask/         | measurement and extraction code, the model bench and sweep, plotting (Python) |
 | tests/          | pytest tests of the measurement code, hand-made cases, planted faults |
 | signoff/        | sign-off configurations (channel and drawn core), locked limits, pending list |
@@ -248,7 +260,7 @@ failed is on the pending list, which is not a sign-off.
 | `make model`     | compiles model/nutask.va with OpenVAF into build/model/nutask.osdi                            |
 | `make plot`      | redraws doc/core_layout.png from that GDS with KLayout ($PYTHON_EXE)                          |
 | `make venv`      | puts the Python packages of requirements.txt into a virtual environment outside the clone (VENV, default ~/.cache/nutask/venv) |
-| `make demo`      | builds what it needs, simulates the 25 mV burst at tt_1v80_27C, prints its figures and writes build/demo/frame25_tt.png |
+| `make demo`      | builds what it needs, simulates the 25 mV burst at tt_1v80_27C from a settled filter, prints its figures and writes build/demo/frame25_tt.png |
 | `make test`      | builds the netlists, the layout, the model and the venv, runs pytest, runs `signoff run` on each configuration in signoff/, prints signoff/pending |
 | `make trip-plot` | redraws doc/trip_spread.png from the values of the last `signoff run signoff/nutask.toml`      |
 | `make flow`      | takes the counter through the stock OpenROAD flow for sky130hd in build/flow and prints its slacks |
@@ -262,37 +274,41 @@ flow scripts in $FLOW_HOME, as installed on the build machine, with the sky130A 
 On a fresh machine `make demo` and `make test` do all the set-up between them. The Python packages go into
 the Makefile's virtual environment, because Debian's python3 refuses pip installs, and the targets that run
 Python or signoff put it first on PATH. CI (.ci/run) installs the system packages, builds the netlists, the
-layout, the model and the venv, then runs `make demo` beside `make test` and fails if either fails.
+layout, the model and the venv, then runs `make demo` beside `make test`, fails if either fails, and prints
+its wall time and the user and system time of everything it ran.
 
 ## 6. Run times
 
 The table below gives the time of one run of each bench at one corner, read from the run folders of the CI
-run named in section 1, where eight runs share the machine's eight cores. RELEASE adds about 50 devices to
-every channel bench, and the channel benches take half to three quarters longer than before it.
+run named in section 1, where eight runs share the machine's eight cores and `make demo` runs beside them.
 
 | bench            | time at tt_1v80_27C     | run length                          |
 |------------------|-------------------------|-------------------------------------|
-| frame25          | about 7 min             | 740 us, 2 ns steps                  |
-| frame20          | about 6.5 min           | 740 us                              |
-| frame50          | about 7 min             | 740 us                              |
-| frame50_limiting | about 9 min             | 740 us                              |
-| frame400         | about 9 min             | 740 us                              |
-| deep_weak100, deep_weak46 | about 6.5 min  | 740 us (at ss and ff)               |
-| deep_strong100, deep_strong46 | about 8 min | 740 us (at ff)                     |
-| release          | about 1.3 min           | 215 us, RELEASE alone, two levels   |
+| frame25          | about 8.5 min           | 740 us, 2 ns steps, field-on start  |
+| frame50          | about 9 min             | 740 us, field-on start              |
+| frame20          | about 5.3 min           | 440 us, held start                  |
+| frame50_limiting | about 6.2 min           | 440 us, held start                  |
+| frame400         | about 6.5 min           | 440 us, held start                  |
+| deep_weak100, deep_weak46 | about 5.1 min  | 440 us, held start (at ss and ff)   |
+| deep_strong100, deep_strong46 | about 6 min | 440 us, held start (at ff)         |
+| release          | about 1.8 min           | 256 us, RELEASE alone, two levels   |
+| release_threshold | about 2 s              | DC sweep of D, 30 samples a corner  |
 | trip             | about 3 s               | no carrier, servoed filter lead     |
-| delay            | about 7 s               | two transients                      |
-| clamp            | about 2 min             | 70 us, twice (both carrier polarities) |
-| power            | about 4 min             | 450 us                              |
+| delay            | about 9 s               | two transients                      |
+| clamp            | about 2.3 min           | 70 us at 1 ns, twice (both carrier polarities) |
+| power            | about 1.5 min           | 150 us, held start                  |
 | testmux          | about 9 s               | 1.3 ms, no carrier                  |
-| limiter_dc       | about 1 s               | DC sweep of LA                      |
-| limiter_step     | about 19 min            | 670 us, 1 ns steps, reltol 1e-4     |
-| tester_step      | about 15 s              | 12.6 ms, no carrier, 20 steps of TIN |
+| limiter_dc       | about 2 s               | DC sweep of LA                      |
+| limiter_step     | about 13 min            | 370 us, 1 ns steps, reltol 1e-4, held start |
+| tester_step      | about 20 s              | 12.6 ms, no carrier, 20 steps of TIN |
 | noise            | about 1 s               | slow ramp, AC and .noise            |
 | model            | about 25 s              | block runs, release block, channel and model ramps |
 | logic            | about 20 s              | reset test; 740 us of carrier with d_cosim, no corner |
 | flow             | about 2 min             | the ORFS flow on two threads, no corner |
 | hpf_corner, follower_step, comparator_delay | under 2 s each | core blocks alone (signoff/core.toml); follower_step also 30 samples at tt |
+
+A held start holds the filter output to VB through start-up and opens the first window at 50 us (70 us for
+limiter_step), as notes/ci_time.md describes.
 
 The trip row also runs 30 mismatch samples at each corner. `make crossings` took 22 min of wall time with
 five runs at a time and reltol 1e-4 before RELEASE, and its release bench about 2 min at four crossings at
@@ -309,7 +325,9 @@ its common-centroid input pair and the offset resistors beside the INN-side sour
 
 The plot shows the burst of the 25 mV frame at tt_1v80_27C with the extracted core: the antenna, ENV, the
 comparator input and FMI. It was drawn by `make demo`'s plot step (nutask.plot) from a `signoff sim` run of
-frame25 with the current design (shortest low 8.33 us, modulation 23.48 mV, as in CI).
+the demo bench, which is frame25's burst from a filter held through start-up, with the current design
+(lows of 8.14 to 9.07 us, modulation 23.12 mV, where frame25 with its field-on start gives 8.33 to 9.20 us
+and 23.48 mV in CI; the difference is the scatter of the 2 ns step, notes/ci_time.md, section 4).
 
 ![Falling trip over corners and mismatch samples](doc/trip_spread.png)
 

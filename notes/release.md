@@ -163,29 +163,29 @@ and 107.9 mV point by point, above the bench's figures.
 
 The threshold bench (benches/release_threshold.sp) holds D at an offset from VMD with a controlled source
 on the block's inner nets, with no field and CMP high, and sweeps the offset from +150 to -180 mV in
-0.1 mV steps. It reads where DEEPB and RETX cross VDD/2. Since the source holds D, the kicks give no
-hysteresis, and each figure is the detector's own threshold. Without mismatch it reads 95.65 and 58.15 mV
-at tt, 107.15 and 63.35 mV at ss and 82.14 and 52.25 mV at ff for DEEP and RET, within 2.7 mV of
-V_DEEP and V_RET in section 2.
+1 mV steps. It reads where DEEPB and RETX cross VDD/2, interpolated between two points. Since the source
+holds D, the kicks give no hysteresis, and each figure is the detector's own threshold. Without mismatch,
+swept in 0.1 mV steps, it reads 95.65 and 58.15 mV at tt, 107.15 and 63.35 mV at ss and 82.14 and 52.25 mV
+at ff for DEEP and RET, within 2.7 mV of V_DEEP and V_RET in section 2. At tt the 1 mV steps read 95.50 and
+58.50 mV, and take 2.2 s of CPU a run against 18.6 s.
 
 Each corner has its own rows, whose bounds are the release bench's figures at that corner from
 `signoff sim signoff/nutask.toml release --corner CORNER`, each lower bound rounded up and each upper one
 down. DEEP's threshold must lie beyond D's largest fall, and RET's beyond D's largest rise and within the
 kick-free rise after the 18% dip. The table gives the bounds and the least and greatest thresholds over 30
-mismatch samples from `signoff sim signoff/nutask.toml release_threshold --corner
-tt_1v80_27C,ss_1v62_m20C,ff_1v98_85C -j 3`, on the schematic.
+mismatch samples from `signoff run signoff/nutask.toml` with the 1 mV steps, on the schematic.
 
 | figure (mV) | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C |
 |---|---|---|---|
 | D's largest fall in the dips up to 100 mV, DEEP's bound | 36.03 | 37.74 | 33.89 |
 | D's largest rise after those dips, RET's lower bound | 36.05 | 35.98 | 34.99 |
 | kick-free rise after the 18% dip, RET's upper bound | 102.27 | 105.43 | 96.60 |
-| DEEP threshold, least to greatest | 72.95 to 118.66 | 82.65 to 133.54 | 61.48 to 101.76 |
-| RET threshold, least to greatest | 46.95 to 70.55 | 51.05 to 76.05 | 42.35 to 64.55 |
-| DEEP's least margin | 36.92 | 44.91 | 27.59 |
-| RET's least margin above the quiet rise | 10.90 | 15.07 | 7.36 |
-| RET's least margin below the 18% rise | 31.72 | 29.38 | 32.05 |
+| DEEP threshold, least to greatest | 72.5 to 118.5 | 82.5 to 133.5 | 61.5 to 101.5 |
+| RET threshold, least to greatest | 46.5 to 70.5 | 51.5 to 76.5 | 42.5 to 64.5 |
+| DEEP's least margin | 36.5 | 44.8 | 27.6 |
+| RET's least margin above the quiet rise | 10.5 | 15.5 | 7.5 |
+| RET's least margin below the 18% rise | 31.8 | 28.9 | 32.1 |
 
 Every sample holds at every corner. The spread is wide, with a sigma of 8.6 to 10.8 mV for DEEP and 6.8
-to 7.1 mV for RET over the samples, and RET's margin above the quiet rise is the smallest. At ff it is
-7.4 mV in the worst sample and about 2.5 sigma from the threshold without mismatch.
+to 7.1 mV for RET over the samples of the 0.1 mV sweep, and RET's margin above the quiet rise is the
+smallest. At ff it is 7.5 mV in the worst sample and about 2.5 sigma from the threshold without mismatch.
