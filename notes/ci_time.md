@@ -25,8 +25,10 @@ after the hold is let go, not the field-on settling at the strong field.
 
 The hold time comes from scratch runs of the channel with the hold let go at 30 us and no modulation, read in
 2 us means (`signoff sim`, schematic with the extracted core). At the weak and the strong field the lead
-A - VB stayed within 0.3 mV of zero from 20 us on at every corner, and G at the strong field was within
-0.1 mV of its level 10 us after field on. With the limiter conducting (1.08 mA of drive, as frame50_limiting)
+A - VB stayed within 0.3 mV of zero from 20 us on at every corner, but for one excursion of 0.65 to 0.82 mV
+near 175 us at the weak field at tt, where ENV and the carrier peak rose by about 1 mV for a few
+microseconds in two runs of that deck, and G at the strong field was within 0.1 mV of its level 10 us after
+field on. With the limiter conducting (1.08 mA of drive, as frame50_limiting)
 ENV moved by about 2 mV between 20 and 60 us at ss_1v62_m20C while the held loop settled, which left a lead of
 up to 1.1 mV at 30 to 40 us and under 0.4 mV after 60 us. The first pause of the burst comes at 159 us.
 
