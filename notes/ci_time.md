@@ -104,7 +104,11 @@ The CI run of `.ci/run` on a clean clone of the commit "Pending: CI cost with th
 attempts that were not taken", with an empty HOME and PATH=/usr/local/bin:/usr/bin:/bin, printed "CI time:
 wall 28 min 2 s, user 187.4 min, system 1.7 min, 189.1 core-minutes", with SIGNOFF PASS for both
 configurations and every figure equal to the signoff run of signoff/nutask.toml before it (156 core-minutes
-and 22.9 min of wall time alone). That is within the 30 minutes that CI aims at, but over the budget of 120 core-minutes and the
+and 22.9 min of wall time alone). Two later runs on clean clones with an empty HOME gave the same
+figures: the commit "Pending: CI cost from the CI run" with the system PATH printed 27 min 36 s and 185.0
+core-minutes, and the commit "CI cost note: the excursion of the weak-field settling run at tt" with the
+machine's PATH printed 24 min 53 s and 167.5 core-minutes. The cost thus varies by about 10% from run to run
+with the machine's load. That is within the 30 minutes that CI aims at, but over the budget of 120 core-minutes and the
 20 minutes asked of it on 8 cores, and it stands in signoff/pending.
 
 About three quarters of a channel run is device evaluation. On 20 us of the weak field at tt, 7.7 s of the
