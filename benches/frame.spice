@@ -11,7 +11,7 @@
 * Start-up to the idle window at start, 100 us of idle carrier, then a burst of
 * four pauses (symbols 00, 11, 00, 01). Each pause time is its half-depth point.
 * The including deck sets start: 350 us from field on, or 50 us where the filter
-* is held through start-up (settled.spice).
+* is held through start-up (frame_held.spice).
 .param burst = {start + 100u}
 .param p1 = {burst + 9.44u}
 .param p2 = {burst + 141.60u}

@@ -6,10 +6,6 @@
 .param ipeak = 0.397m
 .param depth = 0.0101
 
-* start from a settled filter: held to 30 us, idle window from 50 us
-.param start    = 50u
-.param hold_end = 30u
-.include benches/settled.spice
-
-.include benches/frame.spice
+* start from a settled filter
+.include benches/frame_held.spice
 .end

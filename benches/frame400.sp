@@ -10,10 +10,6 @@
 * at the antenna: 421 mV at tt, 426 mV at ss -20 C and 423 mV at ff 85 C.
 .param depth = 0.150
 
-* start from a settled filter: held to 30 us, idle window from 50 us
-.param start    = 50u
-.param hold_end = 30u
-.include benches/settled.spice
-
-.include benches/frame.spice
+* start from a settled filter
+.include benches/frame_held.spice
 .end
