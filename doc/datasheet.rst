@@ -621,7 +621,8 @@ bench, the burst of frame25 from a filter held through start-up, with the curren
 --------------
 
 signoff/pending, which CI prints, holds what is not met. At the last CI run it held only items of the
-project's own, outside the specification's rows, and both configurations gave SIGNOFF PASS.
+project's own keys, and both configurations gave SIGNOFF PASS. One of them, channel_extracted, concerns the
+specification's rows: they are met, but on the schematic for the blocks that are not drawn yet.
 
 The open items at the last change of this datasheet are given in the table below.
 
@@ -632,4 +633,7 @@ sweep_weak_200mv_ss_silicon_rc    model sweep, outside CI: 10.97 to 10.98 us aga
                                   dip at the weak field at ss with the filter's silicon RC; one attempt
 ci_cost                           189.1 core-minutes and 28 min 2 s of .ci/run on 8 cores, against 120
                                   core-minutes and 20 min; within the 30 minutes that CI aims at
+channel_extracted                 limiter, rectifier, bias, test mux and release block not drawn, so the
+                                  frame and delay rows run on their schematics; no macro, LEF or F6
+reference_range                   IREF of 0.8 to 1.2 uA, its converter, rows and F7 not built
 ================================  ========================================================================

@@ -171,7 +171,8 @@ to 40.4 mV). F3, the offset resistor routed to the wrong source in the layout al
 the width counter left running across pauses, is caught by the logic bench (2 failures). F5, the latch's
 RET input tied inactive in the release schematic, is caught by release_ret_releases (0 of 7 at every
 corner). Both configurations end with SIGNOFF PASS. The open items are a case of the model sweep, outside CI
-(section 2), and CI's cost, both in signoff/pending.
+(section 2), CI's cost, the blocks not drawn yet (so the frame rows that the specification asks for extracted
+run on the schematic) and the reference range, all in signoff/pending.
 
 CI took 28 min 2 s of wall time on 8 cores and 189.1 core-minutes of user and system time (user 187.4 min,
 system 1.7 min, as .ci/run prints them), in the run of `.ci/run` on a clean clone of the commit "Pending: CI
