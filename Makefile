@@ -9,7 +9,9 @@ PYTHON   ?= python3
 PYTHON_EXE ?= $(PYTHON)
 BLOCKS   := limiter rectifier bias hpf follower_pair comparator testmux release
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
-DRAWN    := hpf follower_pair comparator
+CORE     := hpf follower_pair comparator
+LEAVES   :=
+DRAWN    := $(CORE) $(LEAVES)
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -43,19 +45,28 @@ build/xschem/%.spice: xschem/%.sch
 
 layout: $(LAYOUTS)
 
-# One Magic run draws the three cells of CORE. Magic exits 0 after a script
-# error, so every GDS is removed first and must exist afterwards.
-$(LAYOUTS) &: layout/core.tcl
+# One Magic run draws the three cells of CORE, and one more each leaf block.
+# Magic exits 0 after a script error, so every GDS is removed first and must
+# exist afterwards.
+CORE_GDS := $(CORE:%=build/layout/%.gds)
+
+$(CORE_GDS) &: layout/core.tcl layout/draw.tcl
 	@mkdir -p build/layout
-	rm -f $(LAYOUTS)
+	rm -f $(CORE_GDS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
-	@for gds in $(LAYOUTS); do test -s $$gds || { echo "missing $$gds"; exit 1; }; done
+	@for gds in $(CORE_GDS); do test -s $$gds || { echo "missing $$gds"; exit 1; }; done
+
+$(LEAVES:%=build/layout/%.gds): build/layout/%.gds: layout/%.tcl layout/draw.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+	@test -s $@ || { echo "missing $@"; exit 1; }
 
 # Picture of the drawn core for the documents
 plot: doc/core_layout.png
 
-doc/core_layout.png: layout/plot.py $(LAYOUTS)
-	$(PYTHON_EXE) layout/plot.py $@ $(LAYOUTS)
+doc/core_layout.png: layout/plot.py $(CORE_GDS)
+	$(PYTHON_EXE) layout/plot.py $@ $(CORE_GDS)
 
 # ------------------------------------------------------------------------------
 # Python environment
