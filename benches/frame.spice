@@ -48,22 +48,30 @@ bfield  DRIVE 0 v = (1 - exp(-time / 0.5u)) * v(PAUSE)
 * Run
 * ------------------------------------------------------------------------------
 
-.save v(DRIVE) v(FMI) v(LA) v(LB) v(xdut.env) v(xdut.xcore.inp) v(xdut.xcore.inn) v(xdut.xcore.a) v(xdut.vb)
-
+* The inner nets go by their hierarchical names, unless the including deck
+* names them first (a flat extraction of the macro names them otherwise).
 .control
 set num_threads=1
+if $?env_net = 0
+  set env_net = xdut.env
+  set inp_net = xdut.xcore.inp
+  set inn_net = xdut.xcore.inn
+  set a_net   = xdut.xcore.a
+  set vb_net  = xdut.vb
+end
+save v(DRIVE) v(FMI) v(LA) v(LB) v($env_net) v($inp_net) v($inn_net) v($a_net) v($vb_net)
 set wr_singlescale
 set wr_vecnames
 tran 2n $&stop 0 2n
 let drive = v(drive)
 let fmi = v(fmi)
 let antenna = v(la) - v(lb)
-let env = v(xdut.env)
-let input = v(xdut.xcore.inp) - v(xdut.xcore.inn)
+let env = v($env_net)
+let input = v($inp_net) - v($inn_net)
 
 * filter lead A - VB as the idle window opens, a 5 us mean, because the
 * carrier ripple on ENV passes the filter to A
-let lead = (v(xdut.xcore.a) - v(xdut.vb)) * 1000
+let lead = (v($a_net) - v($vb_net)) * 1000
 meas tran lead_mv avg lead from=$&lead_from to=$&lead_to
 let settle_mv = abs(lead_mv)
 print settle_mv
