@@ -25,13 +25,10 @@ C {devices/lab_pin.sym} 400 210 0 1 {name=l5 lab=IREF}
 C {devices/lab_pin.sym} 400 270 0 1 {name=l6 lab=NBIAS}
 C {devices/lab_pin.sym} 380 240 0 0 {name=l7 lab=VSS}
 T {about 50 kohm; with C1 keeps carrier pickup on the pin away from the tail gates} 420 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 560 240 0 0 {name=C1 model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 560 240 0 0 {name=C1 model=cap_mim_m3_1 W=22.3 L=22.3 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 560 210 0 1 {name=l8 lab=NBIAS}
 C {devices/lab_pin.sym} 560 270 0 1 {name=l9 lab=VSS}
-T {2 pF} 580 250 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 660 240 0 0 {name=C2 gnd=VSS value=20f m=1}
-C {devices/lab_pin.sym} 660 230 0 0 {name=l10 lab=NBIAS}
-T {route to the core} 680 250 0 0 0.2 0.2 {}
+T {2 pF as two 22.3 um units (the generator stops at 30 um)} 580 250 0 0 0.2 0.2 {}
 T {PBIAS} 160 400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 560 0 0 {name=M2 W=2 L=8 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 530 0 1 {name=l11 lab=PBIAS}
@@ -45,8 +42,6 @@ C {devices/lab_pin.sym} 180 460 0 0 {name=l16 lab=PBIAS}
 C {devices/lab_pin.sym} 220 490 0 1 {name=l17 lab=PBIAS}
 C {devices/lab_pin.sym} 220 460 0 1 {name=l18 lab=VDD}
 T {L=4: unit of every PMOS source, 0.5 uA at W=2} 240 470 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 300 530 0 0 {name=C3 gnd=VSS value=20f m=1}
-C {devices/lab_pin.sym} 300 520 0 0 {name=l19 lab=PBIAS}
 T {NB5} 460 400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 460 0 0 {name=M4 W=2 L=8 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 520 430 0 1 {name=l20 lab=VDD}
@@ -60,8 +55,6 @@ C {devices/lab_pin.sym} 480 560 0 0 {name=l25 lab=NB5}
 C {devices/lab_pin.sym} 520 590 0 1 {name=l26 lab=VSS}
 C {devices/lab_pin.sym} 520 560 0 1 {name=l27 lab=VSS}
 T {same device as the sink, which sits on ENV above VDD} 540 570 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 600 530 0 0 {name=C4 gnd=VSS value=30f m=1}
-C {devices/lab_pin.sym} 600 520 0 0 {name=l28 lab=NB5}
 T {VBI} 760 400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 460 0 0 {name=M6 W=2 L=4 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 430 0 1 {name=l29 lab=VDD}
@@ -75,7 +68,7 @@ C {devices/lab_pin.sym} 780 560 0 0 {name=l34 lab=VBI}
 C {devices/lab_pin.sym} 820 590 0 1 {name=l35 lab=VSS}
 C {devices/lab_pin.sym} 820 560 0 1 {name=l36 lab=VSS}
 T {weak inversion at W/L 10: VBI 0.44 to 0.56 V over corners} 840 570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 560 0 0 {name=C5 model=cap_mim_m3_1 W=50 L=50 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 960 560 0 0 {name=C5 model=cap_mim_m3_1 W=28.8 L=28.8 MF=12 spiceprefix=X}
 C {devices/lab_pin.sym} 960 530 0 1 {name=l37 lab=VBI}
 C {devices/lab_pin.sym} 960 590 0 1 {name=l38 lab=VSS}
-T {20 pF bypass: kT/C of 14 uV rms, under the 20 uV budget} 980 570 0 0 0.2 0.2 {}
+T {20 pF bypass as twelve 28.8 um units: kT/C of 14 uV rms, under the 20 uV budget} 980 570 0 0 0.2 0.2 {}

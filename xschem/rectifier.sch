@@ -28,9 +28,7 @@ C {devices/lab_pin.sym} 180 400 0 0 {name=l10 lab=NB5}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l12 lab=VSS}
 T {sink: copy of the NB5 diode, 0.2 uA, so 40 mV/us droop on 5 pF} 260 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C1 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C1 model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 1 {name=l13 lab=ENV}
 C {devices/lab_pin.sym} 600 30 0 1 {name=l14 lab=VSS}
-T {hold: 5 pF, ripple 1.5 mV peak to peak} 660 -20 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 600 200 0 0 {name=C2 gnd=VSS value=10f m=1}
-C {devices/lab_pin.sym} 600 190 0 1 {name=l15 lab=ENV}
+T {hold: 5 pF as four 25 um units (the generator stops at 30 um), ripple 1.5 mV peak to peak} 660 -20 0 0 0.2 0.2 {}

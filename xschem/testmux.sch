@@ -49,8 +49,6 @@ C {devices/lab_pin.sym} 780 320 0 0 {name=l22 lab=TEST_EN}
 C {devices/lab_pin.sym} 820 350 0 1 {name=l23 lab=VB}
 C {devices/lab_pin.sym} 820 320 0 1 {name=l24 lab=VDD}
 T {VBI near 0.5 V: the NMOS side conducts} 840 330 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 920 250 0 0 {name=C1 gnd=VSS value=20f m=1}
-C {devices/lab_pin.sym} 920 240 0 0 {name=l25 lab=VB}
 T {FMI to the pad in test mode} 160 440 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 520 0 0 {name=M7 W=2 L=0.15 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 490 0 1 {name=l26 lab=FMI}
