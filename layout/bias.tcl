@@ -72,10 +72,12 @@ vbar m3 $xt 45.0 [expr {$yc - 11.0}] 0.6
 # Mirror rows
 # ==============================================================================
 
-# Each row holds one device per gate length, so M4 (L=8) sits beside M3 and M6
-# (L=4) on a shared ring and not between their fingers, and M2 (L=8) beside
-# M1 (L=4) likewise. The diodes M3 and M1 are placed next to every device they
-# set, and a dummy of the neighbour's size ends each row.
+# The generator draws one gate length per device and the schematic's devices
+# are single fingers, so no ratio device can be split between the fingers of
+# another. M4 (L=8) and M6 (L=4) sit either side of their diode M3 on shared
+# rings, and M2 (L=8) beside M1 (L=4). A dummy of its neighbour's size ends
+# each row. M5, the NB5 diode, sets the rectifier's sink in another cell and
+# stands alone.
 
 set left -8.0
 set yp 63.0
