@@ -37,14 +37,14 @@ C {devices/lab_pin.sym} 980 170 0 0 {name=l13 lab=ENVF}
 C {devices/lab_pin.sym} 980 230 0 0 {name=l14 lab=VSS}
 T {hold, 0.25 pF; with C2 in series with C3 ENVF carries about 0.4 pF} 1020 250 0 0 0.2 0.2 {}
 T {coupling onto D} 1220 120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 200 0 0 {name=C2 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1260 200 0 0 {name=C2 model=cap_mim_m3_1 W=3.98 L=3.98 MF=16 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 170 0 0 {name=l15 lab=D}
 C {devices/lab_pin.sym} 1260 230 0 0 {name=l16 lab=ENVF}
-T {0.5 pF, bottom plate on the driven ENVF} 1300 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 200 0 0 {name=C3 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {0.5 pF, bottom plate on the driven ENVF; 16 units of 3.98 um, the unit of C3, C7 and C8, so that the ratios hold in silicon} 1300 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1520 200 0 0 {name=C3 model=cap_mim_m3_1 W=3.98 L=3.98 MF=9 spiceprefix=X}
 C {devices/lab_pin.sym} 1520 170 0 0 {name=l17 lab=D}
 C {devices/lab_pin.sym} 1520 230 0 0 {name=l18 lab=VSS}
-T {0.3 pF: D takes 0.54 of each ENVF step, enough for a 200 mV dip to clear V_RET at ss while a 100 mV dip stays under it at ff} 1560 250 0 0 0.2 0.2 {}
+T {0.3 pF in 9 units of 3.98 um: D takes 0.54 of each ENVF step, enough for a 200 mV dip to clear V_RET at ss while a 100 mV dip stays under it at ff} 1560 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 1780 200 0 0 {name=R1 W=0.35 L=405 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1780 230 0 0 {name=l19 lab=D}
 C {devices/lab_pin.sym} 1780 170 0 0 {name=l20 lab=VMD}
@@ -62,10 +62,6 @@ C {devices/lab_pin.sym} 2320 170 0 1 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 2280 200 0 0 {name=l28 lab=VDD}
 C {devices/lab_pin.sym} 2320 200 0 1 {name=l29 lab=VDD}
 T {junction clamp on D above VDD} 2340 250 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} 2560 200 0 0 {name=C4 gnd=VSS value=10f m=1}
-C {devices/lab_pin.sym} 2560 190 0 1 {name=l30 lab=ENVF}
-C {devices/parax_cap.sym} 2660 200 0 0 {name=C5 gnd=VSS value=10f m=1}
-C {devices/lab_pin.sym} 2660 190 0 1 {name=l31 lab=D}
 T {rest level VMD of D, thresholds VH and VL about it} 160 420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 500 0 0 {name=M6 W=2 L=8 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 530 0 1 {name=l32 lab=VMD}
@@ -157,10 +153,10 @@ C {devices/lab_pin.sym} 2300 830 0 1 {name=l88 lab=DEEPB}
 C {devices/lab_pin.sym} 2300 770 0 1 {name=l89 lab=VDD}
 C {devices/lab_pin.sym} 2260 800 0 0 {name=l90 lab=DEEP}
 C {devices/lab_pin.sym} 2300 800 0 1 {name=l91 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 800 0 0 {name=C7 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 800 0 0 {name=C7 model=cap_mim_m3_1 W=3.98 L=3.98 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2540 770 0 0 {name=l92 lab=D}
 C {devices/lab_pin.sym} 2540 830 0 0 {name=l93 lab=DEEPB}
-T {32 fF: DEEPB falling kicks D down by 43 to 50 mV, hysteresis well above the ripple} 2580 850 0 0 0.2 0.2 {}
+T {32 fF, one 3.98 um unit: DEEPB falling kicks D down by 43 to 50 mV, hysteresis well above the ripple} 2580 850 0 0 0.2 0.2 {}
 T {RET: D above VH} 160 1020 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1100 0 0 {name=M19 W=4 L=1 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 1130 0 1 {name=l94 lab=RD}
@@ -212,10 +208,10 @@ C {devices/lab_pin.sym} 2300 1130 0 1 {name=l126 lab=RET}
 C {devices/lab_pin.sym} 2300 1070 0 1 {name=l127 lab=VDD}
 C {devices/lab_pin.sym} 2260 1100 0 0 {name=l128 lab=RETB}
 C {devices/lab_pin.sym} 2300 1100 0 1 {name=l129 lab=VDD}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 1100 0 0 {name=C8 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2540 1100 0 0 {name=C8 model=cap_mim_m3_1 W=3.98 L=3.98 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2540 1070 0 0 {name=l130 lab=D}
 C {devices/lab_pin.sym} 2540 1130 0 0 {name=l131 lab=RET}
-T {32 fF: RET rising kicks D up by 53 to 59 mV} 2580 1150 0 0 0.2 0.2 {}
+T {32 fF, one 3.98 um unit: RET rising kicks D up by 53 to 59 mV} 2580 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 1100 0 0 {name=M28 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 1070 0 1 {name=l132 lab=RETX}
 C {devices/lab_pin.sym} 2820 1130 0 1 {name=l133 lab=VSS}
@@ -331,5 +327,3 @@ C {devices/lab_pin.sym} 1000 1820 0 1 {name=l216 lab=NF}
 C {devices/lab_pin.sym} 1000 1880 0 1 {name=l217 lab=VSS}
 C {devices/lab_pin.sym} 960 1850 0 0 {name=l218 lab=HX}
 C {devices/lab_pin.sym} 1000 1850 0 1 {name=l219 lab=VSS}
-C {devices/parax_cap.sym} 1240 1850 0 0 {name=C9 gnd=VSS value=10f m=1}
-C {devices/lab_pin.sym} 1240 1840 0 1 {name=l220 lab=FMI}
