@@ -250,11 +250,25 @@ foreach drop $drops {
 # Rows and channels in y
 # ------------------------------------------------------------------------------
 
+# Tracks run in name order from the bottom of each channel, except that the
+# top channel keeps D at its top with VSS beside it. D carries steps of a few
+# tens of mV, and the CMP and FMI edges next to it would kick it by several
+# mV through the wiring.
+set channel_last {2 {DEEPB RET ENVF VH VL VMD VSS D}}
+
 proc channel_nets {ch} {
-    global terms
+    global terms channel_last
     set nets {}
     foreach key [lsort [array names terms $ch,*]] {
         lappend nets [lindex [split $key ,] 1]
+    }
+    if {[dict exists $channel_last $ch]} {
+        set last [dict get $channel_last $ch]
+        set rest {}
+        foreach net $nets { if {$net ni $last} { lappend rest $net } }
+        set tail {}
+        foreach net $last { if {$net in $nets} { lappend tail $net } }
+        set nets [concat $rest $tail]
     }
     return $nets
 }
