@@ -1,0 +1,137 @@
+# RELEASE layout
+
+## 1. Design
+
+RELEASE is drawn by layout/release.tcl (`make layout`) as three device rows, each with a wiring channel above
+it. Row 1 holds the ENVF diodes M1 and M2, the sinks M3 and M9, the clamps on D, the threshold ladder and
+the DEEP detector. Row 2 holds M8 and the RET detector, and row 3 the FMI latch. Every device has its own
+guard ring. The source and drain strips rise on metal2 and the gates on metal1 to their net's metal3 track
+in the channel above, and metal4 columns join a net's tracks across channels. The capacitors and the three
+resistors lie north of the rows and drop on metal4 into the top channel. Under each row VDD runs on metal2
+and VSS on metal1, and both are strapped on the east side.
+
+M1 and M2 are mirror images with ENVF on their inner strips, at the south-west corner, so that in the macro
+they lie next to the rectifier's ENV diodes. The DEEP input pair M10 and M11 shares one n-well ring on SD,
+and the RET pair M19 and M20 one ring on SR. The mirrors M12 and M13, and M21 and M22, share their ring
+sides too. The cell is 148.0 by 138.1 um (20435 um2), with its origin at the west edge and the south edge at
+y = -2.5 um. Metal5 is not used.
+
+The port pads are 2.4 um squares of metal3 whose outer edges lie on the cell's boundary. The table gives
+their centres in the cell's own coordinates.
+
+| port | side | centre x, y (um) |
+|---|---|---|
+| LA | west | 1.2, 13.63 |
+| LB | west | 1.2, 18.13 |
+| VSS | east | 146.8, 2.50 |
+| NB5 | east | 146.8, 22.63 |
+| VDD | east | 146.8, 34.93 |
+| PBIAS | east | 146.8, 43.36 |
+| CMP | east | 146.8, 63.19 |
+| FMI | east | 146.8, 67.69 |
+
+D, VMD, DEEPB and RETX are labelled on their tracks, so the threshold bench can still probe them in the
+extracted netlist.
+
+## 2. Schematic changes
+
+The estimated wire loads C4 (ENVF), C5 (D) and C9 (FMI), 10 fF each, were removed, because the extracted
+layout carries the real ones.
+
+C2, C3, C7 and C8 are built from one MIM unit of 3.98 by 3.98 um, so that the ratio C2 to C3, which sets
+D's share of each ENVF step, and the kick against the coupling hold in silicon. C2 is 16 units (4 by 4),
+C3 is 9 units (3 by 3), and C7 and C8 are one unit each. The unit is 3.98 um rather than 4 um, so that 16
+and 9 units match the former 16 um and 12 um squares within 0.2% under the kit's area and perimeter
+terms (C2 514.5 against 513.9 fF, C3 289.4 against 289.4 fF at 2 fF/um2). C7 and C8 are 1% smaller than
+the former 4 um squares. C1 (11 um) and C6 (20 um) stay single devices.
+
+## 3. Resistors
+
+R1 (res_xhigh_po) and R2 (res_high_po) are snakes of 10 segments, and R3 (res_high_po) one of 18. Magic's
+extracted length does not follow the drawn segment length exactly, so each segment length was set by
+extraction (`signoff extract signoff/release.toml release`). The table gives the result.
+
+| resistor | segments | segment (um) | schematic L (um) | extracted L (um) |
+|---|---|---|---|---|
+| R1 | 10 | 40.176 | 405 | 405.00 |
+| R2 | 10 | 43.305 | 430 | 430.94 |
+| R3 | 18 | 41.220 | 740 | 740.01 |
+
+## 4. Failures met
+
+| failure | cause | fix |
+|---|---|---|
+| LVS: every gate unconnected | with the bottom gate contact switched off (botc 0), the generator recentres the device by 0.155 um, so the gate wire missed the contact | both contacts are kept, and the unused one of every short device gets a 0.3 um metal1 stub for the area rule |
+| LVS: SD and SR split from the tail drains | a source on its own well ring was tied only to the ring, and not to the track that the tail drain reaches | the first device of each pair also takes its source to the track |
+| LVS: R1 and R2 off by 1.4% and 2.6% | Magic's extracted length is not the number of segments times the segment length | segment lengths set by three extractions (section 3) |
+| KLayout and Magic DRC: metal3 spacing in the channels | a via2 pad (0.36 um) beside a via3 pad (0.5 um) on one 0.3 um track left a 0.07 um notch | tracks are 0.5 um wide |
+| KLayout and Magic DRC: metal4 spacing below the MIM arrays | the generator's column strips end 2.79 um below the lowest unit centre, 0.2 um from the bar that joined the top plates | the bar sits 1 um lower |
+| KLayout and Magic DRC: hvntm spacing | M1 and M2 shared a ring side, which left 0.66 um between their thick-oxide implants | M1 and M2 have their own rings, 2 um apart |
+| D kicked by CMP through the wiring | CMP's track ran beside D's along the top channel (2.9 fF), so D's largest fall and rise in the shallow dips grew by about 3 mV at tt | D is the top track of that channel with VSS beside it |
+
+## 5. Own rows
+
+The own bench benches/release_drawn.sp is the channel's release bench with the bias block replaced by its two
+output diodes on ideal currents, so the rows judge the drawn block alone. The figures below are from
+`signoff run signoff/release.toml -j 2` on the extracted layout.
+
+| row | bound | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C |
+|---|---|---|---|---|
+| release_deep_fall (us) | at most 1.2 | 0.570 | 0.629 | 0.503 |
+| release_ret_rise (us) | at most 1.2 | 0.710 | 0.847 | 0.595 |
+| release_ret_releases | at least 7 | 7 | 7 | 7 |
+
+The ideal bias gives 0.71 uA from VDD at tt against 0.80 uA with the bias block, so the own bench's timings
+differ slightly from the channel's in section 6.
+
+## 6. Channel benches
+
+The figures below are from `signoff sim signoff/nutask.toml release --corner CORNER`, one corner at a time,
+with RELEASE extracted from its layout and the bias from its schematic. The schematic's figures are those of
+the last CI run (build/signoff/nutask/spec/values.csv of the main clone), which still had the wire estimates
+and the former capacitors.
+
+The first table gives the rows of signoff/nutask.toml.
+
+| row | bound | tt extracted | tt schematic | ss extracted | ss schematic | ff extracted | ff schematic |
+|---|---|---|---|---|---|---|---|
+| release_steady | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| release_shallow | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| release_deep_fall (us) | at most 1.2 | 0.557 | 0.396 | 0.612 | 0.440 | 0.494 | 0.344 |
+| release_ret_rise (us) | at most 1.2 | 0.721 | 0.635 | 0.858 | 0.756 | 0.597 | 0.526 |
+| release_ret_after_edge (us) | at least 0 | 0.512 | 0.431 | 0.574 | 0.472 | 0.484 | 0.406 |
+| release_ret_releases | at least 7 | 7 | 7 | 7 | 7 | 7 | 7 |
+| release_lows_weak | 7 | 7 | 7 | 7 | 7 | 7 | 7 |
+| release_lows_strong | 4 | 4 | 4 | 4 | 4 | 4 | 4 |
+| release_rest_current (uA) | at most 1.5 | 0.804 | 0.804 | 0.812 | 0.812 | 0.933 | 0.932 |
+
+The second table gives the bench's other figures on the extracted layout. The schematic's values are those of
+the release note (section 2) and the bounds of the threshold rows, which were taken from the schematic.
+
+| figure (mV) | tt extracted | tt schematic | ss extracted | ss schematic | ff extracted | ff schematic |
+|---|---|---|---|---|---|---|
+| v_deep_mv | 96.52 | 96.5 | 107.91 | 107.9 | 84.74 | 84.8 |
+| v_ret_mv | 57.52 | 57.4 | 62.78 | 62.6 | 51.42 | 51.3 |
+| ripple_mv | 10.48 | 11.1 | 10.24 | 11.0 | 10.55 | 11.3 |
+| quiet_deep_fall_mv | 35.60 | 36.03 | 37.48 | 37.74 | 33.21 | 33.89 |
+| quiet_ret_rise_mv | 35.62 | 36.05 | 35.42 | 35.98 | 35.15 | 34.99 |
+| rise18_mv | 106.36 | 102.27 | 108.17 | 105.43 | 108.27 | 96.60 |
+
+Every row is met. DEEP and RET come 0.07 to 0.17 us later than on the schematic. Outside the devices, the
+extracted netlist gives D 52.7 fF to VSS and 40.2 fF to ENVF, and ENVF 36.3 fF to VSS. Most of it is assumed
+to lie in the MIM arrays, whose metal3 between units and metal4 column strips are drawn over each other, but
+this was not separated out. By the capacitances alone, D's share of an ENVF step falls from about 0.59 to
+0.57, and ENVF's droop under the sink slows by several percent, so that both detectors act later.
+
+At ff_1v98_85C, D's largest rise after the quiet dips (35.15 mV) is 0.16 mV above the bound of
+release_ret_threshold_ff (34.99 mV), which was taken from the schematic's run. That row was not run at ff
+here. Before D was moved to the top track, CMP's edges coupled into D through 2.9 fF and the same figure was
+39.10 mV at tt and 39.46 mV at ff.
+
+`signoff sim signoff/nutask.toml release_threshold --corner tt_1v80_27C -j 2` gave DEEP thresholds of 75.5 to
+117.5 mV (sigma 11.6) and RET thresholds of 40.5 to 74.5 mV (sigma 8.46) over the 30 samples, against 72.5 to
+118.5 and 46.5 to 70.5 mV on the schematic. The tt rows are met (least margins 39.5 and 4.45 mV). With
+`--corner tt_1v80_27C` the ss and ff rows ran at tt as well, so their figures do not apply. Without mismatch
+(`--samples 0`) the thresholds are 95.5 and 58.5 mV both extracted and on the schematic. The bench forces D,
+so capacitance does not reach it, and the wider spread comes from the mismatch draws, which follow the
+device order of the extracted netlist.
