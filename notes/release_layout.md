@@ -45,6 +45,13 @@ and 9 units match the former 16 um and 12 um squares within 0.2% under the kit's
 terms (C2 514.5 against 513.9 fF, C3 289.4 against 289.4 fF at 2 fF/um2). C7 and C8 are 1% smaller than
 the former 4 um squares. C1 (11 um) and C6 (20 um) stay single devices.
 
+On the changed schematic, `signoff sim signoff/nutask.toml release --corner tt_1v80_27C --schematic` gave
+0.388 us for release_deep_fall, 0.635 us for release_ret_rise and 0.432 us for release_ret_after_edge, against
+0.396, 0.635 and 0.431 us in the last CI run. Without the 10 fF on D, D's largest fall and rise in the quiet
+dips grew from 36.03 and 36.05 mV to 36.98 and 36.72 mV, and the rise after the 18% dip from 102.27 to
+104.55 mV. The quiet rise now lies 0.67 mV above the lower bound of release_ret_threshold_tt, which was taken
+from the former schematic. The ss and ff corners were not run on the changed schematic.
+
 ## 3. Resistors
 
 R1 (res_xhigh_po) and R2 (res_high_po) are snakes of 10 segments, and R3 (res_high_po) one of 18. Magic's
