@@ -13,7 +13,7 @@ CORE     := hpf follower_pair comparator
 LEAVES   := rectifier bias testmux release
 DRAWN    := $(CORE) $(LEAVES)
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
-JOINED   :=
+JOINED   := $(DRAWN)
 JOINED_NETLISTS := $(JOINED:%=build/joined/%.spice)
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -69,7 +69,7 @@ $(LEAVES:%=build/layout/%.gds): build/layout/%.gds: layout/%.tcl layout/draw.tcl
 # (nutask/fingers.py), which keeps every capacitance and the mismatch spread.
 $(JOINED_NETLISTS): build/joined/%.spice: build/layout/%.gds build/xschem/%.spice nutask/fingers.py
 	@mkdir -p $(@D)
-	signoff extract signoff/leaf.toml $*
+	signoff extract -D joined= signoff/leaf.toml $*
 	$(PYTHON) -m nutask.fingers build/extracted/$*.spice $@
 
 # ------------------------------------------------------------------------------
@@ -98,7 +98,7 @@ $(MACRO_GDS) $(MACRO_LEF) &: layout/nutask.tcl layout/draw.tcl $(LAYOUTS)
 
 build/joined/nutask.spice: $(MACRO_GDS) $(MACRO_NETLIST) nutask/fingers.py
 	@mkdir -p $(@D)
-	signoff extract signoff/macro.toml nutask
+	signoff extract -D joined= signoff/macro.toml nutask
 	$(PYTHON) -m nutask.fingers build/extracted/nutask.spice $@
 
 macro: $(MACRO_GDS) $(MACRO_LEF) $(MACRO_NETLIST) build/joined/nutask.spice
@@ -146,9 +146,18 @@ TRIP_VALUES ?= build/signoff/nutask/spec/values.csv
 trip-plot: venv
 	$(WITH_VENV) python3 -m nutask.plot_trip $(TRIP_VALUES) doc/trip_spread.png
 
-test: netlists layout model venv
+# The macro's one flat run starts first, on a core of its own, because it lasts
+# about as long as the channel's longest bench; its log follows the others. CI
+# puts its folder outside the clone, which signoff copies for every planted fault.
+MACRO_OUT ?= build/signoff/macro
+
+test: netlists layout macro model venv
 	$(WITH_VENV) python3 -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do $(WITH_VENV) signoff run $$config || status=1; done; \
+	@status=0; \
+	mkdir -p $(MACRO_OUT); \
+	$(WITH_VENV) signoff run signoff/macro.toml --out $(MACRO_OUT) > $(MACRO_OUT).log 2>&1 & macro=$$!; \
+	for config in $(filter-out signoff/macro.toml,$(CONFIGS)); do $(WITH_VENV) signoff run $$config || status=1; done; \
+	wait $$macro || status=1; cat $(MACRO_OUT).log; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # ------------------------------------------------------------------------------

@@ -273,6 +273,6 @@ foreach {net x y} [list \
     pin $net metal3 $x $yp0
 }
 
-gds write $out/bias.gds
+write_cell $out
 
 quit -noprompt

@@ -82,7 +82,7 @@ wire m1 $xr -23.0 $xr -38.1 0.23
 wire m1 24.0 -38.1 $xr -38.1 0.6
 pin VSS metal1 24.5 -38.1
 
-gds write $out/hpf.gds
+write_cell $out
 
 # ==============================================================================
 # follower_pair
@@ -199,7 +199,7 @@ via2 2.0 -23.0
 via2 2.0 0
 pin INN metal3 2.0 -8.0
 
-gds write $out/follower_pair.gds
+write_cell $out
 
 # ==============================================================================
 # comparator
@@ -491,6 +491,6 @@ bar m1 [expr {$c1 + [ring_x 4 1]}] [expr {$c3 - [ring_x 0.15 1]}] -2.2 0.4
 wire m1 -13.29 -31.0 [expr {$c1 + [ring_x 4 1]}] -31.0 0.6
 pin VSS metal1 0 -31.0
 
-gds write $out/comparator.gds
+write_cell $out
 
 quit -noprompt

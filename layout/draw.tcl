@@ -80,6 +80,7 @@ proc pin {name layer x y} {
         [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
     label $name c $layer
     port make
+    lappend ::pins($::drawing) [list $name $layer $x $y]
 }
 
 proc device {name type x y args} {
@@ -93,6 +94,22 @@ proc newcell {name} {
     cellname create $name
     load $name
     box values 0 0 0 0
+    set ::drawing $name
+    set ::pins($name) {}
+}
+
+# GDS of the current cell, and beside it its bounding box and port labels,
+# which the macro script reads to place the cell and reach its ports
+proc write_cell {out} {
+    set name $::drawing
+    gds write $out/$name.gds
+    select top cell
+    set handle [open $out/$name.pins w]
+    puts $handle [concat bbox [lmap v [box values] {expr {$v * 0.005}}]]
+    foreach port $::pins($name) {
+        puts $handle $port
+    }
+    close $handle
 }
 
 # ------------------------------------------------------------------------------

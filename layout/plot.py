@@ -1,5 +1,5 @@
 # ==============================================================================
-# plot.py  generates the PNG picture of the drawn core
+# plot.py  generates PNG pictures of drawn cells
 # ==============================================================================
 
 import os
@@ -8,9 +8,9 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-GAP_UM = 10.0
-WIDTH_PX = 1400
-HEIGHT_PX = 560
+GAP_UM    = 10.0
+WIDTH_PX  = 1400
+MARGIN    = 1.1
 
 
 def main(argv):
@@ -21,7 +21,7 @@ def main(argv):
     # the cells side by side, in the order given
     core = db.Layout()
     core.dbu = 0.001
-    top = core.create_cell("core_layout")
+    top = core.create_cell("layout_picture")
     x = 0.0
     for path in sources:
         if not os.path.isfile(path):
@@ -45,7 +45,9 @@ def main(argv):
     view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(out, WIDTH_PX, HEIGHT_PX)
+    box = top.dbbox()
+    height = int(WIDTH_PX * box.height() / box.width() * MARGIN)
+    view.save_image(out, WIDTH_PX, min(max(height, 300), 1400))
 
 
 if __name__ == "__main__":

@@ -112,6 +112,6 @@ bar m2 [expr {$x1 - 1.065}] 20.0 $yv 0.3
 via2 20.0 $yv
 vbar m3 20.0 25.0 $yv 0.4
 
-gds write $out/rectifier.gds
+write_cell $out
 
 quit -noprompt

@@ -550,6 +550,6 @@ bar m3 $vdd_strap $x_east $yp 0.6
 rect m3 [expr {$x_east - 2.4}] [expr {$yp - 1.2}] $x_east [expr {$yp + 1.2}]
 pin VDD metal3 [expr {$x_east - 1.2}] $yp
 
-gds write $out/release.gds
+write_cell $out
 
 quit -noprompt

@@ -171,6 +171,6 @@ set x $trunk(TEST_EN_B)
 wire m3 $x $la $x $ua 0.4
 foreach level [list $la $enb $ua] { via2 $x $level }
 
-gds write $out/testmux.gds
+write_cell $out
 
 quit -noprompt
