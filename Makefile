@@ -10,7 +10,7 @@ PYTHON_EXE ?= $(PYTHON)
 BLOCKS   := limiter rectifier bias hpf follower_pair comparator testmux release
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 CORE     := hpf follower_pair comparator
-LEAVES   :=
+LEAVES   := limiter
 DRAWN    := $(CORE) $(LEAVES)
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
 

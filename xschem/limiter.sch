@@ -57,10 +57,11 @@ C {devices/lab_pin.sym} 580 900 0 0 {name=l30 lab=HB}
 C {devices/lab_pin.sym} 620 930 0 1 {name=l31 lab=G}
 C {devices/lab_pin.sym} 620 900 0 1 {name=l32 lab=VSS}
 T {hold and bleed} 960 100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=C1 model=cap_mim_m3_1 W=50 L=50 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 200 0 0 {name=C1 model=cap_mim_m3_1 W=28.8 L=28.8 MF=12 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 170 0 0 {name=l33 lab=G}
 C {devices/lab_pin.sym} 1000 230 0 0 {name=l34 lab=VSS}
 T {20 pF: with 8 nA of bleed G droops 4 mV in 12 us, a few % of the shunt current where it is in weak inversion} 1020 210 0 0 0.2 0.2 {}
+T {twelve 28.8 um units (20.2 pF), as the generator stops at 30 um a side; drawn as a 4 x 3 array} 1020 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 340 0 0 {name=M9 W=0.42 L=20 nf=1 mult=1 ad=0.21 pd=1.84 as=0.21 ps=1.84 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 310 0 1 {name=l35 lab=G}
 C {devices/lab_pin.sym} 980 340 0 0 {name=l36 lab=NB5}
@@ -84,12 +85,13 @@ C {devices/lab_pin.sym} 1420 310 0 1 {name=l47 lab=LB}
 C {devices/lab_pin.sym} 1380 340 0 0 {name=l48 lab=VDD}
 C {devices/lab_pin.sym} 1420 370 0 1 {name=l49 lab=FB}
 C {devices/lab_pin.sym} 1420 340 0 1 {name=l50 lab=NW}
-C {sky130_fd_pr/res_high_po.sym} 1400 480 0 0 {name=R1 W=2 L=29.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 480 0 0 {name=R1 W=1.41 L=20.46 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 450 0 0 {name=l51 lab=FA}
 C {devices/lab_pin.sym} 1400 510 0 0 {name=l52 lab=VSS}
 C {devices/lab_pin.sym} 1380 480 0 0 {name=l53 lab=VSS}
 T {5 kohm, no hold: FA falls within 30 ns} 1420 490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 620 0 0 {name=R2 W=2 L=29.5 model=res_high_po spiceprefix=X mult=1}
+T {W=1.41, a width the generator draws; L=20.46 keeps the 4.99 kohm of W=2, L=29.5 at tt} 1420 520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 620 0 0 {name=R2 W=1.41 L=20.46 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 590 0 0 {name=l54 lab=FB}
 C {devices/lab_pin.sym} 1400 650 0 0 {name=l55 lab=VSS}
 C {devices/lab_pin.sym} 1380 620 0 0 {name=l56 lab=VSS}
@@ -112,21 +114,3 @@ C {devices/lab_pin.sym} 1820 230 0 1 {name=l67 lab=VSS}
 C {devices/lab_pin.sym} 1820 200 0 1 {name=l68 lab=VSS}
 T {bleeds the shared n-well, so NW settles a junction drop under the peak within microseconds} 1840 210 0 0 0.2 0.2 {}
 T {The sense well NW is charged through the sources of M3, M4, M11 and M12. Tied to LA or LB it would couple the carrier into HA and FA.} 1760 300 0 0 0.2 0.2 {}
-T {wire and well loads} 2160 100 0 0 0.3 0.3 {}
-C {devices/parax_cap.sym} 2200 200 0 0 {name=C2 gnd=VSS value=100f m=1}
-C {devices/lab_pin.sym} 2200 190 0 0 {name=l69 lab=LA}
-C {devices/parax_cap.sym} 2300 200 0 0 {name=C3 gnd=VSS value=100f m=1}
-C {devices/lab_pin.sym} 2300 190 0 0 {name=l70 lab=LB}
-C {devices/parax_cap.sym} 2400 200 0 0 {name=C4 gnd=VSS value=50f m=1}
-C {devices/lab_pin.sym} 2400 190 0 0 {name=l71 lab=G}
-C {devices/parax_cap.sym} 2500 200 0 0 {name=C5 gnd=VSS value=200f m=1}
-C {devices/lab_pin.sym} 2500 190 0 0 {name=l72 lab=NW}
-C {devices/parax_cap.sym} 2600 200 0 0 {name=C6 gnd=VSS value=20f m=1}
-C {devices/lab_pin.sym} 2600 190 0 0 {name=l73 lab=FA}
-C {devices/parax_cap.sym} 2700 200 0 0 {name=C7 gnd=VSS value=20f m=1}
-C {devices/lab_pin.sym} 2700 190 0 0 {name=l74 lab=FB}
-C {devices/parax_cap.sym} 2800 200 0 0 {name=C8 gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 2800 190 0 0 {name=l75 lab=HA}
-C {devices/parax_cap.sym} 2900 200 0 0 {name=C9 gnd=VSS value=5f m=1}
-C {devices/lab_pin.sym} 2900 190 0 0 {name=l76 lab=HB}
-T {wide antenna straps; C5 is the sense n-well to substrate} 2180 230 0 0 0.2 0.2 {}
