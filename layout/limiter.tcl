@@ -33,6 +33,13 @@ proc strap_via2 {x1 x2 y} {
     rect via2 $x1 [expr {$y - 0.35}] $x2 [expr {$y + 0.35}]
 }
 
+# label an inner net, for probes of the extracted netlist
+proc net_label {name layer x y} {
+    box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um \
+        [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
+    label $name c $layer
+}
+
 # metal2 up to metal4
 proc stack4 {x y} {
     via2 $x $y
@@ -69,10 +76,11 @@ set vss_x2  10.0
 set shunt_w 100
 set shunt_l 0.5
 set shunt_nf 10
-set shunt_pitch [expr {2 * [hv_ring_x $shunt_l $shunt_nf]}]
-set shunt_x0 [expr {14.0 + $shunt_pitch / 2.0}]
+set shunt_ring [hv_ring_x $shunt_l $shunt_nf]
+set shunt_pitch 10.2
+set shunt_x0 [expr {14.0 + $shunt_ring}]
 set shunt_y 53.0
-set shunt_east [expr {14.0 + 3 * $shunt_pitch}]
+set shunt_east [expr {$shunt_x0 + 2 * $shunt_pitch + $shunt_ring}]
 
 # sense group, bias devices and trunks
 set sense_y 53.0
@@ -105,8 +113,11 @@ foreach {s la fa ha shunts sense res m5 m7} {
     -1 LB FB HB {M2a M2b M14} {M12a M4 M12b} R2 M6 M8
 } {
     # --------------------------------------------------------------------------
-    # Shunts, sharing their p+ ring sides
+    # Shunts, each in its own p+ ring
     # --------------------------------------------------------------------------
+
+    # The rings are not shared, because the thick-oxide implants of two
+    # neighbours would then lie 0.68 um apart, under the 0.7 um rule.
 
     set yc [expr {$s * $shunt_y}]
     set index 0
@@ -139,8 +150,9 @@ foreach {s la fa ha shunts sense res m5 m7} {
             }
         }
         if {$k % 2 == 1} {
-            for {set j 0} {$j <= 3} {incr j} {
-                via1 [expr {14.0 + $j * $shunt_pitch}] $y
+            foreach name $shunts {
+                via1 [expr {$shunt_xc($name) - $shunt_ring}] $y
+                via1 [expr {$shunt_xc($name) + $shunt_ring}] $y
             }
         }
     }
@@ -311,7 +323,9 @@ via2 $x_nb 2.0
 via1 $xleft 4.0
 wire m2 $xleft 4.0 $x_g 4.0 0.4
 stack4 $x_g 4.0
-vbar m1 $xright 4.0 0 0.23
+bar m1 $xright 72.7 4.0 0.3
+bar m1 $xright 72.7 0 0.3
+vbar m1 72.6 4.0 0 0.23
 
 # M10 source and both left rings to VSS
 bar m1 $xrl $xleft 0 0.4
@@ -359,6 +373,19 @@ via2 $x_nb 95.0
 rect m3 [expr {$east - 2.5}] 93.5 $east 96.5
 via2 [expr {$east - 1.25}] 95.0
 pin NB5 metal3 [expr {$east - 1.25}] 95.0
+
+# inner nets
+foreach {name layer x y} {
+    G     metal4 80.0   0
+    HA    metal2 70.0   53.0
+    HB    metal2 70.0   -53.0
+    FA    metal3 66.0   80.0
+    FB    metal3 66.0   -80.0
+    NW    metal3 48.0   0
+    BLEED metal1 72.6   2.0
+} {
+    net_label $name $layer $x $y
+}
 
 gds write $out/limiter.gds
 
