@@ -12,13 +12,9 @@ file mkdir $out
 
 source layout/draw.tcl
 
-# 5 V devices: guard ring centreline from the device centre
+# 5 V devices: x of the guard ring centreline from the device centre
 proc hv_ring_x {l nf} {
     return [expr {$nf / 2.0 * ($l + 0.29) + 0.67}]
-}
-
-proc hv_ring_y {w kind} {
-    return [expr {$w / 2.0 + ($kind eq "p" ? 1.01 : 0.965)}]
 }
 
 # via1 column on a source or drain strip, under a strap
@@ -62,9 +58,10 @@ newcell limiter
 #   source, metal2        5 bars of 1.2 = 6.0 um      2.27 um
 #   LA, LB trunk, metal3  4.0 um                      0.94 um
 #   VSS trunk, metal3     4.0 um                      1.87 um
-#   via1, each side       5 bars x 30 = 150 cuts      22
-#   via2, each side       5 bars x 12 = 60 cuts       14
-#   strip metal1          15 drain strips of 0.23 um  one bar pitch each
+#   via1, drain side      5 bars x 45 = 225 cuts      22
+#   via1, source side     5 bars x 60 = 300 cuts      22
+#   via2, each trunk      5 bars x 14 = 70 cuts       14
+#   strip metal1          fed every 20 um by a strap
 
 set bar_h   1.2
 set la_x1   0.0
@@ -108,9 +105,9 @@ set east [expr {$vdd_x + 4.0}]
 # Two mirrored halves
 # ==============================================================================
 
-foreach {s la fa ha shunts sense res m5 m7} {
-     1 LA FA HA {M1a M1b M13} {M11a M3 M11b} R1 M5 M7
-    -1 LB FB HB {M2a M2b M14} {M12a M4 M12b} R2 M6 M8
+foreach {s la shunts sense res m5 m7} {
+     1 LA {M1a M1b M13} {M11a M3 M11b} R1 M5 M7
+    -1 LB {M2a M2b M14} {M12a M4 M12b} R2 M6 M8
 } {
     # --------------------------------------------------------------------------
     # Shunts, each in its own p+ ring
@@ -350,7 +347,7 @@ wire m3 $x_nb -30.0 $x_nb 95.0 1.0
 # twelve units of 28.8 um, as the generator stops at 30 um a side
 device C1 cap_mim_m3_1 $cap_x 0 w $cap_unit l $cap_unit nx 4 ny 3
 
-# bottom plates (VSS) joined on metal3, tied to the VSS bar below the array
+# bottom plates (VSS) joined on metal3, tied to the VSS straps at the west edge
 rect m3 86.0 -45.0 $cap_east 45.0
 
 # top plates (G) joined above the array on metal4
