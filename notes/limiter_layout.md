@@ -101,3 +101,25 @@ carries the wire and well loads.
 The peak at ff is 18 mV above the CI figure, about what the 15 mV rise of the held threshold gives. The
 positive and negative peaks differ by 7 mV at ff on the layout and by 2.6 mV the other way on the
 schematic.
+
+## 4. Open: ENV wander at ff on the extracted limiter
+
+`signoff sim signoff/nutask.toml limiter_step --corner ff_1v98_85C` on the extracted limiter misses
+limiter_step_wander (at most 0.3 mV). The table compares it with the same bench on this branch's schematic
+(`... --schematic`) and with the last CI run.
+
+| figure | extracted | schematic, this branch | CI schematic |
+|---|---|---|---|
+| peak_v (V) | 3.3847 | 3.3709 | 3.3726 |
+| wander1_mv, 70 to 120 us | 0.3436 | 0.1823 | |
+| wander2_mv, 220 to 270 us | 0.0563 | 0.1323 | |
+| wander_mv | 0.3436 (missed) | 0.1823 | 0.1242 |
+| g_idle_mv | 3.1e-12 | 7.9e-12 | 8.9e-12 |
+| f_idle_mv | 1.7e-12 | 1.4e-12 | 1.2e-12 |
+
+In the extracted run, the carrier-period means of ENV in the first window are flat within 0.05 mV except for
+one dip of 0.32 mV between 104 and 110 us. A copy of the same deck run by hand to 125 us only gave 0.34 mV
+again, but as a slow rise that ends near 100 us, and its ENV level sat 1.4 mV lower. The first window is
+therefore still settling after field on, and its detail depends on the time steps. The extracted limiter
+adds 1.28 pF of wiring on G (most of it inside the capacitor array), 0.50 pF on each of LA and LB, 115 fF on
+each fast gate, and 76 fF from LA to G. Which of them slows the settling was not found.
