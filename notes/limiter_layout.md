@@ -122,4 +122,17 @@ one dip of 0.32 mV between 104 and 110 us. A copy of the same deck run by hand t
 again, but as a slow rise that ends near 100 us, and its ENV level sat 1.4 mV lower. The first window is
 therefore still settling after field on, and its detail depends on the time steps. The extracted limiter
 adds 1.28 pF of wiring on G (most of it inside the capacitor array), 0.50 pF on each of LA and LB, 115 fF on
-each fast gate, and 76 fF from LA to G. Which of them slows the settling was not found.
+each fast gate, and 76 fF from LA to G.
+
+Two more copies of the hand-run deck were run to 125 us with parts of the extracted wiring removed. The table
+gives the peak to peak of the ENV means from 70 to 120 us.
+
+| extracted netlist | wander, 70 to 120 us (mV) |
+|---|---|
+| as extracted | 0.345 |
+| without LA to G, LB to G, LA to FA and LB to FB | 0.025 |
+| without LA to VSS, LB to VSS and G to VSS | 0.023 |
+
+Removing either of two unrelated sets of capacitors takes the excursion away, so it follows small changes of
+the netlist rather than one load, and a part of it may be numerical. The cause was not found, and the row
+stays missed on the extracted limiter.
