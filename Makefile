@@ -24,9 +24,9 @@ VENV       ?= $(or $(XDG_CACHE_HOME),$(HOME)/.cache)/nutask/venv
 VENV_STAMP := $(VENV)/requirements.txt
 WITH_VENV  := PATH="$(VENV)/bin:$$PATH"
 
-.PHONY: all netlists layout macro plot venv demo trip-plot test crossings clean
+.PHONY: all netlists layout joined macro plot venv demo trip-plot test crossings clean
 
-all: netlists layout model
+all: netlists layout joined macro model
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -45,7 +45,9 @@ build/xschem/%.spice: xschem/%.sch
 # Layout
 # ------------------------------------------------------------------------------
 
-layout: $(LAYOUTS) $(JOINED_NETLISTS)
+layout: $(LAYOUTS)
+
+joined: $(JOINED_NETLISTS)
 
 # One Magic run draws the three cells of CORE, and one more each leaf block.
 # Magic exits 0 after a script error, so every GDS is removed first and must
@@ -103,8 +105,11 @@ build/joined/nutask.spice: $(MACRO_GDS) $(MACRO_NETLIST) nutask/fingers.py
 
 macro: $(MACRO_GDS) $(MACRO_LEF) $(MACRO_NETLIST) build/joined/nutask.spice
 
-# Picture of the drawn core for the documents
-plot: doc/core_layout.png
+# Pictures of the drawn core and the macro for the documents
+plot: doc/core_layout.png doc/nutask_layout.png
+
+doc/nutask_layout.png: layout/plot.py $(MACRO_GDS)
+	$(PYTHON_EXE) layout/plot.py $@ $(MACRO_GDS)
 
 doc/core_layout.png: layout/plot.py $(CORE_GDS)
 	$(PYTHON_EXE) layout/plot.py $@ $(CORE_GDS)
@@ -135,7 +140,7 @@ $(VENV_STAMP): requirements.txt
 # figures and a plot of the burst.
 DEMO ?= build/demo
 
-demo: netlists layout venv
+demo: netlists layout joined venv
 	$(WITH_VENV) signoff sim signoff/nutask.toml demo --corner tt_1v80_27C --out $(DEMO)/signoff
 	$(WITH_VENV) python3 -m nutask.plot $(DEMO)/signoff/spec/demo/tt_1v80_27C $(DEMO)/frame25_tt.png \
 	    --start 140e-6 --stop 440e-6
@@ -151,7 +156,7 @@ trip-plot: venv
 # puts its folder outside the clone, which signoff copies for every planted fault.
 MACRO_OUT ?= build/signoff/macro
 
-test: netlists layout macro model venv
+test: netlists layout joined macro model venv
 	$(WITH_VENV) python3 -m pytest -q tests
 	@status=0; \
 	mkdir -p $(MACRO_OUT); \
@@ -170,7 +175,7 @@ CROSSINGS        := ss_1v98_m20C,ff_1v62_85C,ss_1v62_m20C_rc_low,ff_1v98_85C_rc_
 CROSSING_BENCHES := trip delay testmux limiter_dc clamp power frame50 release
 CROSSING_JOBS    ?= 2
 
-crossings: netlists layout venv
+crossings: netlists layout joined venv
 	@mkdir -p build/crossings
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 	    $(WITH_VENV) signoff sim crossings/crossings.toml $$bench --corner $(CROSSINGS) --samples 0 \
@@ -225,7 +230,7 @@ SWEEP_JOBS ?= 3
 
 .PHONY: sweep
 
-sweep: netlists layout model venv
+sweep: netlists layout joined model venv
 	@mkdir -p build/sweep && rm -f build/sweep/results.json
 	@status=0; $(WITH_VENV) python3 -m nutask.sweep --jobs $(SWEEP_JOBS) --out build/sweep || status=$$?; \
 	test -s build/sweep/results.json || exit 1; \

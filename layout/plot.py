@@ -10,6 +10,7 @@ import klayout.lay as lay
 
 GAP_UM    = 10.0
 WIDTH_PX  = 1400
+HEIGHT_PX = 1000
 MARGIN    = 1.1
 
 
@@ -45,9 +46,14 @@ def main(argv):
     view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
+    # a row of cells is as wide as the page, a tall macro as high as HEIGHT_PX
     box = top.dbbox()
     height = int(WIDTH_PX * box.height() / box.width() * MARGIN)
-    view.save_image(out, WIDTH_PX, min(max(height, 300), 1400))
+    width = WIDTH_PX
+    if height > HEIGHT_PX:
+        width = int(HEIGHT_PX * box.width() / box.height() * MARGIN)
+        height = HEIGHT_PX
+    view.save_image(out, width, max(height, 300))
 
 
 if __name__ == "__main__":

@@ -9,6 +9,7 @@ from nutask.wrdata import DataError
 
 LOOKBACK_FAR  = 4e-6       # input read this long before an FMI edge
 LOOKBACK_NEAR = 2e-6       # and this long, for the straight-line extrapolation
+RAIL_SHARE    = 0.95       # a detector output rests above this share of its supply
 
 
 # ------------------------------------------------------------------------------
@@ -276,22 +277,28 @@ def lag_decay(name, time, lag, envf, step, before, window, period):
 
 
 # The kick also moves ENVF, which the carrier then restores, so the kick is read
-# once ENVF has settled.
+# once ENVF has settled. It starts as soon as the output leaves its rail, which an
+# extracted output does well ahead of its mid-level crossing, so D's mean is read
+# before the output starts to move.
 def detector_trip(name, time, lag, signal, level, after, period, guard=15e-9, settle=0.3e-6):
     """D less its rest where an active-low detector output asserts, the kick it gives D
     and the slope of D just before.
 
-    The trip is D's mean over the period that ends guard before the edge, carried on to the
-    edge along the slope. The kick is the change of that mean from there to a period that
-    starts settle after the edge, less the slope's part."""
+    The trip is D's mean over the period that ends guard before the output leaves its
+    rail, carried on to the edge along the slope. The kick is the change of that mean from
+    there to a period that starts settle after the edge, less the slope's part."""
     times, senses = crossings(time, signal, level)
     chosen = times[(senses < 0) & (times > after)]
     if chosen.size == 0:
         raise DataError(f"{name}: the detector never asserts after {after * 1e6:.2f} us")
     edge = float(chosen[0])
-    before = window_mean(name, time, lag, edge - guard - period, edge - guard)
-    earlier = window_mean(name, time, lag, edge - guard - 2 * period, edge - guard - period)
+    resting = (time < edge) & (signal >= RAIL_SHARE * 2 * level)
+    if not resting.any():
+        raise DataError(f"{name}: the detector output never rests at its rail before {edge * 1e6:.2f} us")
+    lead = edge - float(time[resting][-1]) + guard
+    before = window_mean(name, time, lag, edge - lead - period, edge - lead)
+    earlier = window_mean(name, time, lag, edge - lead - 2 * period, edge - lead - period)
     later = window_mean(name, time, lag, edge + settle, edge + settle + period)
     slope = (before - earlier) / period
-    kick = later - before - slope * (settle + guard + period)
-    return {"edge": edge, "trip": before + slope * (guard + period / 2), "kick": kick, "slope": slope}
+    kick = later - before - slope * (settle + lead + period)
+    return {"edge": edge, "trip": before + slope * (lead + period / 2), "kick": kick, "slope": slope}

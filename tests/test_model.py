@@ -504,6 +504,26 @@ def test_detector_trip_reads_the_edge_and_kick():
     assert found["slope"] == pytest.approx(-30e3, rel=2e-2)
 
 
+def test_detector_trip_reads_d_before_a_slow_output_leaves_its_rail():
+    # The output takes 150 ns from its rail to mid-level, and the kick starts with it.
+    time = np.arange(0, 10e-6, 1e-9)
+    start, swing = 4e-6, 0.3e-6
+    lag = -30e3 * time
+    lag -= 0.05 * np.clip((time - start) / swing, 0, 1)
+    signal = VDD * (1 - np.clip((time - start) / swing, 0, 1))
+    found = extract.detector_trip("slow", time, lag, signal, VDD / 2, 1e-6, 1 / CARRIER)
+    assert found["edge"] == pytest.approx(start + swing / 2, abs=2e-9)
+    assert found["kick"] == pytest.approx(-0.05, abs=1e-3)
+    assert found["slope"] == pytest.approx(-30e3, rel=2e-2)
+
+
+def test_detector_trip_without_a_resting_output_fails():
+    time = np.arange(0, 10e-6, 1e-9)
+    signal = np.where(time > 4e-6, 0.0, VDD / 2 + 0.1)
+    with pytest.raises(DataError, match="never rests"):
+        extract.detector_trip("flat", time, -30e3 * time, signal, VDD / 2, 1e-6, 1 / CARRIER)
+
+
 def test_droop_rate_known_answer_and_carrier_check():
     time = np.arange(0, 2e-6, STEP)
     envf = 1.0 - 0.8e6 * time

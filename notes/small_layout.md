@@ -13,7 +13,7 @@ gates contacted from the top and the PMOS gates from the bottom, so that sources
 on metal1 away from the gates.
 
 Every cell passes DRC in KLayout's deck and Magic's full rules, matches its schematic and is extracted with
-capacitance only, in `signoff run signoff/small.toml` (SIGNOFF PASS). No cell uses metal5.
+capacitance only, in `signoff run signoff/leaf.toml` (SIGNOFF PASS). No cell uses metal5.
 
 ## 1. Outlines and pads
 
@@ -88,8 +88,8 @@ The table lists the failures met while drawing, each with its cause and fix.
 
 ## 4. Own rows
 
-The rows of signoff/small.toml hold each block alone, on its own bench. The table gives the extracted
-figures from `signoff run signoff/small.toml` and the schematic's from `signoff sim signoff/small.toml
+The rows of signoff/leaf.toml hold each block alone, on its own bench. The table gives the extracted
+figures from `signoff run signoff/leaf.toml` and the schematic's from `signoff sim signoff/leaf.toml
 BENCH --schematic --corner tt_1v80_27C,ss_1v62_m20C,ff_1v98_85C`.
 
 | row | bound | tt extracted | ss extracted | ff extracted | tt, ss, ff schematic | unit |
