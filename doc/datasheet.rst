@@ -599,12 +599,54 @@ The logic bench runs this sequence on the channel model with a 50 mV burst and r
 11. Layout
 ----------
 
-CORE is drawn in Magic by layout/core.tcl with the kit's device generators. The picture below shows, from
-left to right, the filter (four 25 um MIM units and the res_xhigh_po snake), the follower pair over its
-interdigitated current sources, and the comparator with its common-centroid input pair and dummies and the
-offset resistors beside the INN-side source. Its cell areas are 4972 um2 (hpf), 2841 um2 (follower_pair)
-and 2314 um2 (comparator). The picture is drawn by `make plot` (layout/plot.py with KLayout) from the GDS
-that `make layout` writes. The limiter, rectifier, bias, test mux and release block are not drawn.
+Every leaf block is drawn in Magic by a short script in layout/ with the kit's device generators and painted
+wiring, and the macro NUTASK places the eight cells and wires the channel (layout/nutask.tcl). The macro is
+389.0 by 438.9 um. The table gives each cell's area from `signoff run signoff/leaf.toml`, where every cell
+has zero DRC errors in KLayout's deck and Magic's rules, matches its schematic and is extracted with
+capacitance only.
+
+=============  ==========
+cell           area (um2)
+=============  ==========
+limiter        46991
+release        20435
+bias           15608
+hpf            4972
+rectifier      3899
+follower_pair  2841
+comparator     2314
+testmux        397
+=============  ==========
+
+The macro's pins lie on its edge. The table gives each pin's shape from the LEF that Magic writes
+(build/layout/nutask.lef, origin at the macro's lower left corner).
+
+=========  =====  ====================================
+pin        layer  shape (x1, y1 to x2, y2 in um)
+=========  =====  ====================================
+LA         met5   0.00, 166.75 to 3.00, 283.51 (west)
+LB         met4   0.00, 20.00 to 5.05, 24.00 (west)
+VSS        met4   0.00, 0.00 to 9.65, 4.00 (west)
+VDD        met4   377.59, 138.50 to 389.00, 139.50 (east)
+IREF       met4   309.09, 136.00 to 389.00, 137.00 (east)
+FMI_PAD    met4   362.30, 183.70 to 389.00, 184.70 (east)
+TIN        met4   351.10, 196.50 to 389.00, 197.50 (east)
+TEST_EN    met4   348.30, 199.70 to 389.00, 200.70 (east)
+FMI        met5   382.80, 370.78 to 384.40, 438.93 (north)
+=========  =====  ====================================
+
+The LA shape is the part of the antenna bus that the LEF gives as the pin; the bus runs along the whole west
+column. The coil side (limiter, rectifier, RELEASE) is the west column, with an n-well ring on VDD around the
+limiter and the rectifier, and the bias block, the test mux and CORE are the east column, where A, VB, INP
+and INN cross no wire of LA, LB or FMI (notes/macro_layout.md). The picture below is drawn by `make plot`
+from the macro's GDS.
+
+.. image:: nutask_layout.png
+   :width: 70%
+
+CORE's three cells are shown below, from left to right the filter (four 25 um MIM units and the
+res_xhigh_po snake), the follower pair over its interdigitated current sources, and the comparator with its
+common-centroid input pair and dummies and the offset resistors beside the INN-side source.
 
 .. image:: core_layout.png
    :width: 90%

@@ -144,18 +144,20 @@ place xcomp      comparator    335.0 236.0
 set x_la  1.5
 set x_lb  6.1
 set x_vss 10.7
-v5 $x_la  162.0 318.0 3.0
-v5 $x_lb   20.0 322.0 3.0
-v5 $x_vss   3.5 298.0 3.0
+set y_la [expr {[lindex [at xrelease LA] 1] + 1.0}]
+set y_lb [expr {[lindex [at xrelease LB] 1] + 1.0}]
+v5 $x_la  162.0 $y_la 3.0
+v5 $x_lb   20.0 $y_lb 3.0
+v5 $x_vss   1.5 298.0 3.0
 pin LA metal5 $x_la 240.0
 
 rect m4 0.0 20.0 7.6 24.0
 via4_area 4.9 20.3 7.3 23.7
 pin LB metal4 1.0 22.0
 
-rect m4 0.0 2.0 12.2 6.0
-via4_area 9.5 2.3 11.9 5.7
-pin VSS metal4 1.0 4.0
+rect m4 0.0 0.0 12.2 4.0
+via4_area 9.5 0.3 11.9 3.7
+pin VSS metal4 1.0 2.0
 
 # Limiter straps, 6 um of metal4 for the shunts' 20 mA peak (6.4 mA mean,
 # 10 mA rms; metal4 takes 6.8 mA/um mean), with via arrays at both ends.
@@ -250,7 +252,7 @@ v5 386.8 181.0 $y_gnd
 via4 386.8 $y_gnd
 
 # VDD: the channel column and a track along the bias block, to the east pin
-v5 $x_vdd 114.2 337.43
+v5 $x_vdd 114.2 [lindex [at xrelease VDD] 1]
 set y_vdd 139.0
 h4 $x_vdd 388.5 $y_vdd
 via4 $x_vdd $y_vdd

@@ -54,10 +54,10 @@ set rows {
         {M5  p 1    1    VDD  VDD   D     VDD {low}}
         {M6  p 8    2    VDD  PBIAS VMD   VDD {}}
         {M14 p 16   2    VDD  PBIAS SD    VDD {}}
-        {M10 l 1    4    SD   D     DD    SD  {}}
-        {M11 l 1    4    SD   VL    OD    SD  {share}}
-        {M12 n 2    1    VSS  DD    DD    VSS {}}
-        {M13 n 2    1    VSS  DD    OD    VSS {share}}
+        {M10 l 2    8    SD   D     DD    SD  {}}
+        {M11 l 2    8    SD   VL    OD    SD  {share}}
+        {M12 n 8    2    VSS  DD    DD    VSS {}}
+        {M13 n 8    2    VSS  DD    OD    VSS {share}}
         {M15 n 0.5  1    VSS  OD    DEEP  VSS {}}
         {M16 p 16   2    VDD  PBIAS DEEP  VDD {}}
         {M17 n 0.15 0.42 VSS  DEEP  DEEPB VSS {}}
@@ -66,10 +66,10 @@ set rows {
     {
         {M8  p 16   2    VDD  PBIAS VH    VDD {}}
         {M23 p 16   2    VDD  PBIAS SR    VDD {}}
-        {M19 l 1    4    SR   D     RD    SR  {}}
-        {M20 l 1    4    SR   VH    OR    SR  {share}}
-        {M21 n 2    1    VSS  RD    RD    VSS {}}
-        {M22 n 2    1    VSS  RD    OR    VSS {share}}
+        {M19 l 2    8    SR   D     RD    SR  {}}
+        {M20 l 2    8    SR   VH    OR    SR  {share}}
+        {M21 n 8    2    VSS  RD    RD    VSS {}}
+        {M22 n 8    2    VSS  RD    OR    VSS {share}}
         {M24 n 0.5  1    VSS  OR    RETB  VSS {}}
         {M25 p 16   2    VDD  PBIAS RETB  VDD {}}
         {M26 n 0.15 0.42 VSS  RETB  RET   VSS {}}

@@ -102,29 +102,29 @@ C {devices/lab_pin.sym} 1740 500 0 0 {name=l54 lab=NB5}
 C {devices/lab_pin.sym} 1780 500 0 1 {name=l55 lab=VSS}
 T {takes the string current back out below VMD, 0.13 uA} 1800 550 0 0 0.2 0.2 {}
 T {DEEP: D below VL} 160 720 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 800 0 0 {name=M10 W=4 L=1 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 800 0 0 {name=M10 W=8 L=2 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 830 0 1 {name=l56 lab=DD}
 C {devices/lab_pin.sym} 220 770 0 1 {name=l57 lab=SD}
 C {devices/lab_pin.sym} 180 800 0 0 {name=l58 lab=D}
 C {devices/lab_pin.sym} 220 800 0 1 {name=l59 lab=SD}
-T {lvt pair in its own well: VMD plus Vgs leaves tail headroom at ss 1.62 V} 240 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 800 0 0 {name=M11 W=4 L=1 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt pair in its own well: VMD plus Vgs leaves tail headroom at ss 1.62 V; 16 um2 a device keeps the offset spread a few mV, for 0.14 pF more on D} 240 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 800 0 0 {name=M11 W=8 L=2 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 480 830 0 1 {name=l60 lab=OD}
 C {devices/lab_pin.sym} 480 770 0 1 {name=l61 lab=SD}
 C {devices/lab_pin.sym} 440 800 0 0 {name=l62 lab=VL}
 C {devices/lab_pin.sym} 480 800 0 1 {name=l63 lab=SD}
 T {output on the VL side, because SD follows D down once D is below VL} 500 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 800 0 0 {name=M12 W=1 L=2 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 800 0 0 {name=M12 W=2 L=8 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 770 0 1 {name=l64 lab=DD}
 C {devices/lab_pin.sym} 740 830 0 1 {name=l65 lab=VSS}
 C {devices/lab_pin.sym} 700 800 0 0 {name=l66 lab=DD}
 C {devices/lab_pin.sym} 740 800 0 1 {name=l67 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 980 800 0 0 {name=M13 W=1 L=2 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 800 0 0 {name=M13 W=2 L=8 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 770 0 1 {name=l68 lab=OD}
 C {devices/lab_pin.sym} 1000 830 0 1 {name=l69 lab=VSS}
 C {devices/lab_pin.sym} 960 800 0 0 {name=l70 lab=DD}
 C {devices/lab_pin.sym} 1000 800 0 1 {name=l71 lab=VSS}
-T {mirror load} 1020 850 0 0 0.2 0.2 {}
+T {mirror load, 16 um2 a device: at 2 um2 its mismatch set most of the threshold spread} 1020 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 800 0 0 {name=M14 W=2 L=16 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 830 0 1 {name=l72 lab=SD}
 C {devices/lab_pin.sym} 1260 770 0 1 {name=l73 lab=VDD}
@@ -158,29 +158,29 @@ C {devices/lab_pin.sym} 2540 770 0 0 {name=l92 lab=D}
 C {devices/lab_pin.sym} 2540 830 0 0 {name=l93 lab=DEEPB}
 T {32 fF, one 3.98 um unit: DEEPB falling kicks D down by 43 to 50 mV, hysteresis well above the ripple} 2580 850 0 0 0.2 0.2 {}
 T {RET: D above VH} 160 1020 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1100 0 0 {name=M19 W=4 L=1 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1100 0 0 {name=M19 W=8 L=2 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 1130 0 1 {name=l94 lab=RD}
 C {devices/lab_pin.sym} 220 1070 0 1 {name=l95 lab=SR}
 C {devices/lab_pin.sym} 180 1100 0 0 {name=l96 lab=D}
 C {devices/lab_pin.sym} 220 1100 0 1 {name=l97 lab=SR}
 T {same pair as M10 and M11} 240 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 1100 0 0 {name=M20 W=4 L=1 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 1100 0 0 {name=M20 W=8 L=2 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 480 1130 0 1 {name=l98 lab=OR}
 C {devices/lab_pin.sym} 480 1070 0 1 {name=l99 lab=SR}
 C {devices/lab_pin.sym} 440 1100 0 0 {name=l100 lab=VH}
 C {devices/lab_pin.sym} 480 1100 0 1 {name=l101 lab=SR}
 T {output on the VH side, off at rest} 500 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 720 1100 0 0 {name=M21 W=1 L=2 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1100 0 0 {name=M21 W=2 L=8 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 740 1070 0 1 {name=l102 lab=RD}
 C {devices/lab_pin.sym} 740 1130 0 1 {name=l103 lab=VSS}
 C {devices/lab_pin.sym} 700 1100 0 0 {name=l104 lab=RD}
 C {devices/lab_pin.sym} 740 1100 0 1 {name=l105 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 980 1100 0 0 {name=M22 W=1 L=2 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 980 1100 0 0 {name=M22 W=2 L=8 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 1070 0 1 {name=l106 lab=OR}
 C {devices/lab_pin.sym} 1000 1130 0 1 {name=l107 lab=VSS}
 C {devices/lab_pin.sym} 960 1100 0 0 {name=l108 lab=RD}
 C {devices/lab_pin.sym} 1000 1100 0 1 {name=l109 lab=VSS}
-T {mirror load} 1020 1150 0 0 0.2 0.2 {}
+T {mirror load, as M12 and M13} 1020 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 1100 0 0 {name=M23 W=2 L=16 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1260 1130 0 1 {name=l110 lab=SR}
 C {devices/lab_pin.sym} 1260 1070 0 1 {name=l111 lab=VDD}

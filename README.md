@@ -38,9 +38,9 @@ FMI is low holds FMI high until CMP returns, so a deep pause ends when the field
 filter has settled. Pauses of up to 100 mV never set DEEP or RET, and the comparator times them alone
 (notes/release.md).
 
-CORE (filter, followers and comparator) is drawn in Magic and extracted, and every bench of the channel
-simulates it from its layout. The limiter, rectifier, bias, test mux and RELEASE are simulated from their
-schematics. A Verilog-A model of the channel takes its parameters from block runs at each corner and
+Every leaf block is drawn in Magic, and every bench of the channel simulates the blocks as extracted from
+their layouts. The macro NUTASK places the eight leaf cells and wires the channel, with its pins on its edge
+and an abstract LEF (section 7). A Verilog-A model of the channel takes its parameters from block runs at each corner and
 carries the long records, a self-test counter clocked by the carrier counts and times the pauses in test
 mode, and the datasheet (doc/datasheet.rst) gives every figure with the tester procedure. What is open is
 listed in signoff/pending, which CI prints.
@@ -148,31 +148,49 @@ step. Its wander now peaks at 0.23 mV at ss, in the quiet window that follows th
 before, against 0.11 to 0.15 mV in the run with the full start; a 2 ns ceiling read 0.22 mV where 1 ns read
 0.12 mV at ff, so the figure scatters by about 0.1 mV with the time steps (notes/ci_time.md, section 3).
 
-The drawn core is signed off by `signoff run signoff/core.toml` in the same CI run, with SIGNOFF PASS:
-zero DRC errors in KLayout's deck and Magic's rules, an LVS match and a capacitance extraction for hpf,
-follower_pair and comparator, and the rows in the table below, each on its block alone and extracted.
+The drawn leaf cells are signed off by `signoff run signoff/leaf.toml` with SIGNOFF PASS: zero DRC errors
+in KLayout's deck and Magic's rules, an LVS match and a capacitance extraction for each of the eight cells,
+and the rows in the table below, each on its block alone and extracted (F3 and F6 caught). The figures are
+from that run on 23 December 2026, on the design of the CI run named at the end of this section.
 
-| core row | limit | figure (tt, ss, ff) | status |
+| leaf row | limit | figure (tt, ss, ff) | status |
 |---|---|---|---|
 | hpf_rc (time constant from the -3 dB frequency) | 20.8 to 46 us | 25.7 to 43.6 us | met |
 | follower_lag (mean delay of INP less that of INN after the same step on VBI) | at most 318 ns | 100.4 to 102.4 ns | met |
-| follower_mismatch (INP - INN, sigma of 30 samples at tt) | at most 1.33 mV | 0.667 mV | met |
+| follower_mismatch (INP - INN, sigma of 30 samples at tt) | at most 1.33 mV | 0.880 mV | met |
 | follower_gain | at least 0.95 | 0.993 to 0.994 | met |
 | comparator_delay (10 mV overdrive, falling) | at most 1 us | 0.155 to 0.195 us | met |
+| rectifier_gain (ENV step over the antenna peak step) | 0.75 to 0.95 | 0.844 to 0.852 | met |
+| rectifier_droop (ENV slope, carrier off) | 25 to 60 mV/us | 33.6 to 42.8 mV/us | met |
+| bias_supply (from VDD, 1 uA into IREF) | at most 3 uA | 1.39 to 1.42 uA | met |
+| bias_vbi | 0.38 to 0.62 V | 0.452 to 0.573 V | met |
+| testmux_tin_ron, testmux_fmi_ron (at mid-rail) | at most 400, 100 kohm | 2.9 to 194, 1.1 to 59 kohm | met |
+| release_deep_fall, release_ret_rise (RELEASE on the bias block, latest of six deep pauses) | at most 1.2 us | 0.49 to 0.61, 0.60 to 0.86 us | met |
+| release_ret_releases | at least 7 | 7 | met |
+| limiter_alone_held_threshold (DC, ideal 1 uA bias) | 2.2 to 2.9 V | 2.57 to 2.76 V | met |
+
+The follower pair's mismatch sigma reads 0.880 mV where the former extraction, with every finger a device of
+its own, read 0.667 mV. The channel and the leaf cells are simulated with each cell's parallel fingers joined
+into one device of the summed width (nutask/fingers.py), as their schematics draw them; the kit scales
+mismatch by the total width, so the spread is the same in law, and the 30 samples are other draws. Joining
+the fingers is what keeps the limiter's 77 extracted transistors at 15, and the channel's runs at their
+former cost (notes/ci_time.md, section 7).
 
 follower_lag replaces a DC offset row that read 0 mV by construction, since a capacitance-only extraction
 cannot move a DC offset. The lag sees the pair's load on A: 5 fF added to A in a scratch copy of the
 extracted netlist moved it from 100.4 to 132.0 ns (notes/core_layout.md, section 7).
 
-The planted faults are all caught in the same run. F1, the offset resistors moved into the other source
-leg of the comparator (in its schematic and in its layout), is caught by the trip row (-10.19 to -6.83 mV).
-F2, the INN follower's current source at half width (schematic and layout), is caught by model_trip (31.8
-to 40.4 mV). F3, the offset resistor routed to the wrong source in the layout alone, is caught by LVS. F4,
-the width counter left running across pauses, is caught by the logic bench (2 failures). F5, the latch's
-RET input tied inactive in the release schematic, is caught by release_ret_releases (0 of 7 at every
-corner). Both configurations end with SIGNOFF PASS. The open items are a case of the model sweep, outside CI
-(section 2), CI's cost, the blocks not drawn yet (so the frame rows that the specification asks for extracted
-run on the schematic) and the reference range, all in signoff/pending.
+The planted faults are caught in the same runs. F1, the offset resistors moved into the other source leg
+of the comparator (in its schematic and in its layout), is caught by the trip row. F2, the INN follower's
+current source at half width (schematic and layout), is caught by model_trip. F3, the offset resistor routed
+to the wrong source in the layout alone, is caught by LVS in signoff/leaf.toml. F4, the width counter left
+running across pauses, is caught by the logic bench. F5, the RET input of RELEASE's latch taken off RETX (in
+its schematic and in its layout script), is caught by release_ret_releases. F6, one of the limiter's main
+shunt gate straps taken to VSS instead of G in its layout script, is caught by LVS in signoff/leaf.toml.
+signoff/leaf.toml and signoff/macro.toml end with SIGNOFF PASS. signoff/nutask.toml ends with SIGNOFF OPEN,
+because two of RELEASE's threshold rows miss over mismatch on the extracted layout (below). The other open
+items are a case of the model sweep, outside CI (section 2), CI's cost and the reference range, all in
+signoff/pending.
 
 CI took 28 min 2 s of wall time on 8 cores and 189.1 core-minutes of user and system time (user 187.4 min,
 system 1.7 min, as .ci/run prints them), in the run of `.ci/run` on a clean clone of the commit "Pending: CI
@@ -235,14 +253,14 @@ The project is organised as follows.
 |-----------------|----------------------------------------------------------------------|
 | xschem/         | leaf blocks: limiter, rectifier, bias, hpf, follower_pair, comparator, testmux, release |
 | spice/          | CORE and the channel NUTASK, hand-written above the leaf blocks      |
-| layout/         | Magic script that draws CORE's three cells, KLayout script for its picture |
+| layout/         | Magic scripts of the leaf cells and the macro, their shared helpers, KLayout script for the pictures |
 | model/          | Verilog-A model of the channel (nutask_channel)                      |
 | rtl/            | self-test counter (SystemVerilog)                                    |
 | flow/           | OpenROAD flow script, configuration and constraints of the counter   |
 | benches/        | ngspice decks, the coil fixture, the frame timeline, the test-mode ramp, the release block and threshold benches, the deep-pause frames, the held start; model/ block runs of the model bench; logic/ the counter's reset test and logic bench |
 | nutask/         | measurement and extraction code, the model bench and sweep, plotting (Python) |
 | tests/          | pytest tests of the measurement code, hand-made cases, planted faults |
-| signoff/        | sign-off configurations (channel and drawn core), locked limits, pending list |
+| signoff/        | sign-off configurations (channel, drawn leaf cells, macro), locked limits, pending list |
 | crossings/      | configuration of the crossing corners, run outside CI                |
 | doc/            | datasheet, design review, model sweep, plots                         |
 | notes/          | design failures met, with cause and fix                              |
@@ -257,12 +275,14 @@ failed is on the pending list, which is not a sign-off.
 | command          | what it does                                                                                  |
 |------------------|-----------------------------------------------------------------------------------------------|
 | `make netlists`  | netlists every leaf block with xschem into build/xschem/                                      |
-| `make layout`    | draws CORE's cells in Magic into build/layout/*.gds                                           |
+| `make layout`    | draws every leaf cell in Magic into build/layout/*.gds                                        |
+| `make joined`    | extracts each leaf cell with `signoff extract` and joins its parallel fingers into build/joined/ (nutask/fingers.py) |
+| `make macro`     | draws the macro NUTASK with its LEF, writes the channel's netlist for its LVS and its flat extraction |
 | `make model`     | compiles model/nutask.va with OpenVAF into build/model/nutask.osdi                            |
-| `make plot`      | redraws doc/core_layout.png from that GDS with KLayout ($PYTHON_EXE)                          |
+| `make plot`      | redraws doc/nutask_layout.png and doc/core_layout.png from the GDS with KLayout ($PYTHON_EXE) |
 | `make venv`      | puts the Python packages of requirements.txt into a virtual environment outside the clone (VENV, default ~/.cache/nutask/venv) |
 | `make demo`      | builds what it needs, simulates the 25 mV burst at tt_1v80_27C from a settled filter, prints its figures and writes build/demo/frame25_tt.png |
-| `make test`      | builds the netlists, the layout, the model and the venv, runs pytest, runs `signoff run` on each configuration in signoff/, prints signoff/pending |
+| `make test`      | builds the netlists, the layouts, the macro, the model and the venv, runs pytest, runs `signoff run` on each configuration in signoff/ (the macro's beside the others), prints signoff/pending |
 | `make trip-plot` | redraws doc/trip_spread.png from the values of the last `signoff run signoff/nutask.toml`      |
 | `make flow`      | takes the counter through the stock OpenROAD flow for sky130hd in build/flow and prints its slacks |
 | `make plot-selftest` | redraws doc/selftest_layout.png from the flow's GDS                                       |
@@ -315,13 +335,6 @@ The trip row also runs 30 mismatch samples at each corner. `make crossings` took
 five runs at a time and reltol 1e-4 before RELEASE, and its release bench about 2 min at four crossings at
 once. `make sweep` took about 17 min with three jobs on a shared machine.
 
-![Drawn core: filter, follower pair and comparator](doc/core_layout.png)
-
-The picture shows the three drawn cells of CORE, from left to right the filter (four 25 um MIM units and
-the res_xhigh_po snake), the follower pair over its interdigitated current sources, and the comparator with
-its common-centroid input pair and the offset resistors beside the INN-side source. It is generated by
-`make plot` (layout/plot.py with KLayout) from the GDS that `make layout` draws.
-
 ![25 mV burst at tt_1v80_27C](doc/frame25_tt.png)
 
 The plot shows the burst of the 25 mV frame at tt_1v80_27C with the extracted core: the antenna, ENV, the
@@ -335,3 +348,38 @@ and 23.48 mV in CI; the difference is the scatter of the 2 ns step, notes/ci_tim
 The falling trip of every mismatch sample of the CI run, drawn by `make trip-plot` (nutask/plot_trip.py)
 from that run's values. The model sweep (doc/model_sweep.png, doc/model_sweep.rst) and the routed counter
 (doc/selftest_layout.png, `make plot-selftest`) are shown in the datasheet.
+
+## 7. Drawn layout
+
+Each leaf block has a short Magic script in layout/ that places the kit's devices at explicit coordinates and
+paints the wiring (CORE's three cells in layout/core.tcl), and `make layout` writes every GDS into
+build/layout. The table gives each cell's area as `signoff run signoff/leaf.toml` reports it, with zero DRC
+errors in KLayout's deck and Magic's rules and an LVS match for every cell.
+
+| cell | area (um2) | drawing |
+|---|---|---|
+| limiter | 46991 | LA and LB halves as mirror images, each 5 V shunt in its own p+ ring, held and fast sense PMOS interleaved in one well, the 20 pF hold capacitor as twelve 28.8 um MIM units (notes/limiter_layout.md) |
+| rectifier | 3899 | diodes as mirror images at the north-west corner, 5 pF as four 25 um units (notes/small_layout.md) |
+| release | 20435 | three device rows with wiring channels, C2 and C3 from one 3.98 um MIM unit, ENVF's diodes at the south-west corner (notes/release_layout.md) |
+| bias | 15608 | mirror rows with tied-off dummies, the VBI bypass as twelve 28.8 um units |
+| testmux | 397 | transmission gates and inverter |
+| hpf | 4972 | four 25 um MIM units and the res_xhigh_po snake (notes/core_layout.md) |
+| follower_pair | 2841 | split followers over interdigitated current sources |
+| comparator | 2314 | common-centroid input pair with dummies, offset resistors beside the INN-side source |
+
+The macro NUTASK (layout/nutask.tcl, `make macro`) is 389.0 by 438.9 um (170 700 um2). The coil side
+(limiter, rectifier, RELEASE) is its west column, with the antenna and VSS buses on its west edge and an
+n-well ring on VDD around the limiter and the rectifier. The bias block, the test mux and CORE are its east
+column, and A, VB, INP and INN cross no wire of LA, LB or FMI (notes/macro_layout.md). Magic writes its GDS
+and its abstract LEF into build/layout, and `signoff run signoff/macro.toml` checks both.
+
+![The NUTASK macro](doc/nutask_layout.png)
+
+The picture shows the macro, drawn by `make plot` (layout/plot.py with KLayout) from the GDS that `make macro`
+writes. The limiter is at the bottom left, with its hold capacitor array beside its shunts, and RELEASE at
+the top left.
+
+![Drawn core: filter, follower pair and comparator](doc/core_layout.png)
+
+The second picture shows CORE's three cells, from left to right the filter, the follower pair and the
+comparator, also drawn by `make plot`.

@@ -128,3 +128,21 @@ fewer devices in the channel, in RELEASE and the comparator's output side first,
   their length became the median. Only half cycles that reach 5% of the largest peak now give the typical
   length (nutask/frame.py, with a test of a short run with such noise).
 - Device bypass was tried for its 12% and broke the runs (section 3): it is off.
+
+## 7. Extracted layouts
+
+Magic extracts every finger of a multi-finger device as a transistor of its own. The drawn limiter has 77
+transistors where its schematic has 15 devices, most of them the 100 um fingers of its shunts, and the cost of
+a run grows with the number of devices. A scratch copy of frame400's tt run, cut to 30 us, took 18.6 s of one
+core with the limiter's schematic and 27.0 s with its shunts split into 100 um fingers (45% more).
+
+The channel therefore simulates every drawn cell from Magic's extraction with its parallel fingers joined
+(nutask/fingers.py, `make joined`). Fingers with the same model, length, width, gate and bulk and the same
+pair of channel nets become one device of the summed width with nf set to their count, as the schematic draws
+them, and shorted dummies are left out. Every capacitance of the extraction is kept. signoff takes these
+netlists through `extracted` in the configuration and checks that they match the schematic and hold Magic's
+capacitance. The kit scales mismatch by the total width, so a joined device has the spread of its fingers
+taken together, but the draws fall on other devices, and the 30-sample figures change: follower_mismatch
+read 0.880 mV against 0.667 mV, and trip_mismatch at ff 6.61 mV against 5.83 mV at its least, in scratch runs
+of the core with and without joining. The channel's 180 extracted transistors join into 102 in the macro's
+flat netlist.
