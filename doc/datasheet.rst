@@ -190,14 +190,13 @@ FMI_PAD drives 5 pF.
 4. Results at every corner
 --------------------------
 
-The figures in this section come from the CI run of `.ci/run` on a clean clone on 23 December 2026, which
-took 28 min 2 s and 189.1 core-minutes on 8 cores (`signoff run signoff/nutask.toml`, verdict SIGNOFF
-PASS, and `signoff run signoff/core.toml`, SIGNOFF PASS). In that run the filter, the followers and the comparator are extracted from their layouts
-(capacitance only), and the limiter, rectifier, bias, test mux and release block are simulated from their
-schematics with junction areas and estimated wire loads. signoff's own table calls such a figure "on the schematic",
-because not every block is drawn. The model row compares the Verilog-A model with that same netlist.
-frame25 and frame50 start at field on, with the idle window at 350 us. The other frames, limiter_step and
-power start from a filter held through start-up by a bench element, with the first window at 50 to 70 us.
+The figures in this section come from `signoff run signoff/nutask.toml` on 23 December 2026 on commit
+2d2df25 (8 cores), `signoff run signoff/leaf.toml` and `signoff run signoff/macro.toml` on the same design,
+and the CI run that the README names gave the same verdicts. Every leaf block is simulated as extracted from
+its layout (capacitance only, with each cell's parallel fingers joined into one device), and so is the kit
+inverter that loads FMI. The model row compares the Verilog-A model with that same netlist. frame25 and
+frame50 start at field on, with the idle window at 350 us. The other frames, limiter_step and power start
+from a filter held through start-up by a bench element, with the first window at 50 to 70 us.
 
 The specification's rows are given in the table below. frame25 and the stretch row frame20 hold at the
 typical corner alone. The power bench runs each corner's process and supply at 27 C.
@@ -206,31 +205,31 @@ typical corner alone. The power bench runs each corner's process and supply at 2
 figure                              limit              tt     ss     ff     unit
 ==================================  =================  =====  =====  =====  ====
 frame25 pauses seen, FMI lows       4 of 4, at most 4  4
-frame25 shortest FMI low            at least 7.94      8.33                 us
-frame25 longest FMI low             at most 10.94      9.20                 us
-frame25 modulation at the antenna   at most 25         23.48                mV
+frame25 shortest FMI low            at least 7.94      8.16                 us
+frame25 longest FMI low             at most 10.94      9.09                 us
+frame25 modulation at the antenna   at most 25         22.58                mV
 frame50 pauses seen, FMI lows       4 of 4, at most 4  4      4      4
-frame50 shortest FMI low            at least 7.94      9.34   9.43   9.16   us
-frame50 longest FMI low             at most 10.94      10.10  10.17  10.03  us
-frame50 modulation                  at most 50         46.6   47.4   46.5   mV
+frame50 shortest FMI low            at least 7.94      9.30   9.38   9.11   us
+frame50 longest FMI low             at most 10.94      10.09  10.11  9.98   us
+frame50 modulation                  at most 50         45.0   45.6   45.2   mV
 frame50 edges in the idle window    0                  0      0      0
 frame400 pauses seen, FMI lows      4 of 4, at most 4  4      4      4
-frame400 shortest FMI low           at least 7.94      9.25   9.23   9.30   us
-frame400 longest FMI low            at most 10.94      9.26   9.23   9.30   us
-frame400 modulation                 at least 400       420.7  425.8  425.0  mV
+frame400 shortest FMI low           at least 7.94      9.23   9.16   9.31   us
+frame400 longest FMI low            at most 10.94      9.43   9.41   9.45   us
+frame400 modulation                 at least 400       403.8  405.1  410.1  mV
 frame400 edges in the idle window   0                  0      0      0
-falling trip, no mismatch           5 to 30            10.18  11.27  9.07   mV
+falling trip, no mismatch           5 to 30            10.18  11.28  9.07   mV
 delay, 10 mV overdrive, falling     at most 1          0.166  0.151  0.196  us
 delay, 10 mV overdrive, rising      at most 1          0.193  0.194  0.182  us
-antenna peak, 20 mA excess drive    at most 3.6        3.29   3.20   3.38   V
+antenna peak, 20 mA excess drive    at most 3.6        3.29   3.20   3.40   V
 rail power at 27 C                  at most 30         12.5   11.3   13.7   uW
-model trip against the channel      at most 3          0.074  0.090  0.058  mV
+model trip against the channel      at most 3          0.075  0.101  0.074  mV
 20 mV burst, pauses seen (stretch)  4 of 4             4
 ==================================  =================  =====  =====  =====  ====
 
-The falling trip of 30 mismatch samples at each corner (trip_mismatch, 5 to 30 mV) lies within 6.97 to
-13.32 mV at tt, 8.02 to 14.47 mV at ss and 5.83 to 12.18 mV at ff. The plot below gives every sample; it is
-drawn by `make trip-plot` (nutask/plot_trip.py) from the values of the same CI run.
+The falling trip of 30 mismatch samples at each corner (trip_mismatch, 5 to 30 mV) lies within 8.31 to
+14.08 mV at tt, 9.34 to 15.24 mV at ss and 7.19 to 12.94 mV at ff. The plot below gives every sample; it is
+drawn by `make trip-plot` (nutask/plot_trip.py) from the values of the same run.
 
 .. image:: trip_spread.png
    :width: 70%
@@ -241,18 +240,18 @@ The project's own rows, from the same run, are given in the table below.
 figure                                limit          tt     ss     ff     unit
 ====================================  =============  =====  =====  =====  ====
 delay, 3 mV overdrive                 at most 0.5    0.321  0.286  0.381  us
-filter lead at 350 us, weak field     at most 1      0.20   0.63   0.07   mV
-filter lead, held start, strong       at most 1      0.24   0.14   0.08   mV
-frame50_limiting shortest low         at least 7.94  9.11   9.09   9.00   us
-frame50_limiting longest low          at most 10.94  9.45   9.42   9.52   us
-frame400 modulation, upper bound      at most 440    420.7  425.8  425.0  mV
-weak-field carrier level              own corner     1.953  1.961  1.943  V
-limiter held threshold (DC)           2.2 to 2.9     2.578  2.482  2.671  V
-fast threshold above held             at least 0     0.128  0.121  0.135  V
-fast path 20 mA point                 at most 3.4    2.793  2.684  2.913  V
-limiter step, antenna peak            at most 3.6    3.29   3.19   3.37   V
-limiter step, ENV wander              at most 0.3    0.144  0.227  0.124  mV
-noise margin (trip over total noise)  at least 7.5   45.8   69.1   40.5
+filter lead at 350 us, weak field     at most 1      0.12   0.30   0.19   mV
+filter lead, held start, strong       at most 1      0.05   0.34   0.14   mV
+frame50_limiting shortest low         at least 7.94  8.94   8.96   8.89   us
+frame50_limiting longest low          at most 10.94  9.34   9.22   9.40   us
+frame400 modulation, upper bound      at most 440    403.8  405.1  410.1  mV
+weak-field carrier level              own corner     1.920  1.933  1.904  V
+limiter held threshold (DC)           2.2 to 2.9     2.592  2.490  2.686  V
+fast threshold above held             at least 0     0.125  0.116  0.134  V
+fast path 20 mA point                 at most 3.4    2.803  2.685  2.925  V
+limiter step, antenna peak            at most 3.6    3.28   3.19   3.39   V
+limiter step, ENV wander              at most 0.3    0.040  0.030  0.073  mV
+noise margin (trip over total noise)  at least 7.5   45.8   69.3   40.5
 offset resistors' input noise         at least 1     28.4   26.4   25.7   uV
 tester's DC step search               5.04 to 30.2   11.0   12.0   10.0   mV
 test mode entry, TIN at 0.4 V, edges  0              0      0      0
@@ -260,45 +259,48 @@ test mode exit, TIN at 1.4 V, edges   0              0      0      0
 ====================================  =============  =====  =====  =====  ====
 
 The carrier level's bounds are 3% either side of each corner's level with the limiter's gates held at VSS
-(1.904 to 2.021 V at tt, 1.910 to 2.027 V at ss, 1.895 to 2.011 V at ff).
+(1.904 to 2.021 V at tt, 1.910 to 2.027 V at ss, 1.895 to 2.011 V at ff), taken on the schematics. The drawn
+antenna side adds capacitance on LA and LB and detunes the coil by about 1.7%, so the extracted levels sit
+0.5 to 0.8% above the lower bounds.
 
 The rows of the release path are given in the table below, from the same run. The release bench runs
-RELEASE alone on ideal coil voltages at every corner. The deep-pause frames run the channel on the frame
-timeline with four pauses, where they bind: 100% at the weak field at ss and ff, and an index of 30% at the
-weak field and both depths at the strong field at ff. Each gives four pauses seen, four lows and no edge in
-the idle window.
+RELEASE on the bias block with ideal coil voltages at every corner. The deep-pause frames run the channel on
+the frame timeline with four pauses, where they bind: 100% at the weak field at ss and ff, and an index of
+30% at the weak field and both depths at the strong field at ff. Each gives four pauses seen, four lows and
+no edge in the idle window.
 
 =======================================  =============  =====  =====  =====  ====
 figure                                   limit          tt     ss     ff     unit
 =======================================  =============  =====  =====  =====  ====
 DEEP or RET, steady or dips to 100 mV    0              0      0      0
-DEEP after the falling point, latest     at most 1.2    0.40   0.44   0.34   us
-RET after the rising point, latest       at most 1.2    0.64   0.76   0.53   us
-RET after the rising edge begins         at least 0     0.43   0.47   0.41   us
+DEEP after the falling point, latest     at most 1.2    0.66   0.73   0.59   us
+RET after the rising point, latest       at most 1.2    0.85   0.99   0.73   us
+RET after the rising edge begins         at least 0     0.63   0.71   0.61   us
 FMI released by RET, of seven pauses     7              7      7      7
 release block current at rest            at most 1.5    0.80   0.81   0.93   uA
-100%, weak field, lows                   7.94 to 10.94         9.89   9.76   us
-                                                               9.90   9.77   us
-index 30%, weak field, lows              7.94 to 10.94                9.35   us
-                                                                      9.36   us
-100%, strong field, lows                 7.94 to 10.94                9.46   us
-                                                                      9.47   us
-index 30%, strong field, lows            7.94 to 10.94                9.29   us
-                                                                      9.30   us
+100%, weak field, lows                   7.94 to 10.94         9.85   9.76   us
+                                                               10.10  9.88   us
+index 30%, weak field, lows              7.94 to 10.94                9.38   us
+                                                                      9.59   us
+100%, strong field, lows                 7.94 to 10.94                9.31   us
+                                                                      9.38   us
+index 30%, strong field, lows            7.94 to 10.94                9.20   us
+                                                                      9.28   us
 =======================================  =============  =====  =====  =====  ====
 
 The release bench's seven weak pauses are dips of 25, 50 and 100 mV, an index of 30%, two of 100% and an
 index of 10% (an 18% dip). The detector thresholds over 30 mismatch samples at each corner, from the
 release_threshold bench in the same run, are given in the table below. Each bound is a figure of the release
-bench at that corner: D's largest fall and rise in and after the dips of up to 100 mV, ripple included, and
-its rise after the 18% dip with RET's kick taken off.
+bench at that corner on the schematic, D's largest fall and rise in and after the dips of up to 100 mV,
+ripple included, and its rise after the 18% dip with RET's kick taken off; the extracted block's figures
+(32.7 to 37.1 mV, 34.9 to 35.5 mV and 117.5 to 121.9 mV) are each less strict, so the bounds stand.
 
 =====================================  =======  ==============  ==============  ==============  ====
 figure                                 bound    tt              ss              ff              unit
 =====================================  =======  ==============  ==============  ==============  ====
-DEEP below rest, least to greatest     above    72.5 to 118.5   82.5 to 133.5   61.5 to 101.5   mV
+DEEP below rest, least to greatest     above    85.5 to 110.5   94.5 to 124.5   75.5 to 97.5    mV
 DEEP's bound, D's largest fall                  36.03           37.74           33.89           mV
-RET above rest, least to greatest      between  46.5 to 70.5    51.5 to 76.5    42.5 to 64.5    mV
+RET above rest, least to greatest      between  51.5 to 64.5    56.5 to 70.5    44.5 to 57.5    mV
 RET's lower bound, D's largest rise             36.05           35.98           34.99           mV
 RET's upper bound, rise after 18%               102.27          105.43          96.60           mV
 =====================================  =======  ==============  ==============  ==============  ====
@@ -306,35 +308,53 @@ RET's upper bound, rise after 18%               102.27          105.43          
 Each frame row gives its shortest low above its longest. Before the release path, a 100% pause at the weak
 field left FMI low for up to 12.08 us at ss and an index of 30% for 11.14 us at ff.
 
-The drawn cells are also held alone, extracted, by `signoff run signoff/core.toml` in the same run, with
-zero DRC errors and an LVS match for each. The figures are given in the table below.
+The drawn leaf cells are also held alone, extracted, by `signoff run signoff/leaf.toml`, with zero DRC
+errors and an LVS match for each. The figures are given in the table below.
 
-================================  =============  =====  =====  =====  ====
-figure                            limit          tt     ss     ff     unit
-================================  =============  =====  =====  =====  ====
-filter time constant (hpf_rc)     20.8 to 46     33.99  43.62  25.74  us
-follower lag, INP behind INN      at most 318    100.4  102.4  102.2  ns
-follower mismatch, sigma (30)     at most 1.33   0.667                mV
-follower gain                     at least 0.95  0.994  0.993  0.994
-comparator delay, 10 mV, falling  at most 1      0.167  0.155  0.195  us
-================================  =============  =====  =====  =====  ====
+==================================  ==============  =====  =====  =====  ======
+figure                              limit           tt     ss     ff     unit
+==================================  ==============  =====  =====  =====  ======
+filter time constant (hpf_rc)       20.8 to 46      33.99  43.62  25.74  us
+follower lag, INP behind INN        at most 318     100.4  102.4  102.2  ns
+follower mismatch, sigma (30)       at most 1.33    0.880                mV
+follower gain                       at least 0.95   0.994  0.993  0.994
+comparator delay, 10 mV, falling    at most 1       0.167  0.155  0.195  us
+rectifier gain                      0.75 to 0.95    0.848  0.844  0.852
+rectifier droop, carrier off        25 to 60        37.8   33.6   42.8   mV/us
+bias block current from VDD         at most 3       1.41   1.42   1.39   uA
+VBI                                 0.38 to 0.62    0.517  0.573  0.452  V
+test mux, TIN to VB at mid-rail     at most 400     10.5   194.1  2.9    kohm
+test mux, FMI to FMI_PAD            at most 100     3.86   59.2   1.07   kohm
+RELEASE, DEEP after falling point   at most 1.2     0.66   0.73   0.59   us
+RELEASE, RET after rising point     at most 1.2     0.85   0.99   0.73   us
+RELEASE, FMI released by RET        at least 7      7      7      7
+limiter held threshold, ideal bias  2.2 to 2.9      2.666  2.574  2.764  V
+==================================  ==============  =====  =====  =====  ======
 
 The follower lag is the difference of the first moments of INP's and INN's responses to one 10 mV rise of
 VBI, which reaches A through the filter resistor, so it grows with the pair's load on A. It replaces a DC
-offset row that a capacitance-only extraction could not move.
+offset row that a capacitance-only extraction could not move. The macro's own row, frame25 at tt on its flat
+extraction, which includes the coupling between the antenna straps and the filter, gave four pauses seen,
+four lows of 8.17 to 9.12 us and 22.21 mV at the antenna (`signoff run signoff/macro.toml`, SIGNOFF PASS with
+DRC, LVS and the LEF check).
 
 The planted faults are listed in the table below. Each is a patch that signoff applies to a copy of the
-project, and each was caught in the CI run.
+project, and each was caught in the runs named at the start of this section.
 
 =====  ===============================================================  ===================================
-fault  slip                                                             caught by, in the CI run
+fault  slip                                                             caught by
 =====  ===============================================================  ===================================
-F1     offset resistors in the other source leg, both views             trip: -10.19 to -6.83 mV
-F2     INN follower's current source at half width, both views          model_trip: 31.8 to 40.4 mV
+F1     offset resistors in the other source leg, both views             trip: -10.20 to -6.83 mV
+F2     INN follower's current source at half width, both views          model_trip: 31.8 to 40.5 mV
 F3     offset resistor routed to the wrong source, layout only          LVS of the comparator
 F4     width counter not restarted when a pause starts                  logic bench: 2 failures
-F5     latch's RET input tied inactive, release schematic                release_ret_releases: 0 of 7
+F5     latch's RET input taken off RETX, both views of RELEASE          release_ret_releases: 0 at tt, ss
+F6     one main shunt's gate strap on VSS, limiter layout only          LVS of the limiter
 =====  ===============================================================  ===================================
+
+Under F5 the SET node has no driver while FMI is low, because the patch takes both devices of the RET input
+off RETX. At ss and tt FMI is never released by RET, and at ff the node's leakage released it 11 times,
+which the row (at least 7) does not catch there.
 
 F2 moves the channel's trip by more than the plan's 15 to 21 mV, while the comparator's own trip moves by
 under 0.1 mV, and the model, which carries no follower offset, stays where it was.
@@ -349,26 +369,27 @@ a pause. Its fast path drives a second shunt pair from a 200/1 sense device into
 takes the field-on transient within a quarter carrier cycle. Both thresholds come from the same kind of
 device, so they track over corners and supply.
 
-The DC thresholds of the limiter are given in the table below, from the limiter_dc bench of the last CI run
-(schematic).
+The DC thresholds of the limiter are given in the table below, from the limiter_dc bench of the run named in
+section 4 (extracted).
 
 ==============================  =====  =====  =====  =================  ====
 threshold (antenna, LA to VSS)  tt     ss     ff     ff at 1.62 V       unit
 ==============================  =====  =====  =====  =================  ====
-held path passes IH             2.578  2.482  2.671  2.312              V
-fast path draws 100 uA          2.706  2.603  2.806                     V
-fast path draws 20 mA           2.793  2.684  2.913                     V
+held path passes IH             2.592  2.490  2.686  2.327              V
+fast path draws 100 uA          2.717  2.606  2.820                     V
+fast path draws 20 mA           2.803  2.685  2.925                     V
 ==============================  =====  =====  =====  =================  ====
 
-With 20 mA of excess drive the antenna peaks at 3.19 to 3.38 V at field on and after a 100% pause (clamp
-row), and at 3.56 V at ss with 1.98 V (own row clamp_high_supply). After a drive step of +10% the envelope
-settles to within 1 mV in 2.6 to 3.6 us, and after -10% in 36.6 to 46.5 us, which is G following at the
-bleed's rate (limiter_step bench, no limit cycle: ENV wanders by 0.10 to 0.15 mV in the quiet windows).
-With the weak field the carrier level is 0.4 to 0.5% below the level with the limiter's gates held at VSS
-(frame50_carrier rows, 3% either side), so the idle limiter compresses it by half a percent at most.
+With 20 mA of excess drive the antenna peaks at 3.20 to 3.40 V at field on and after a 100% pause (clamp
+row), and at 3.56 V at ss with 1.98 V (own row clamp_high_supply). The limiter_step bench shows no limit
+cycle: ENV wanders by 0.03 to 0.07 mV in the quiet windows before its drive steps of +10% and -10%, after
+which G follows at the bleed's rate. With the weak field the carrier level is 1.8 to 2.5% below the level
+with the limiter's gates held at VSS on the schematics (frame50_carrier rows, 3% either side). About 1.7% of
+that is the drawn antenna side's capacitance, which detunes the coil, and the rest is the idle limiter's
+compression.
 
 The filter's time constant is given in the table below. The simulated figures are from the hpf_corner bench
-of `signoff run signoff/core.toml` in the last CI run, on the extracted filter. ngspice's res_xhigh_po has
+of `signoff run signoff/leaf.toml` named in section 4, on the extracted filter. ngspice's res_xhigh_po has
 no temperature coefficient, so the silicon figures are estimated by hand with its -2.5e-3/K from 27 C.
 
 ====================  =====  =====  =====  ====
@@ -414,18 +435,18 @@ filter output through the gain at 100 Hz. VBI's noise is taken as reaching the c
 frequency, which overstates it below the filter corner. The filter's kT/C noise is added by hand, because
 ngspice's res_xhigh_po makes none: a lone res_xhigh_po of the filter's size gives 0.6% of its thermal noise
 in the same deck, while a lone res_high_po of the offset resistor's size gives all of it. The figures in the
-table below are from the noise bench of the last CI run (followers and comparator extracted).
+table below are from the noise bench of the run named in section 4 (every block extracted).
 
 ============================================  =====  =====  =====  ======
 figure                                        tt     ss     ff     unit
 ============================================  =====  =====  =====  ======
 falling trip at the filter output (ramp)      10.27  11.40  9.20   mV
 gain, filter output to first-stage output     8.50   3.59   10.68
-input-referred noise, followers, comparator   222.3  162.7  225.3  uV rms
+input-referred noise, followers, comparator   222.1  162.3  225.0  uV rms
 of which the two offset resistors             28.4   26.4   25.7   uV rms
 filter kT/C with 5 pF, by hand                28.8   26.4   31.5   uV rms
-total                                         224.2  164.9  227.4  uV rms
-margin, trip over total                       45.8   69.1   40.5   sigma
+total                                         224.0  164.5  227.2  uV rms
+margin, trip over total                       45.8   69.3   40.5   sigma
 ============================================  =====  =====  =====  ======
 
 The idle window is 100 us, and the noise bandwidth at the first-stage output is under 10 MHz, so the window
@@ -447,37 +468,37 @@ DEEP and RET are states like the comparator's that kick D as they set, and a lat
 feedback makes FMI by the release block's rule. The limiter is not modelled, so the antenna's level is set
 by the stimulus. The model's ports are la, lb, test_en, tin, fmi, a and vb, in that order.
 
-The model bench (python3 -m nutask.model) runs the blocks on the transistors at its corner (rectifier,
-release block and bias on the schematic, filter, followers and comparator extracted), extracts the model's
+The model bench (python3 -m nutask.model) runs the blocks on the transistors at its corner (every block
+extracted from its layout), extracts the model's
 parameters, and
 compares the model's falling trip with the whole channel's on the same test-mode ramp, both at the filter
-output. The figures in the table below are from the model bench of the last CI run.
+output. The figures in the table below are from the model bench of the run named in section 4.
 
 ==========================================  ======  ======  ======  =====
 figure                                      tt      ss      ff      unit
 ==========================================  ======  ======  ======  =====
-channel's falling trip at A - VB            10.260  11.356  9.157   mV
-model's falling trip at A - VB              10.186  11.265  9.215   mV
-error (model_trip, at most 3)               0.074   0.090   0.058   mV
+channel's falling trip at A - VB            10.260  11.366  9.140   mV
+model's falling trip at A - VB              10.185  11.265  9.214   mV
+error (model_trip, at most 3)               0.075   0.101   0.074   mV
 comparator's own falling trip               10.18   11.27   9.23    mV
 comparator's own hysteresis                 4.25    4.52    3.70    mV
 comparator delay, 10 mV, circuit            0.155   0.145   0.180   us
 model delay, 10 mV                          0.153   0.144   0.176   us
-comparator delay, 3 mV, circuit             0.300   0.270   0.345   us
+comparator delay, 3 mV, circuit             0.300   0.269   0.345   us
 model delay, 3 mV                           0.292   0.264   0.335   us
 follower gain                               0.9938  0.9935  0.9939
-filter RC, loaded by the followers          34.36   43.99   26.12   us
+filter RC, loaded by the followers          34.36   43.98   26.12   us
 rectifier incremental gain                  0.850   0.845   0.853
-envelope droop with no carrier              53.0    47.6    59.1    mV/us
-ENVF droop with no carrier                  867     823     918     mV/us
-share of an ENVF step on D                  0.543   0.549   0.532
-lag time constant of D                      2.91    3.71    2.22    us
-DEEP trip on D, slow ramp                   102.3   115.1   88.1    mV
-RET trip on D, slow ramp                    66.6    72.2    59.8    mV
+envelope droop with no carrier              50.4    45.3    56.0    mV/us
+ENVF droop with no carrier                  749     713     789     mV/us
+share of an ENVF step on D                  0.527   0.538   0.512
+lag time constant of D                      3.41    4.43    2.57    us
+DEEP trip on D, slow ramp                   118.2   134.9   100.0   mV
+RET trip on D, slow ramp                    86.8    93.4    78.8    mV
 ==========================================  ======  ======  ======  =====
 
 The model's trip point agrees with the circuit's to 0.1 mV, against the specification's 3 mV, and its
-delays to within 3%. The rectifier's incremental gain is 0.85 and its droop 48 to 59 mV/us, above the plan's
+delays to within 3%. The rectifier's incremental gain is 0.85 and its droop 45 to 56 mV/us, above the plan's
 0.77 and 40 mV/us, because the discharge sink runs at about 0.25 uA. The model takes the measured figures.
 
 `make sweep` runs the model over whole ISO/IEC 15693 reader frames in 1-out-of-4 coding (start of frame,
@@ -609,7 +630,7 @@ capacitance only.
 cell           area (um2)
 =============  ==========
 limiter        46991
-release        20435
+release        21619
 bias           15608
 hpf            4972
 rectifier      3899
@@ -651,10 +672,10 @@ common-centroid input pair and dummies and the offset resistors beside the INN-s
 .. image:: core_layout.png
    :width: 90%
 
-The burst of the 25 mV frame at tt_1v80_27C with the extracted core is plotted below: the antenna, ENV, the
-comparator input and FMI. It is drawn by `make demo` (nutask/plot.py) from a `signoff sim` run of the demo
-bench, the burst of frame25 from a filter held through start-up, with the current design (shortest low
-8.14 us, longest 9.07 us, 23.12 mV, where frame25 in the CI run gives 8.33 us, 9.20 us and 23.48 mV).
+The burst of the 25 mV frame at tt_1v80_27C with every block extracted is plotted below: the antenna, ENV,
+the comparator input and FMI. It is drawn by `make demo` (nutask/plot.py) from a `signoff sim` run of the
+demo bench on commit 2d2df25, the burst of frame25 from a filter held through start-up (shortest low 8.12 us,
+longest 9.25 us, 23.38 mV, where frame25 in the run of section 4 gives 8.16 us, 9.09 us and 22.58 mV).
 
 .. image:: frame25_tt.png
    :width: 90%
@@ -662,20 +683,20 @@ bench, the burst of frame25 from a filter held through start-up, with the curren
 12. Open items
 --------------
 
-signoff/pending, which CI prints, holds what is not met. At the last CI run it held only items of the
-project's own keys, and both configurations gave SIGNOFF PASS. One of them, channel_extracted, concerns the
-specification's rows: they are met, but on the schematic for the blocks that are not drawn yet.
-
-The open items at the last change of this datasheet are given in the table below.
+signoff/pending, which CI prints, holds what is not met. It holds only items of the project's own keys, and
+the channel's, the leaf cells' and the macro's configurations give SIGNOFF PASS. The open items at the last
+change of this datasheet are given in the table below.
 
 ================================  ========================================================================
 item                              state
 ================================  ========================================================================
 sweep_weak_200mv_ss_silicon_rc    model sweep, outside CI: 10.97 to 10.98 us against 10.94 us for a 200 mV
-                                  dip at the weak field at ss with the filter's silicon RC; one attempt
-ci_cost                           189.1 core-minutes and 28 min 2 s of .ci/run on 8 cores, against 120
-                                  core-minutes and 20 min; within the 30 minutes that CI aims at
-channel_extracted                 limiter, rectifier, bias, test mux and release block not drawn, so the
-                                  frame and delay rows run on their schematics; no macro, LEF or F6
+                                  dip at the weak field at ss with the filter's silicon RC; one attempt;
+                                  the sweep was not run again on the extracted layouts
+ci_cost                           .ci/run on 8 cores against 120 core-minutes and 20 min (150
+                                  core-minutes once every block is extracted); figures in the README
 reference_range                   IREF of 0.8 to 1.2 uA, its converter, rows and F7 not built
 ================================  ========================================================================
+
+`make crossings` was not run again on the extracted layouts; notes/crossings.md gives its last run, on the
+schematics of the blocks then not drawn.

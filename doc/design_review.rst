@@ -314,10 +314,14 @@ The table below gives each fault with its fix and the run that now covers it.
      - The release_threshold bench holds D about its rest with a bench source and sweeps it in 1 mV steps,
        30 samples at each corner, with rows against D's largest fall and rise in and after dips of up to
        100 mV and its rise after an index of 10% (an 18% dip), each from the release bench at that corner.
-     - Met in every sample (signoff run of signoff/nutask.toml, schematic): DEEP sets 72.5 to 118.5 mV
-       below rest at tt, 82.5 to 133.5 mV at ss and 61.5 to 101.5 mV at ff, against bounds of 36.0, 37.7
-       and 33.9 mV; RET sets 46.5 to 70.5, 51.5 to 76.5 and 42.5 to 64.5 mV above rest, against 36.1 to
-       102.2, 36.0 to 105.4 and 35.0 to 96.6 mV. The least margin is 7.5 mV, RET above the quiet rise at ff.
+     - Met in every sample on the schematic first. On the extracted RELEASE other draws set RET at 33.5 mV
+       at tt and 28.5 mV at ff, under the bounds (sigma 9.4 mV), so the detector pairs and mirror loads
+       grew to 16 um2 a device (RELEASE layout note, section 7). Met in every sample since (signoff run of
+       signoff/nutask.toml, commit 2d2df25, every block extracted): DEEP sets 85.5 to 110.5 mV below rest at
+       tt, 94.5 to 124.5 mV at ss and 75.5 to 97.5 mV at ff, against bounds of 36.0, 37.7 and 33.9 mV; RET
+       sets 51.5 to 64.5, 56.5 to 70.5 and 44.5 to 57.5 mV above rest, against 36.1 to 102.2, 36.0 to
+       105.4 and 35.0 to 96.6 mV, with a sigma of 3.3 to 3.5 mV. The least margin is 9.5 mV, RET above the
+       quiet rise at ff.
    * - R21
      - high
      - The offset is M2's drain current, half the tail that M4 mirrors from IREF, so a converter current

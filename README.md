@@ -47,44 +47,48 @@ listed in signoff/pending, which CI prints.
 
 ## 1. Results
 
-The table below gives the figures of the locked rows. They come from the CI run of `make test`
-(`signoff run signoff/nutask.toml`) on a clean clone on 23 December 2026, at the three corners tt_1v80_27C,
-ss_1v62_m20C and ff_1v98_85C unless a row names one. In that run the filter, the followers and the comparator
-are extracted from their layouts (capacitance only), and the limiter, rectifier, bias, test mux and RELEASE
-are simulated from their schematics with junction areas and estimated wire loads; signoff's table calls this
-"on the schematic" because not every block is drawn. frame25 and frame50 start at field on and open their
-idle window at 350 us. The other frames, limiter_step and power start from a filter held through start-up by a
-bench element, and open their first window at 50 to 70 us (notes/ci_time.md).
+The table below gives the figures of the locked rows. They come from `signoff run signoff/nutask.toml` on
+23 December 2026 on commit 2d2df25 (8 cores; the commits after it change documents and notes only), and the
+CI run named at the end of this section printed the same verdicts; the rows are at the three corners
+tt_1v80_27C, ss_1v62_m20C and ff_1v98_85C unless a row names one. Every leaf block is simulated as extracted
+from its layout (capacitance only, parallel fingers joined), and so is the kit inverter that loads FMI, from
+the kit's own layout, so no row runs on a schematic; signoff's values file marks each row "configured", its
+word for the netlists a configuration of kind models names. frame25 and frame50 start at field on and open
+their idle window at 350 us. The other frames, limiter_step and power start from a filter held through
+start-up by a bench element, and open their first window at 50 to 70 us (notes/ci_time.md).
 
 | row | limit | figure (least to greatest over the corners) | worst at | status |
 |---|---|---|---|---|
 | frame25_pauses, frame25_lows | 4 of 4, at most 4 | 4, 4 | tt only | met |
-| frame25_low_min | at least 7.94 us | 8.33 us | tt only | met |
-| frame25_low_max | at most 10.94 us | 9.20 us | tt only | met |
-| frame25_mod | at most 25 mV | 23.48 mV | tt only | met |
+| frame25_low_min | at least 7.94 us | 8.16 us | tt only | met |
+| frame25_low_max | at most 10.94 us | 9.09 us | tt only | met |
+| frame25_mod | at most 25 mV | 22.58 mV | tt only | met |
 | frame50_pauses, frame50_lows, frame50_idle | 4, at most 4, no edge | 4, 4, 0 | every corner | met |
-| frame50_low_min | at least 7.94 us | 9.16 to 9.43 us | ff | met |
-| frame50_low_max | at most 10.94 us | 10.03 to 10.17 us | ss | met |
-| frame50_mod | at most 50 mV | 46.5 to 47.4 mV | ss | met |
+| frame50_low_min | at least 7.94 us | 9.11 to 9.38 us | ff | met |
+| frame50_low_max | at most 10.94 us | 9.98 to 10.11 us | ss | met |
+| frame50_mod | at most 50 mV | 45.0 to 45.6 mV | ss | met |
 | frame400_pauses, frame400_lows, frame400_idle | 4, at most 4, no edge | 4, 4, 0 | every corner | met |
-| frame400_low_min | at least 7.94 us | 9.23 to 9.30 us | ss | met |
-| frame400_low_max | at most 10.94 us | 9.23 to 9.30 us | ff | met |
-| frame400_mod | at least 400 mV | 421 to 426 mV | tt | met |
-| trip (falling, with sign) | 5 to 30 mV | 9.07 to 11.27 mV | ff | met |
-| trip_mismatch (30 samples a corner) | 5 to 30 mV | 5.83 to 14.47 mV | ff | met |
+| frame400_low_min | at least 7.94 us | 9.16 to 9.31 us | ss | met |
+| frame400_low_max | at most 10.94 us | 9.41 to 9.45 us | ff | met |
+| frame400_mod | at least 400 mV | 404 to 410 mV | tt | met |
+| trip (falling, with sign) | 5 to 30 mV | 9.07 to 11.28 mV | ff | met |
+| trip_mismatch (30 samples a corner) | 5 to 30 mV | 7.19 to 15.24 mV | ff | met |
 | delay_fall (10 mV overdrive) | at most 1 us | 0.151 to 0.196 us | ff | met |
 | delay_rise (10 mV overdrive) | at most 1 us | 0.182 to 0.194 us | ss | met |
-| clamp (both carrier polarities) | at most 3.6 V | 3.20 to 3.38 V | ff | met |
+| clamp (both carrier polarities) | at most 3.6 V | 3.20 to 3.40 V | ff | met |
 | power (27 C) | at most 30 uW | 11.3 to 13.7 uW | ff_1v98_85C, run at 27 C | met |
-| model_trip (model against the channel at A - VB) | at most 3 mV | 0.058 to 0.090 mV | ss | met |
+| model_trip (model against the channel at A - VB) | at most 3 mV | 0.074 to 0.101 mV | ss | met |
 | logic_bench, logic_reset | no failure, no unknown | 0, 0 | tt only | met |
 | flow_setup, flow_hold (slow and fast Liberty, 5% derate) | at least 0 ns | 21.48 ns, 0.104 ns | fast, for hold | met |
 | flow_route | no violation | 0 | | met |
 | frame20_pauses (stretch) | 4 of 4 | 4 | tt only | met |
 
-frame25 and frame50 keep their lows within 0.10 us of the run before RELEASE (frame25 8.23 and 9.17 us
-then). frame400's lows moved from 8.71 to 9.75 us to 9.23 to 9.30 us, because RET now ends its pauses when
-the field returns. RELEASE draws 0.80 to 0.93 uA from VDD, which the power row includes.
+Against the last run on the schematics, the extracted blocks shorten frame25's lows by 0.17 us at the
+shortest (8.33 us then) and lower the weak carrier at tt from 1.95 to 1.92 V, because the drawn antenna side
+adds capacitance on LA and LB and detunes the coil, whose ctune was set with the schematic's. The modulation
+at the antenna falls with the carrier (22.58 against 23.48 mV). frame400's lows are longer by about 0.15 us
+and DEEP and RET act 0.15 to 0.25 us later, since RELEASE's larger detector pairs (section 7) load D and its larger mirrors slow the detectors. RELEASE
+draws 0.80 to 0.93 uA from VDD, which the power row includes.
 
 The rows of the deep-pause path are given in the next table, from the same run. The frame rows run where
 they bind (architecture section 8.1): each deck is the frame timeline with four pauses, the third 9.44 us
@@ -93,22 +97,22 @@ after a deep second one, and every low of the burst is judged.
 | own row | limit | figure | corners | status |
 |---|---|---|---|---|
 | deep_weak100 pauses, lows, idle (100%, weak field) | 4, at most 4, no edge | 4, 4, 0 | ss, ff | met |
-| deep_weak100 low_min, low_max | 7.94 to 10.94 us | 9.76 to 9.90 us | ss, ff | met |
+| deep_weak100 low_min, low_max | 7.94 to 10.94 us | 9.76 to 10.10 us | ss, ff | met |
 | deep_weak46 pauses, lows, idle (index 30%, weak field) | 4, at most 4, no edge | 4, 4, 0 | ff | met |
-| deep_weak46 low_min, low_max | 7.94 to 10.94 us | 9.35 to 9.36 us | ff | met |
+| deep_weak46 low_min, low_max | 7.94 to 10.94 us | 9.38 to 9.59 us | ff | met |
 | deep_strong100 pauses, lows, idle (100%, strong field) | 4, at most 4, no edge | 4, 4, 0 | ff | met |
-| deep_strong100 low_min, low_max | 7.94 to 10.94 us | 9.46 to 9.47 us | ff | met |
+| deep_strong100 low_min, low_max | 7.94 to 10.94 us | 9.31 to 9.38 us | ff | met |
 | deep_strong46 pauses, lows, idle (index 30%, strong field) | 4, at most 4, no edge | 4, 4, 0 | ff | met |
-| deep_strong46 low_min, low_max | 7.94 to 10.94 us | 9.29 to 9.30 us | ff | met |
+| deep_strong46 low_min, low_max | 7.94 to 10.94 us | 9.20 to 9.28 us | ff | met |
 | release_steady, release_shallow (DEEP or RET on steady drive, in dips up to 100 mV) | none | 0, 0 | every corner | met |
-| release_deep_fall (DEEP after the falling half-depth point, latest) | at most 1.2 us | 0.34 to 0.44 us | every corner | met |
-| release_ret_rise (RET after the rising half-depth point, latest) | at most 1.2 us | 0.53 to 0.76 us | every corner | met |
-| release_ret_after_edge (RET after the rising edge begins, earliest) | at least 0 us | 0.41 to 0.47 us | every corner | met |
+| release_deep_fall (DEEP after the falling half-depth point, latest) | at most 1.2 us | 0.59 to 0.73 us | every corner | met |
+| release_ret_rise (RET after the rising half-depth point, latest) | at most 1.2 us | 0.73 to 0.99 us | every corner | met |
+| release_ret_after_edge (RET after the rising edge begins, earliest) | at least 0 us | 0.61 to 0.71 us | every corner | met |
 | release_ret_releases (FMI released by RET ahead of the comparator, six deep pauses and an index of 10%) | 7 of 7 | 7 | every corner | met |
 | release_lows_weak, release_lows_strong (one low a pause) | 7, 4 | 7, 4 | every corner | met |
 | release_rest_current | at most 1.5 uA | 0.80 to 0.93 uA | every corner | met |
-| release_deep_threshold_tt, _ss, _ff (DEEP below rest, 30 samples a corner) | above 36.03, 37.74, 33.89 mV | 72.5 to 118.5, 82.5 to 133.5, 61.5 to 101.5 mV | each at its corner | met |
-| release_ret_threshold_tt, _ss, _ff (RET above rest, 30 samples a corner) | 36.05 to 102.27, 35.98 to 105.43, 34.99 to 96.60 mV | 46.5 to 70.5, 51.5 to 76.5, 42.5 to 64.5 mV | each at its corner | met |
+| release_deep_threshold_tt, _ss, _ff (DEEP below rest, 30 samples a corner) | above 36.03, 37.74, 33.89 mV | 85.5 to 110.5, 94.5 to 124.5, 75.5 to 97.5 mV | each at its corner | met |
+| release_ret_threshold_tt, _ss, _ff (RET above rest, 30 samples a corner) | 36.05 to 102.27, 35.98 to 105.43, 34.99 to 96.60 mV | 51.5 to 64.5, 56.5 to 70.5, 44.5 to 57.5 mV | each at its corner | met |
 
 The threshold rows' bounds are D's largest fall and rise in and after dips of up to 100 mV, ripple
 included, and its rise after an 18% dip (an index of 10%), each from the release bench at that corner. The
@@ -120,33 +124,37 @@ The project's other own rows are in the next table, from the same run.
 | own row | limit | figure | worst at | status |
 |---|---|---|---|---|
 | delay_fall3 (3 mV overdrive) | at most 0.5 us | 0.286 to 0.381 us | ff | met |
-| frame50_settled (lead A - VB at 350 us) | at most 1 mV | 0.07 to 0.63 mV | ss | met |
-| frame400_settled (20 us after the start-up hold is let go) | at most 1 mV | 0.08 to 0.24 mV | tt | met |
+| frame50_settled (lead A - VB at 350 us) | at most 1 mV | 0.12 to 0.30 mV | ss | met |
+| frame400_settled (20 us after the start-up hold is let go) | at most 1 mV | 0.05 to 0.34 mV | ss | met |
 | frame50_limiting pauses, lows | 4, at most 4 | 4, 4 | every corner | met |
-| frame50_limiting low_min, low_max | 7.94 to 10.94 us | 9.00 to 9.52 us | ff | met |
-| frame400_mod_max | at most 440 mV | 425.9 mV | ff | met |
-| frame50_carrier_tt, _ss, _ff (3% either side of the level with the limiter's gates at VSS) | 1.904 to 2.021 V, 1.910 to 2.027 V, 1.895 to 2.011 V | 1.953, 1.961, 1.943 V | each at its corner | met |
-| limiter_held_threshold (DC) | 2.2 to 2.9 V | 2.48 to 2.67 V | ff | met |
-| limiter_held_threshold_low_supply (ff at 1.62 V) | 2.2 to 2.9 V | 2.31 V | ff only | met |
-| limiter_fast_above_held (DC) | at least 0 V | 0.121 to 0.135 V | ss | met |
-| limiter_fast_20ma (DC) | at most 3.4 V | 2.68 to 2.91 V | ff | met |
+| frame50_limiting low_min, low_max | 7.94 to 10.94 us | 8.89 to 9.40 us | ff | met |
+| frame400_mod_max | at most 440 mV | 410.1 mV | ff | met |
+| frame50_carrier_tt, _ss, _ff (3% either side of the level with the limiter's gates at VSS) | 1.904 to 2.021 V, 1.910 to 2.027 V, 1.895 to 2.011 V | 1.920, 1.933, 1.904 V | each at its corner | met |
+| limiter_held_threshold (DC) | 2.2 to 2.9 V | 2.49 to 2.69 V | ff | met |
+| limiter_held_threshold_low_supply (ff at 1.62 V) | 2.2 to 2.9 V | 2.33 V | ff only | met |
+| limiter_fast_above_held (DC) | at least 0 V | 0.116 to 0.134 V | ss | met |
+| limiter_fast_20ma (DC) | at most 3.4 V | 2.69 to 2.93 V | ff | met |
 | clamp_high_supply (ss at 1.98 V) | at most 3.6 V | 3.56 V | ss only | met |
-| limiter_step_peak | at most 3.6 V | 3.19 to 3.37 V | ff | met |
-| limiter_step_wander (ENV, carrier-period means) | at most 0.3 mV | 0.12 to 0.23 mV | ss | met |
+| limiter_step_peak | at most 3.6 V | 3.19 to 3.39 V | ff | met |
+| limiter_step_wander (ENV, carrier-period means) | at most 0.3 mV | 0.03 to 0.07 mV | ff | met |
 | limiter_gate_idle, limiter_fast_idle (no field) | at most 50 mV | under 1e-10 mV | | met |
 | testmux_entry (TIN at 0.4 V) | no edge | 0 | every corner | met |
 | testmux_exit (TIN at 1.4 V) | no edge | 0 | every corner | met |
 | tester_step_trip (tester's DC step search at A - VB) | 5.04 to 30.2 mV | 10.0 to 12.0 mV | ff | met |
 | tester_step_misses, tester_step_rest | none | 0, 0 | | met |
-| noise_margin (falling trip over input noise with kT/C) | at least 7.5 sigma | 40.5 to 69.1 | ff | met |
+| noise_margin (falling trip over input noise with kT/C) | at least 7.5 sigma | 40.5 to 69.3 | ff | met |
 | noise_offset_resistors (their input-referred noise) | at least 1 uV | 25.7 to 28.4 uV | ff | met |
 
-The carrier rows' references were taken again with the limiter in place and its gates at VSS, so that its
-capacitance stays in the coil's tuning (notes/crossings.md, section 5.3). limiter_step also prints the
+The carrier rows' references were taken with the limiter's gates at VSS on the schematics, so that the
+limiter's capacitance stays in the coil's tuning (notes/crossings.md, section 5.3). On the extracted layouts
+the detuning of the drawn antenna side lowers the carrier by about 1.7%, so that the levels now sit 0.5 to
+0.8% above the lower bounds; the references were not taken again on the layouts. limiter_step also prints the
 settling of ENV to within 1 mV after each drive step, where G follows at the bleed's rate after the -10%
-step. Its wander now peaks at 0.23 mV at ss, in the quiet window that follows the +10% step by 100 us as
-before, against 0.11 to 0.15 mV in the run with the full start; a 2 ns ceiling read 0.22 mV where 1 ns read
-0.12 mV at ff, so the figure scatters by about 0.1 mV with the time steps (notes/ci_time.md, section 3).
+step. Its wander reads 0.03 to 0.07 mV on the joined extraction. A first run of the limiter with every finger
+a device of its own read 0.34 mV at ff, from one dip in the first quiet window that moved with small changes
+of the netlist (notes/limiter_layout.md, section 4); on the schematic it read 0.12 to 0.23 mV, and a 2 ns
+ceiling read 0.22 mV where 1 ns read 0.12 mV at ff, so the figure scatters by about 0.1 to 0.3 mV with the
+time steps and the netlist (notes/ci_time.md, section 3).
 
 The drawn leaf cells are signed off by `signoff run signoff/leaf.toml` with SIGNOFF PASS: zero DRC errors
 in KLayout's deck and Magic's rules, an LVS match and a capacitance extraction for each of the eight cells,
@@ -165,7 +173,7 @@ from that run on 23 December 2026, on the design of the CI run named at the end 
 | bias_supply (from VDD, 1 uA into IREF) | at most 3 uA | 1.39 to 1.42 uA | met |
 | bias_vbi | 0.38 to 0.62 V | 0.452 to 0.573 V | met |
 | testmux_tin_ron, testmux_fmi_ron (at mid-rail) | at most 400, 100 kohm | 2.9 to 194, 1.1 to 59 kohm | met |
-| release_deep_fall, release_ret_rise (RELEASE on the bias block, latest of six deep pauses) | at most 1.2 us | 0.49 to 0.61, 0.60 to 0.86 us | met |
+| release_deep_fall, release_ret_rise (RELEASE on the bias block, latest of six deep pauses) | at most 1.2 us | 0.59 to 0.73, 0.73 to 0.99 us | met |
 | release_ret_releases | at least 7 | 7 | met |
 | limiter_alone_held_threshold (DC, ideal 1 uA bias) | 2.2 to 2.9 V | 2.57 to 2.76 V | met |
 
@@ -181,16 +189,15 @@ cannot move a DC offset. The lag sees the pair's load on A: 5 fF added to A in a
 extracted netlist moved it from 100.4 to 132.0 ns (notes/core_layout.md, section 7).
 
 The planted faults are caught in the same runs. F1, the offset resistors moved into the other source leg
-of the comparator (in its schematic and in its layout), is caught by the trip row. F2, the INN follower's
-current source at half width (schematic and layout), is caught by model_trip. F3, the offset resistor routed
+of the comparator (in its schematic and in its layout), is caught by the trip row (-10.20 to -6.83 mV). F2, the INN follower's
+current source at half width (schematic and layout), is caught by model_trip (31.8 to 40.5 mV). F3, the offset resistor routed
 to the wrong source in the layout alone, is caught by LVS in signoff/leaf.toml. F4, the width counter left
-running across pauses, is caught by the logic bench. F5, the RET input of RELEASE's latch taken off RETX (in
-its schematic and in its layout script), is caught by release_ret_releases. F6, one of the limiter's main
+running across pauses, is caught by the logic bench (2 failures). F5, the RET input of RELEASE's latch taken off RETX (in
+its schematic and in its layout script), is caught by release_ret_releases (0 of 7 at tt and ss; at ff the
+undriven SET node leaks and releases FMI 11 times). F6, one of the limiter's main
 shunt gate straps taken to VSS instead of G in its layout script, is caught by LVS in signoff/leaf.toml.
-signoff/leaf.toml and signoff/macro.toml end with SIGNOFF PASS. signoff/nutask.toml ends with SIGNOFF OPEN,
-because two of RELEASE's threshold rows miss over mismatch on the extracted layout (below). The other open
-items are a case of the model sweep, outside CI (section 2), CI's cost and the reference range, all in
-signoff/pending.
+signoff/nutask.toml, signoff/leaf.toml and signoff/macro.toml end with SIGNOFF PASS. The open items are a
+case of the model sweep, outside CI (section 2), CI's cost and the reference range, all in signoff/pending.
 
 CI took 28 min 2 s of wall time on 8 cores and 189.1 core-minutes of user and system time (user 187.4 min,
 system 1.7 min, as .ci/run prints them), in the run of `.ci/run` on a clean clone of the commit "Pending: CI
@@ -300,33 +307,35 @@ its wall time and the user and system time of everything it ran.
 
 ## 6. Run times
 
-The table below gives the time of one run of each bench at one corner, read from the run folders of the CI
-run named in section 1, where eight runs share the machine's eight cores and `make demo` runs beside them.
+The table below gives the time of one run of each bench at one corner, read from the run folders of the
+`signoff run signoff/nutask.toml` named in section 1, where eight runs shared the machine's eight cores with
+the runs of signoff/leaf.toml and signoff/macro.toml beside them.
 
 | bench            | time at tt_1v80_27C     | run length                          |
 |------------------|-------------------------|-------------------------------------|
-| frame25          | about 8.5 min           | 740 us, 2 ns steps, field-on start  |
-| frame50          | about 9 min             | 740 us, field-on start              |
-| frame20          | about 5.3 min           | 440 us, held start                  |
-| frame50_limiting | about 6.2 min           | 440 us, held start                  |
-| frame400         | about 6.5 min           | 440 us, held start                  |
-| deep_weak100, deep_weak46 | about 5.1 min  | 440 us, held start (at ss and ff)   |
-| deep_strong100, deep_strong46 | about 6 min | 440 us, held start (at ff)         |
-| release          | about 1.8 min           | 256 us, RELEASE alone, two levels   |
+| frame25          | about 8.6 min           | 740 us, 2 ns steps, field-on start  |
+| frame50          | about 8.8 min           | 740 us, field-on start              |
+| frame20          | about 5.2 min           | 440 us, held start                  |
+| frame50_limiting | about 5.9 min           | 440 us, held start                  |
+| frame400         | about 6.1 min           | 440 us, held start                  |
+| deep_weak100, deep_weak46 | about 5 min    | 440 us, held start (at ss and ff)   |
+| deep_strong100, deep_strong46 | about 5.8 min | 440 us, held start (at ff)       |
+| release          | about 2 min             | 256 us, RELEASE on the bias block, two levels |
 | release_threshold | about 2 s              | DC sweep of D, 30 samples a corner  |
 | trip             | about 3 s               | no carrier, servoed filter lead     |
-| delay            | about 9 s               | two transients                      |
-| clamp            | about 2.3 min           | 70 us at 1 ns, twice (both carrier polarities) |
-| power            | about 1.5 min           | 150 us, held start                  |
+| delay            | about 8 s               | two transients                      |
+| clamp            | about 2.7 min           | 70 us at 1 ns, twice (both carrier polarities) |
+| power            | about 1.7 min           | 150 us, held start                  |
 | testmux          | about 9 s               | 1.3 ms, no carrier                  |
-| limiter_dc       | about 2 s               | DC sweep of LA                      |
-| limiter_step     | about 13 min            | 370 us, 1 ns steps, reltol 1e-4, held start |
-| tester_step      | about 20 s              | 12.6 ms, no carrier, 20 steps of TIN |
+| limiter_dc       | about 4 s               | DC sweep of LA                      |
+| limiter_step     | about 12 min            | 370 us, 1 ns steps, reltol 1e-4, held start |
+| tester_step      | about 18 s              | 12.6 ms, no carrier, 20 steps of TIN |
 | noise            | about 1 s               | slow ramp, AC and .noise            |
-| model            | about 25 s              | block runs, release block, channel and model ramps |
-| logic            | about 20 s              | reset test; 740 us of carrier with d_cosim, no corner |
-| flow             | about 2 min             | the ORFS flow on two threads, no corner |
-| hpf_corner, follower_step, comparator_delay | under 2 s each | core blocks alone (signoff/core.toml); follower_step also 30 samples at tt |
+| model            | about 27 s              | block runs, release block, channel and model ramps |
+| logic            | about 19 s              | reset test; 740 us of carrier with d_cosim, no corner |
+| flow             | about 2.6 min           | the ORFS flow on two threads, no corner |
+| macro_frame25    | about 7.6 min           | frame25 on the macro's flat extraction (signoff/macro.toml) |
+| hpf_corner, follower_step, comparator_delay, rectifier_gain, bias_op, testmux_ron, limiter_held | under 5 s each | leaf blocks alone (signoff/leaf.toml); follower_step also 30 samples at tt |
 
 A held start holds the filter output to VB through start-up and opens the first window at 50 us (70 us for
 limiter_step), as notes/ci_time.md describes.
@@ -337,15 +346,15 @@ once. `make sweep` took about 17 min with three jobs on a shared machine.
 
 ![25 mV burst at tt_1v80_27C](doc/frame25_tt.png)
 
-The plot shows the burst of the 25 mV frame at tt_1v80_27C with the extracted core: the antenna, ENV, the
+The plot shows the burst of the 25 mV frame at tt_1v80_27C with every block extracted: the antenna, ENV, the
 comparator input and FMI. It was drawn by `make demo`'s plot step (nutask.plot) from a `signoff sim` run of
-the demo bench, which is frame25's burst from a filter held through start-up, with the current design
-(lows of 8.14 to 9.07 us, modulation 23.12 mV, where frame25 with its field-on start gives 8.33 to 9.20 us
-and 23.48 mV in CI; the difference is the scatter of the 2 ns step, notes/ci_time.md, section 4).
+the demo bench on commit 2d2df25, which is frame25's burst from a filter held through start-up (lows of 8.12
+to 9.25 us, modulation 23.38 mV, where frame25 with its field-on start gives 8.16 to 9.09 us and 22.58 mV;
+the difference is the scatter of the 2 ns step, notes/ci_time.md, section 4).
 
 ![Falling trip over corners and mismatch samples](doc/trip_spread.png)
 
-The falling trip of every mismatch sample of the CI run, drawn by `make trip-plot` (nutask/plot_trip.py)
+The falling trip of every mismatch sample of the run named in section 1, drawn by `make trip-plot` (nutask/plot_trip.py)
 from that run's values. The model sweep (doc/model_sweep.png, doc/model_sweep.rst) and the routed counter
 (doc/selftest_layout.png, `make plot-selftest`) are shown in the datasheet.
 
@@ -360,7 +369,7 @@ errors in KLayout's deck and Magic's rules and an LVS match for every cell.
 |---|---|---|
 | limiter | 46991 | LA and LB halves as mirror images, each 5 V shunt in its own p+ ring, held and fast sense PMOS interleaved in one well, the 20 pF hold capacitor as twelve 28.8 um MIM units (notes/limiter_layout.md) |
 | rectifier | 3899 | diodes as mirror images at the north-west corner, 5 pF as four 25 um units (notes/small_layout.md) |
-| release | 20435 | three device rows with wiring channels, C2 and C3 from one 3.98 um MIM unit, ENVF's diodes at the south-west corner (notes/release_layout.md) |
+| release | 21619 | three device rows with wiring channels, C2 and C3 from one 3.98 um MIM unit, ENVF's diodes at the south-west corner, detector pairs and mirror loads at 16 um2 a device against the threshold spread over mismatch (notes/release_layout.md, section 7) |
 | bias | 15608 | mirror rows with tied-off dummies, the VBI bypass as twelve 28.8 um units |
 | testmux | 397 | transmission gates and inverter |
 | hpf | 4972 | four 25 um MIM units and the res_xhigh_po snake (notes/core_layout.md) |

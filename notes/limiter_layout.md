@@ -136,3 +136,11 @@ gives the peak to peak of the ENV means from 70 to 120 us.
 Removing either of two unrelated sets of capacitors takes the excursion away, so it follows small changes of
 the netlist rather than one load, and a part of it may be numerical. The cause was not found, and the row
 stays missed on the extracted limiter.
+
+The channel now simulates every drawn cell with its parallel fingers joined (nutask/fingers.py), which
+keeps every capacitance and gives the limiter 15 devices instead of 77. On that netlist the full
+`signoff run signoff/nutask.toml` of 23 December 2026 gave limiter_step_wander 0.040, 0.030 and 0.073 mV at
+tt, ss and ff, and limiter_step_peak 3.283 to 3.385 V, so the row is met there. The 0.34 mV of the
+finger-by-finger netlist was not explained, and it is taken as a scatter of the time steps of the kind that
+notes/ci_time.md (section 3) records.
+

@@ -202,7 +202,7 @@ gives it. D is read against VMD, which moves by about 4% of D's excursion becaus
 | envf_gain, envf_offset | peaks of 2.0 V (14 to 22 us) and 3.3 V (47 to 55 us) | ENVF means, each peak from the antenna's RMS, line through both with the model diode's drive added |
 | envf_droop | no carrier from 31.5 us | slope of ENVF from 31.55 to 31.65 us, before DEEP can set |
 | coupling, tau_lag | peak stepped from 2.0 to 2.08 V at 22 us | exponential fitted to D - VMD over carrier periods from 22.3 to 31.4 us, amplitude less what D held before the step, over the step of ENVF |
-| v_ret, kick_ret | peak ramped up at 150 mV/us from 33 us | D - VMD over the carrier period before RETX falls, carried to the edge along its slope, less the model's lag on that slope; kick from the period 0.3 us after the edge, scaled back for its decay |
+| v_ret, kick_ret | peak ramped up at 150 mV/us from 33 us | D - VMD over the carrier period before RETX leaves its rail, carried to the edge along its slope, less the model's lag on that slope; kick from the period 0.3 us after the edge, scaled back for its decay |
 | v_deep, kick_deep | peak ramped down at 150 mV/us from 55 us | as for RET, at DEEPB |
 | vmd | 14 to 22 us | mean of VMD |
 

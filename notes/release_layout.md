@@ -13,7 +13,7 @@ and VSS on metal1, and both are strapped on the east side.
 M1 and M2 are mirror images with ENVF on their inner strips, at the south-west corner, so that in the macro
 they lie next to the rectifier's ENV diodes. The DEEP input pair M10 and M11 shares one n-well ring on SD,
 and the RET pair M19 and M20 one ring on SR. The mirrors M12 and M13, and M21 and M22, share their ring
-sides too. The cell is 148.0 by 138.1 um (20435 um2), with its origin at the west edge and the south edge at
+sides too. The cell is 148.0 by 146.1 um (21619 um2), with its origin at the west edge and the south edge at
 y = -2.5 um. Metal5 is not used.
 
 The port pads are 2.4 um squares of metal3 whose outer edges lie on the cell's boundary. The table gives
@@ -21,14 +21,14 @@ their centres in the cell's own coordinates.
 
 | port | side | centre x, y (um) |
 |---|---|---|
-| LA | west | 1.2, 13.63 |
-| LB | west | 1.2, 18.13 |
+| LA | west | 1.2, 17.63 |
+| LB | west | 1.2, 22.13 |
 | VSS | east | 146.8, 2.50 |
-| NB5 | east | 146.8, 22.63 |
-| VDD | east | 146.8, 34.93 |
-| PBIAS | east | 146.8, 43.36 |
-| CMP | east | 146.8, 63.19 |
-| FMI | east | 146.8, 67.69 |
+| NB5 | east | 146.8, 26.63 |
+| VDD | east | 146.8, 38.93 |
+| PBIAS | east | 146.8, 51.36 |
+| CMP | east | 146.8, 71.19 |
+| FMI | east | 146.8, 75.69 |
 
 D, VMD, DEEPB and RETX are labelled on their tracks, so the threshold bench can still probe them in the
 extracted netlist.
@@ -78,9 +78,9 @@ extraction (`signoff extract signoff/release.toml release`). The table gives the
 
 ## 5. Own rows
 
-The own bench benches/release_drawn.sp is the channel's release bench with the bias block replaced by its two
-output diodes on ideal currents, so the rows judge the drawn block alone. The figures below are from
-`signoff run signoff/release.toml -j 2` on the extracted layout.
+The own rows run the channel's release bench (RELEASE on the bias block, both drawn), in signoff/leaf.toml.
+When the bias block was not drawn yet, a copy of that bench on ideal bias currents stood in; the figures below
+are from that copy, with RELEASE as first drawn (section 7 gives them for the present block).
 
 | row | bound | tt_1v80_27C | ss_1v62_m20C | ff_1v98_85C |
 |---|---|---|---|---|
@@ -142,3 +142,39 @@ here. Before D was moved to the top track, CMP's edges coupled into D through 2.
 (`--samples 0`) the thresholds are 95.5 and 58.5 mV both extracted and on the schematic. The bench forces D,
 so capacitance does not reach it, and the wider spread comes from the mismatch draws, which follow the
 device order of the extracted netlist.
+
+## 7. Thresholds over mismatch
+
+In the first channel run with every block drawn (`signoff run signoff/nutask.toml`, 23 December 2026),
+release_ret_threshold_tt and release_ret_threshold_ff missed: one of the 30 samples at tt (sample 25) set RET
+33.5 mV above rest, under D's largest quiet rise of 36.05 mV, and two at ff fell under 34.99 mV, the least at
+28.5 mV. Such a sample would fire RET on a shallow dip and end its low early. The thresholds are DC figures,
+so capacitance does not move them, and the same devices drew other mismatch values in the extracted netlist.
+The RET threshold spread with a sigma of 9.4 mV at tt (6.96 mV on the schematic's draws), only 2.3 sigma from
+the bound.
+
+Scratch runs of the threshold bench on the schematic (`signoff sim signoff/nutask.toml release_threshold
+--corner tt_1v80_27C --schematic`) split the spread. The table gives the sigma of RET's and DEEP's thresholds
+over the 30 samples.
+
+| change | RET sigma (mV) | DEEP sigma (mV) |
+|---|---|---|
+| as drawn | 6.96 | 9.7 |
+| mirror loads M12, M13, M21, M22 at W=2 L=8 (16 um2, from 2) | 6.53 | 8.99 |
+| input pairs M10, M11, M19, M20 at W=8 L=2 (16 um2, from 4) | 4.84 | 8.12 |
+
+On the extracted layout, both changes together gave the figures below
+(`signoff sim signoff/nutask.toml release_threshold`), and every threshold row is met with its former bounds.
+
+| corner | DEEP below rest (mV) | sigma | RET above rest (mV) | sigma |
+|---|---|---|---|---|
+| tt_1v80_27C | 85.5 to 110.5 | 6.31 | 51.5 to 64.5 | 3.49 |
+| ss_1v62_m20C | 94.5 to 124.5 | 7.42 | 56.5 to 70.5 | 3.56 |
+| ff_1v98_85C | 75.5 to 97.5 | 5.38 | 44.5 to 57.5 | 3.31 |
+
+RELEASE now has the larger pairs and mirrors in its schematic and its layout script. The pairs add about
+0.14 pF of gate capacitance on D, so D's share of each ENVF step is smaller, and the larger mirrors slow the
+detectors. The release bench on the extracted block gave DEEP 0.59 to 0.73 us and RET 0.73 to 0.99 us after
+their half-depth points (at most 1.2 us), D's largest quiet fall and rise 32.7 to 37.1 mV and 34.9 to
+35.5 mV, and its rise after the 18% dip 117.5 to 121.9 mV. Each threshold row keeps its former bounds, which
+are the stricter of the former and the new release bench figures. The cell grew by 8 um in height.
