@@ -695,6 +695,8 @@ sweep_weak_200mv_ss_silicon_rc    model sweep, outside CI: 10.97 to 10.98 us aga
                                   the sweep was not run again on the extracted layouts
 ci_cost                           .ci/run on 8 cores against 120 core-minutes and 20 min (150
                                   core-minutes once every block is extracted); figures in the README
+bias_mirrors                      the ratio mirrors of the bias block side by side with dummies, not
+                                  interdigitated; their output devices lie in other cells
 reference_range                   IREF of 0.8 to 1.2 uA, its converter, rows and F7 not built
 ================================  ========================================================================
 

@@ -188,25 +188,29 @@ follower_lag replaces a DC offset row that read 0 mV by construction, since a ca
 cannot move a DC offset. The lag sees the pair's load on A: 5 fF added to A in a scratch copy of the
 extracted netlist moved it from 100.4 to 132.0 ns (notes/core_layout.md, section 7).
 
-The planted faults are caught in the same runs. F1, the offset resistors moved into the other source leg
-of the comparator (in its schematic and in its layout), is caught by the trip row (-10.20 to -6.83 mV). F2, the INN follower's
-current source at half width (schematic and layout), is caught by model_trip (31.8 to 40.5 mV). F3, the offset resistor routed
-to the wrong source in the layout alone, is caught by LVS in signoff/leaf.toml. F4, the width counter left
-running across pauses, is caught by the logic bench (2 failures). F5, the RET input of RELEASE's latch taken off RETX (in
-its schematic and in its layout script), is caught by release_ret_releases (0 of 7 at tt and ss; at ff the
-undriven SET node leaks and releases FMI 11 times). F6, one of the limiter's main
-shunt gate straps taken to VSS instead of G in its layout script, is caught by LVS in signoff/leaf.toml.
-signoff/nutask.toml, signoff/leaf.toml and signoff/macro.toml end with SIGNOFF PASS. The open items are a
-case of the model sweep, outside CI (section 2), CI's cost and the reference range, all in signoff/pending.
+The planted faults are caught in the same runs. F1, the offset resistors moved into the other source leg of
+the comparator (in its schematic and in its layout), is caught by the trip row (-10.20 to -6.83 mV). F2, the
+INN follower's current source at half width (schematic and layout), is caught by model_trip (31.8 to 40.5 mV).
+F3, the offset resistor routed to the wrong source in the layout alone, is caught by LVS in signoff/leaf.toml.
+F4, the width counter left running across pauses, is caught by the logic bench (2 failures). F5, the RET input
+of RELEASE's latch taken off RETX (in its schematic and in its layout script), is caught by
+release_ret_releases (0 of 7 at tt and ss; at ff the undriven SET node leaks and releases FMI 11 times). F6,
+one of the limiter's main shunt gate straps taken to VSS instead of G in its layout script, is caught by LVS
+in signoff/leaf.toml. signoff/nutask.toml, signoff/leaf.toml and signoff/macro.toml end with SIGNOFF PASS. The
+open items are a case of the model sweep, outside CI (section 2), CI's cost, the bias block's ratio mirrors,
+which are not interdigitated (section 7), and the reference range, all in signoff/pending.
 
-CI took 28 min 2 s of wall time on 8 cores and 189.1 core-minutes of user and system time (user 187.4 min,
-system 1.7 min, as .ci/run prints them), in the run of `.ci/run` on a clean clone of the commit "Pending: CI
-cost with the held-filter starts and the attempts that were not taken" with an empty HOME and
-PATH=/usr/local/bin:/usr/bin:/bin, which gave the figures above. Before the held-filter starts it took
-33 min 48 s and 232 core-minutes. That is within the 30 minutes that CI aims at, but over the 120
-core-minutes that a 2-core machine allows, and it stands in signoff/pending. limiter_step, at 1 ns and reltol
-1e-4, is the longest run (about 13 min a corner), and the trials of coarser steps and looser tolerances that
-did not hold are in notes/ci_time.md.
+CI took 28 min 53 s of wall time on 8 cores and 183.2 core-minutes of user and system time (user 181.3 min,
+system 1.9 min, as .ci/run prints them), in the run of `.ci/run` on a clean clone of commit 88c909f with an
+empty HOME and PATH=/usr/local/bin:/usr/bin:/bin. It gave SIGNOFF PASS for signoff/leaf.toml,
+signoff/nutask.toml and signoff/macro.toml, 209 tests passed, and every figure of the channel's run equal to
+the run named above. With every block drawn and extracted the cost is about what it was with CORE alone
+extracted (167.5 to 197.9 core-minutes and 24 min 53 s to 29 min 1 s in five runs), because the fingers are
+joined; the macro's flat frame25 (about 8.4 min on one core) runs beside the channel's benches. That is
+within the 30 minutes that CI aims at on 8 cores, but over the 150 core-minutes that a 2-core machine allows
+once every block is extracted, and it stands in signoff/pending. limiter_step, at 1 ns and reltol 1e-4, is
+the longest run (about 12 min a corner), and the trials of coarser steps and looser tolerances that did not
+hold are in notes/ci_time.md.
 
 ## 2. Modes
 
@@ -370,7 +374,7 @@ errors in KLayout's deck and Magic's rules and an LVS match for every cell.
 | limiter | 46991 | LA and LB halves as mirror images, each 5 V shunt in its own p+ ring, held and fast sense PMOS interleaved in one well, the 20 pF hold capacitor as twelve 28.8 um MIM units (notes/limiter_layout.md) |
 | rectifier | 3899 | diodes as mirror images at the north-west corner, 5 pF as four 25 um units (notes/small_layout.md) |
 | release | 21619 | three device rows with wiring channels, C2 and C3 from one 3.98 um MIM unit, ENVF's diodes at the south-west corner, detector pairs and mirror loads at 16 um2 a device against the threshold spread over mismatch (notes/release_layout.md, section 7) |
-| bias | 15608 | mirror rows with tied-off dummies, the VBI bypass as twelve 28.8 um units |
+| bias | 15608 | mirror rows with tied-off dummies, the VBI bypass as twelve 28.8 um units; the ratio mirrors are side by side, not interdigitated (signoff/pending, bias_mirrors) |
 | testmux | 397 | transmission gates and inverter |
 | hpf | 4972 | four 25 um MIM units and the res_xhigh_po snake (notes/core_layout.md) |
 | follower_pair | 2841 | split followers over interdigitated current sources |

@@ -146,3 +146,9 @@ taken together, but the draws fall on other devices, and the 30-sample figures c
 read 0.880 mV against 0.667 mV, and trip_mismatch at ff 6.61 mV against 5.83 mV at its least, in scratch runs
 of the core with and without joining. The channel's 180 extracted transistors join into 102 in the macro's
 flat netlist.
+
+The CI run on a clean clone of commit 88c909f (empty HOME, PATH=/usr/local/bin:/usr/bin:/bin), with every
+block drawn and extracted and the macro's flat frame25 beside the channel's benches, took 28 min 53 s of
+wall time and 183.2 core-minutes (user 181.3 min, system 1.9 min). The channel's benches took about as long
+a run as with CORE alone extracted (README, section 6); macro_frame25 took 8.4 min on one core.
+
