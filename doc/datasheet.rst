@@ -622,7 +622,7 @@ The logic bench runs this sequence on the channel model with a 50 mV burst and r
 
 Every leaf block is drawn in Magic by a short script in layout/ with the kit's device generators and painted
 wiring, and the macro NUTASK places the eight cells and wires the channel (layout/nutask.tcl). The macro is
-389.0 by 438.9 um. The table gives each cell's area from `signoff run signoff/leaf.toml`, where every cell
+389.0 by 446.9 um. The table gives each cell's area from `signoff run signoff/leaf.toml`, where every cell
 has zero DRC errors in KLayout's deck and Magic's rules, matches its schematic and is extracted with
 capacitance only.
 
@@ -653,7 +653,7 @@ IREF       met4   309.09, 136.00 to 389.00, 137.00 (east)
 FMI_PAD    met4   362.30, 183.70 to 389.00, 184.70 (east)
 TIN        met4   351.10, 196.50 to 389.00, 197.50 (east)
 TEST_EN    met4   348.30, 199.70 to 389.00, 200.70 (east)
-FMI        met5   382.80, 370.78 to 384.40, 438.93 (north)
+FMI        met5   382.80, 378.78 to 384.40, 446.93 (north)
 =========  =====  ====================================
 
 The LA shape is the part of the antenna bus that the LEF gives as the pin; the bus runs along the whole west

@@ -338,7 +338,7 @@ the runs of signoff/leaf.toml and signoff/macro.toml beside them.
 | model            | about 27 s              | block runs, release block, channel and model ramps |
 | logic            | about 19 s              | reset test; 740 us of carrier with d_cosim, no corner |
 | flow             | about 2.6 min           | the ORFS flow on two threads, no corner |
-| macro_frame25    | about 7.6 min           | frame25 on the macro's flat extraction (signoff/macro.toml) |
+| macro_frame25    | about 8 min             | frame25 on the macro's flat extraction (signoff/macro.toml) |
 | hpf_corner, follower_step, comparator_delay, rectifier_gain, bias_op, testmux_ron, limiter_held | under 5 s each | leaf blocks alone (signoff/leaf.toml); follower_step also 30 samples at tt |
 
 A held start holds the filter output to VB through start-up and opens the first window at 50 us (70 us for
@@ -380,7 +380,7 @@ errors in KLayout's deck and Magic's rules and an LVS match for every cell.
 | follower_pair | 2841 | split followers over interdigitated current sources |
 | comparator | 2314 | common-centroid input pair with dummies, offset resistors beside the INN-side source |
 
-The macro NUTASK (layout/nutask.tcl, `make macro`) is 389.0 by 438.9 um (170 700 um2). The coil side
+The macro NUTASK (layout/nutask.tcl, `make macro`) is 389.0 by 446.9 um (173 860 um2). The coil side
 (limiter, rectifier, RELEASE) is its west column, with the antenna and VSS buses on its west edge and an
 n-well ring on VDD around the limiter and the rectifier. The bias block, the test mux and CORE are its east
 column, and A, VB, INP and INN cross no wire of LA, LB or FMI (notes/macro_layout.md). Magic writes its GDS
