@@ -101,6 +101,16 @@ proc up {name label to} {
     return [list $x $y]
 }
 
+# a metal3 pad of a leaf taken east or west on metal4 to a metal5 column;
+# returns the pad's y
+proc to_column {name label x_col} {
+    lassign [at $name $label] x y
+    via3 $x $y
+    h4 $x $x_col $y
+    via4 $x_col $y
+    return $y
+}
+
 # n-tap strips of the guard ring on VDD
 proc ntap_h {x1 x2 y} {
     rect nwell [expr {$x1 - 0.8}] [expr {$y - 1.05}] [expr {$x2 + 0.8}] [expr {$y + 1.05}]
@@ -258,17 +268,11 @@ h4 $x_vdd 388.5 $y_vdd
 via4 $x_vdd $y_vdd
 pin VDD metal4 388.5 $y_vdd
 
-lassign [at xlimiter VDD] x y
-via3 $x $y
-h4 $x $x_vdd $y
-via4 $x_vdd $y
+set y [to_column xlimiter VDD $x_vdd]
 stack $ring_e $y
 via3 $ring_e $y
 
-lassign [at xrelease VDD] x y
-via3 $x $y
-h4 $x $x_vdd $y
-via4 $x_vdd $y
+to_column xrelease VDD $x_vdd
 
 lassign [up xbias VDD metal5] x y
 v5 $x $y $y_vdd
@@ -308,10 +312,7 @@ via4 $x_nb5 141.5
 lassign [at xrelease NB5] x y
 v5 $x_nb5 141.5 $y
 foreach name {xlimiter xrectifier xrelease} {
-    lassign [at $name NB5] x y
-    via3 $x $y
-    h4 $x $x_nb5 $y
-    via4 $x_nb5 $y
+    to_column $name NB5 $x_nb5
 }
 
 # PBIAS to the followers and RELEASE, over the limiter on metal5
@@ -321,11 +322,7 @@ v5 $x $y 146.5
 via4 $x 146.5
 h4 $x_pbias $x 146.5
 via4 $x_pbias 146.5
-lassign [at xrelease PBIAS] x y
-via3 $x $y
-h4 $x $x_pbias $y
-via4 $x_pbias $y
-v5 $x_pbias 146.5 $y
+v5 $x_pbias 146.5 [to_column xrelease PBIAS $x_pbias]
 lassign [up xfollower PBIAS metal5] x y
 v5 $x 146.5 $y
 via4 $x 146.5
@@ -445,21 +442,14 @@ set x_cmp 380.4
 lassign [up xcomp FMI metal4] x y
 h4 $x $x_cmp $y
 via4 $x_cmp $y
-lassign [at xrelease CMP] x2 y2
-via3 $x2 $y2
-h4 $x2 $x_cmp $y2
-via4 $x_cmp $y2
-v5 $x_cmp $y $y2
+v5 $x_cmp $y [to_column xrelease CMP $x_cmp]
 
 # FMI from RELEASE to the test mux and its pin on the north edge
 set x_fmi 383.6
 lassign $turn_at(FMI) x y
 h4 $x $x_fmi $y
 via4 $x_fmi $y
-lassign [at xrelease FMI] x2 y2
-via3 $x2 $y2
-h4 $x2 $x_fmi $y2
-via4 $x_fmi $y2
+to_column xrelease FMI $x_fmi
 
 set top [lindex $bbox(release) 3]
 set y_top [expr {[lindex $origin(xrelease) 1] + $top}]

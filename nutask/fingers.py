@@ -5,8 +5,8 @@
 """Joins the fingers of each transistor in a netlist that Magic extracted.
 
 Magic writes every finger of a multi-finger device as a transistor of its own,
-so the limiter's shunts alone come out as some sixty devices, and a channel run
-costs about half as much again (frame400 at tt, 30 us). Fingers in parallel
+so the limiter comes out as 77 transistors against its schematic's 15, and a
+channel run costs about half as much again (frame400 at tt, 30 us). Fingers in parallel
 (same model, length, width, gate and bulk, and the same pair of channel nets
 either way round) become one device of the summed width with nf set to their
 count, as the schematic draws them. The kit scales mismatch by the total width,
