@@ -49,3 +49,5 @@ The pins lie on the macro's edge, on the layers below.
 | DRC: li and metal1 width at the ring's corners | the strips of the ring stopped short of each other's centre lines and left notches | each strip runs 0.25 um past the others' centre lines |
 | Leaf ports not found after reading the GDS | ports do not survive a GDS read, and findlabel returns the first of several labels of one net | every leaf script writes its bounding box and ports beside its GDS (write_cell in layout/draw.tcl) |
 | Pins file named after a kit resistor | the leaf scripts set a global named cell, which write_cell took as the cell being drawn | the drawing helpers keep their own global |
+| Macro configuration: Magic DRC on the kit inverter (nwell.4, LU.2, LU.3) | the fixture's sky130_fd_sc_hd__inv_1 was listed as a cell of its own, and a tapless row cell fails the latch-up and tap rules alone | the macro's configuration lists the macro alone; the channel's configuration, which runs no DRC, keeps the inverter's kit layout |
+| Planted faults F1, F3, F5 and F6: "the fault's build failed, which is no catch" | `make layout` also wrote the joined netlists, whose `signoff extract` refuses a layout that does not match its schematic, so an LVS fault broke its own build | `make layout` draws the GDS only, `make joined` extracts; the LVS faults build with `make -B layout`, the simulated ones with `make -B netlists layout joined` |
