@@ -13,8 +13,7 @@ CORE     := hpf follower_pair comparator
 LEAVES   := limiter rectifier bias testmux release
 DRAWN    := $(CORE) $(LEAVES)
 LAYOUTS  := $(DRAWN:%=build/layout/%.gds)
-JOINED   := $(DRAWN)
-JOINED_NETLISTS := $(JOINED:%=build/joined/%.spice)
+JOINED_NETLISTS := $(DRAWN:%=build/joined/%.spice)
 
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -67,7 +66,7 @@ $(LEAVES:%=build/layout/%.gds): build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@test -s $@ || { echo "missing $@"; exit 1; }
 
 # Magic writes each finger as a transistor of its own. The channel simulates
-# the cells with many fingers from their extraction with the fingers joined
+# every drawn cell from its extraction with the fingers joined
 # (nutask/fingers.py), which keeps every capacitance and the mismatch spread.
 $(JOINED_NETLISTS): build/joined/%.spice: build/layout/%.gds build/xschem/%.spice nutask/fingers.py
 	@mkdir -p $(@D)
