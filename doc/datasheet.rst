@@ -236,27 +236,27 @@ drawn by `make trip-plot` (nutask/plot_trip.py) from the values of the same run.
 
 The project's own rows, from the same run, are given in the table below.
 
-====================================  =============  =====  =====  =====  ====
-figure                                limit          tt     ss     ff     unit
-====================================  =============  =====  =====  =====  ====
-delay, 3 mV overdrive                 at most 0.5    0.321  0.286  0.381  us
-filter lead at 350 us, weak field     at most 1      0.12   0.30   0.19   mV
-filter lead, held start, strong       at most 1      0.05   0.34   0.14   mV
-frame50_limiting shortest low         at least 7.94  8.94   8.96   8.89   us
-frame50_limiting longest low          at most 10.94  9.34   9.22   9.40   us
-frame400 modulation, upper bound      at most 440    403.8  405.1  410.1  mV
-weak-field carrier level              own corner     1.920  1.933  1.904  V
-limiter held threshold (DC)           2.2 to 2.9     2.592  2.490  2.686  V
-fast threshold above held             at least 0     0.125  0.116  0.134  V
-fast path 20 mA point                 at most 3.4    2.803  2.685  2.925  V
-limiter step, antenna peak            at most 3.6    3.28   3.19   3.39   V
-limiter step, ENV wander              at most 0.3    0.040  0.030  0.073  mV
-noise margin (trip over total noise)  at least 7.5   45.8   69.3   40.5
-offset resistors' input noise         at least 1     28.4   26.4   25.7   uV
-tester's DC step search               5.04 to 30.2   11.0   12.0   10.0   mV
-test mode entry, TIN at 0.4 V, edges  0              0      0      0
-test mode exit, TIN at 1.4 V, edges   0              0      0      0
-====================================  =============  =====  =====  =====  ====
+================================================  =============  =====  =====  =====  ====
+figure                                            limit          tt     ss     ff     unit
+================================================  =============  =====  =====  =====  ====
+delay, 3 mV overdrive                             at most 0.5    0.321  0.286  0.381  us
+filter lead at 350 us, weak field                 at most 1      0.12   0.30   0.19   mV
+filter lead, held start, strong                   at most 1      0.05   0.34   0.14   mV
+frame50_limiting shortest low                     at least 7.94  8.94   8.96   8.89   us
+frame50_limiting longest low                      at most 10.94  9.34   9.22   9.40   us
+frame400 modulation, upper bound                  at most 440    403.8  405.1  410.1  mV
+weak-field carrier level                          own corner     1.920  1.933  1.904  V
+limiter held threshold (DC)                       2.2 to 2.9     2.592  2.490  2.686  V
+fast threshold above held                         at least 0     0.125  0.116  0.134  V
+fast path 20 mA point                             at most 3.4    2.803  2.685  2.925  V
+limiter step, antenna peak                        at most 3.6    3.28   3.19   3.39   V
+limiter step, ENV wander                          at most 0.3    0.040  0.030  0.073  mV
+noise margin (trip over total noise)              at least 7.5   45.8   69.3   40.5
+offset resistors' input noise                     at least 1     28.4   26.4   25.7   uV
+tester's DC step search                           5.04 to 30.2   11.0   12.0   10.0   mV
+test mode entry, TIN at 0.4 V, 20 ns edge, edges  0              0      0      0
+test mode exit, TIN at 1.4 V, 20 ns edge, edges   0              0      0      0
+================================================  =============  =====  =====  =====  ====
 
 The carrier level's bounds are 3% either side of each corner's level with the limiter's gates held at VSS
 (1.904 to 2.021 V at tt, 1.910 to 2.027 V at ss, 1.895 to 2.011 V at ff), taken on the schematics. The drawn
@@ -578,11 +578,13 @@ A - VB of minus the step, which then decays.
 10.1 Entering and leaving test mode
 '''''''''''''''''''''''''''''''''''
 
-TIN must be at 0.4 V when TEST_EN rises. Entry can still leave one false pause while the filter settles,
-so the counter is cleared once FMI_PAD has been high for 100 us. To leave test mode, TIN is raised to 1.4 V,
-which holds FMI low until A has followed it (up to about 250 us on silicon), and TEST_EN is lowered once
-FMI_PAD is high again. Leaving with TIN below VBI instead gives a false pause of 120 to 180 us on FMI. The
-counter must therefore be read before TIN is raised, since the rise of TIN is itself counted as a pause.
+TIN must be at 0.4 V when TEST_EN rises. A TEST_EN edge of about 1 ns gives FMI a runt low of a few
+nanoseconds on entry, while FMI_PAD's 5 pF load is connected, so the tag logic must ignore FMI as TEST_EN
+rises. Entry can still leave one false pause while the filter settles, so the counter is cleared once
+FMI_PAD has been high for 100 us. To leave test mode, TIN is raised to 1.4 V, which holds FMI low until A
+has followed it (up to about 250 us on silicon), and TEST_EN is lowered once FMI_PAD is high again. Leaving
+with TIN below VBI instead gives a false pause of 120 to 180 us on FMI. The counter must therefore be read
+before TIN is raised, since the rise of TIN is itself counted as a pause.
 
 10.2 Trip point by a forced DC step
 '''''''''''''''''''''''''''''''''''

@@ -80,7 +80,8 @@ is listed in signoff/pending.
      - Leaving test mode with TIN below VBI leaves the filter charged to TIN - VBI, and FMI shows a false
        pause of 120 to 180 us.
      - The tester parks TIN at 1.4 V before it releases TEST_EN.
-     - testmux bench: no edge on leaving with TIN at 1.4 V, two edges (the false pause) with TIN at 0.4 V.
+     - testmux bench, 20 ns TEST_EN edges: no edge on leaving with TIN at 1.4 V, two edges (the false
+       pause) with TIN at 0.4 V.
    * - R9
      - medium
      - A free-running self-test counter at 13.56 MHz draws about 26 uW and breaks the power limit.
@@ -156,8 +157,8 @@ shortest run that shows it, where the part exists.
        a false pause that the self-test counter records, and its longest width saturates.
      - TIN must be at 0.4 V when TEST_EN rises and at 1.4 V when it falls. The counter, not built yet,
        gets a clear that the tester applies once FMI has settled in test mode.
-     - testmux bench at tt (signoff sim): two edges on entry with TIN at 1.4 V, none on entry with TIN at
-       0.4 V; own row testmux_entry. Counter clear: not built, listed.
+     - testmux bench at tt (signoff sim), 20 ns TEST_EN edges: two edges on entry with TIN at 1.4 V, none
+       on entry with TIN at 0.4 V; own row testmux_entry. Counter clear: not built, listed.
 
 3. Review of the revised limiter
 --------------------------------

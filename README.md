@@ -138,8 +138,8 @@ The project's other own rows are in the next table, from the same run.
 | limiter_step_peak | at most 3.6 V | 3.19 to 3.39 V | ff | met |
 | limiter_step_wander (ENV, carrier-period means) | at most 0.3 mV | 0.03 to 0.07 mV | ff | met |
 | limiter_gate_idle, limiter_fast_idle (no field) | at most 50 mV | under 1e-10 mV | | met |
-| testmux_entry (TIN at 0.4 V) | no edge | 0 | every corner | met |
-| testmux_exit (TIN at 1.4 V) | no edge | 0 | every corner | met |
+| testmux_entry (TIN at 0.4 V, 20 ns TEST_EN edge) | no edge | 0 | every corner | met |
+| testmux_exit (TIN at 1.4 V, 20 ns TEST_EN edge) | no edge | 0 | every corner | met |
 | tester_step_trip (tester's DC step search at A - VB) | 5.04 to 30.2 mV | 10.0 to 12.0 mV | ff | met |
 | tester_step_misses, tester_step_rest | none | 0, 0 | | met |
 | noise_margin (falling trip over input noise with kT/C) | at least 7.5 sigma | 40.5 to 69.3 | ff | met |
@@ -255,6 +255,8 @@ The channel has the pins in the table below.
 
 TIN must be at 0.4 V when TEST_EN rises and at 1.4 V when it falls. Either step the other way moves VB by
 up to 1 V while the filter output lags, and FMI then shows a false pause of tens to hundreds of microseconds.
+A TEST_EN edge of about 1 ns gives FMI a runt low of a few nanoseconds on entry, while FMI_PAD's 5 pF load
+is connected, so the tag logic must ignore FMI as TEST_EN rises.
 
 ## 4. Layout of the project
 
