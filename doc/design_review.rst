@@ -155,10 +155,11 @@ shortest run that shows it, where the part exists.
      - medium
      - Entering test mode with TIN still parked at 1.4 V steps VB up by 0.9 V while A lags, so FMI shows
        a false pause that the self-test counter records, and its longest width saturates.
-     - TIN must be at 0.4 V when TEST_EN rises and at 1.4 V when it falls. The counter, not built yet,
-       gets a clear that the tester applies once FMI has settled in test mode.
+     - TIN must be at 0.4 V when TEST_EN rises and at 1.4 V when it falls. The self-test counter has a
+       clear that the tester applies once FMI has settled in test mode.
      - testmux bench at tt (signoff sim), 20 ns TEST_EN edges: two edges on entry with TIN at 1.4 V, none
-       on entry with TIN at 0.4 V; own row testmux_entry. Counter clear: not built, listed.
+       on entry with TIN at 0.4 V; own row testmux_entry. Counter clear: logic bench, its clear check
+       (pauses reads 0 when the burst starts).
 
 3. Review of the revised limiter
 --------------------------------
