@@ -277,7 +277,7 @@ RELEASE from their schematics).
        at the weak field at ff, and both depths at the strong field at ff. The release bench is short and
        runs at every corner. The full set of depths runs on the model sweep.
      - Met for the rows. The deep-pause frames now start from a held filter, so the five runs take about
-       27 core-minutes in that CI run. CI's wall time is within its 30-minute aim (R19).
+       27 core-minutes in that CI run. CI's wall time and cost are given under R19.
 
 5. Review of the reference range and CI's cost
 ----------------------------------------------
@@ -307,8 +307,8 @@ The table below gives each fault with its fix and the run that now covers it.
        Steps and tolerances change only with a convergence run.
      - Not met. CI took 189.1 core-minutes and 28 min 2 s on 8 cores, on a clean clone with an empty HOME
        and the system PATH (232 and 33 min 48 s before), within the 30-minute aim. With every block drawn and
-       extracted, and the fingers joined, it took 183.2 core-minutes and 28 min 53 s (commit 88c909f),
-       against 150 core-minutes. Trials of a coarser step for limiter_step, the release bench and the clamp,
+       extracted, and the fingers joined, it took 179.6 to 199.1 core-minutes and 28 min 42 s to 31 min
+       13 s in three runs (commits 88c909f, 1b60564 and 2865ecd), against 150 core-minutes. Trials of a coarser step for limiter_step, the release bench and the clamp,
        of chgtol and of device bypass moved figures beyond the stated amounts and were not taken (CI cost
        note, section 3). Listed in signoff/pending.
    * - R20

@@ -204,11 +204,14 @@ CI took 28 min 53 s of wall time on 8 cores and 183.2 core-minutes of user and s
 system 1.9 min, as .ci/run prints them), in the run of `.ci/run` on a clean clone of commit 88c909f with an
 empty HOME and PATH=/usr/local/bin:/usr/bin:/bin. It gave SIGNOFF PASS for signoff/leaf.toml,
 signoff/nutask.toml and signoff/macro.toml, 209 tests passed, and every figure of the channel's run equal to
-the run named above. With every block drawn and extracted the cost is about what it was with CORE alone
+the run named above. Two later runs of the drawn channel took 28 min 42 s and 179.6 core-minutes (commit
+1b60564, the machine's PATH) and 31 min 13 s and 199.1 core-minutes (commit 2865ecd, the system PATH), with
+the same figures. With every block drawn and extracted the cost is about what it was with CORE alone
 extracted (167.5 to 197.9 core-minutes and 24 min 53 s to 29 min 1 s in five runs), because the fingers are
-joined; the macro's flat frame25 (about 8.4 min on one core) runs beside the channel's benches. That is
-within the 30 minutes that CI aims at on 8 cores, but over the 150 core-minutes that a 2-core machine allows
-once every block is extracted, and it stands in signoff/pending. limiter_step, at 1 ns and reltol 1e-4, is
+joined; the macro's flat frame25 (about 8.4 min on one core) runs beside the channel's benches. Two of the
+three runs were within the 30 minutes that CI aims at on 8 cores, and every run is over the 150
+core-minutes that a 2-core machine allows once every block is extracted, so CI's cost stands in
+signoff/pending. limiter_step, at 1 ns and reltol 1e-4, is
 the longest run (about 12 min a corner), and the trials of coarser steps and looser tolerances that did not
 hold are in notes/ci_time.md.
 

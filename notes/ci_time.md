@@ -150,5 +150,8 @@ flat netlist.
 The CI run on a clean clone of commit 88c909f (empty HOME, PATH=/usr/local/bin:/usr/bin:/bin), with every
 block drawn and extracted and the macro's flat frame25 beside the channel's benches, took 28 min 53 s of
 wall time and 183.2 core-minutes (user 181.3 min, system 1.9 min). The channel's benches took about as long
-a run as with CORE alone extracted (README, section 6); macro_frame25 took 8.4 min on one core.
+a run as with CORE alone extracted (README, section 6); macro_frame25 took 8.4 min on one core. Two later
+runs took 28 min 42 s and 179.6 core-minutes (commit 1b60564, the machine's PATH) and 31 min 13 s and 199.1
+core-minutes (commit 2865ecd, user 197.1 min, system 2.0 min, the system PATH), with every figure equal. The
+spread is taken to be the machine's load, which was not measured.
 
