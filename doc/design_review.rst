@@ -307,10 +307,10 @@ The table below gives each fault with its fix and the run that now covers it.
        Steps and tolerances change only with a convergence run.
      - Not met. CI took 189.1 core-minutes and 28 min 2 s on 8 cores, on a clean clone with an empty HOME
        and the system PATH (232 and 33 min 48 s before), within the 30-minute aim. With every block drawn and
-       extracted, and the fingers joined, it took 179.6 to 199.1 core-minutes and 28 min 42 s to 31 min
-       13 s in three runs (commits 88c909f, 1b60564 and 2865ecd), against 150 core-minutes. Trials of a coarser step for limiter_step, the release bench and the clamp,
-       of chgtol and of device bypass moved figures beyond the stated amounts and were not taken (CI cost
-       note, section 3). Listed in signoff/pending.
+       extracted, and the fingers joined, it took 179.6 to 208.1 core-minutes and 28 min 42 s to 33 min 7 s
+       in four runs (CI cost note, section 7), against 150 core-minutes. Trials of a coarser step for
+       limiter_step, the release bench and the clamp, of chgtol and of device bypass moved figures beyond
+       the stated amounts and were not taken (CI cost note, section 3). Listed in signoff/pending.
    * - R20
      - medium
      - RELEASE's thresholds had never run over mismatch; 8 samples at ff gave V_DEEP of 70 to 89 mV and a

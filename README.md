@@ -200,20 +200,16 @@ in signoff/leaf.toml. signoff/nutask.toml, signoff/leaf.toml and signoff/macro.t
 open items are a case of the model sweep, outside CI (section 2), CI's cost, the bias block's ratio mirrors,
 which are not interdigitated (section 7), and the reference range, all in signoff/pending.
 
-CI took 28 min 53 s of wall time on 8 cores and 183.2 core-minutes of user and system time (user 181.3 min,
-system 1.9 min, as .ci/run prints them), in the run of `.ci/run` on a clean clone of commit 88c909f with an
-empty HOME and PATH=/usr/local/bin:/usr/bin:/bin. It gave SIGNOFF PASS for signoff/leaf.toml,
-signoff/nutask.toml and signoff/macro.toml, 209 tests passed, and every figure of the channel's run equal to
-the run named above. Two later runs of the drawn channel took 28 min 42 s and 179.6 core-minutes (commit
-1b60564, the machine's PATH) and 31 min 13 s and 199.1 core-minutes (commit 2865ecd, the system PATH), with
-the same figures. With every block drawn and extracted the cost is about what it was with CORE alone
-extracted (167.5 to 197.9 core-minutes and 24 min 53 s to 29 min 1 s in five runs), because the fingers are
-joined; the macro's flat frame25 (about 8.4 min on one core) runs beside the channel's benches. Two of the
-three runs were within the 30 minutes that CI aims at on 8 cores, and every run is over the 150
-core-minutes that a 2-core machine allows once every block is extracted, so CI's cost stands in
-signoff/pending. limiter_step, at 1 ns and reltol 1e-4, is
-the longest run (about 12 min a corner), and the trials of coarser steps and looser tolerances that did not
-hold are in notes/ci_time.md.
+With every block drawn and extracted, four runs of `.ci/run` on clean clones with an empty HOME (commits
+88c909f, 1b60564, 2865ecd and ed1b22e) took 179.6 to 208.1 core-minutes of user and system time and 28 min
+42 s to 33 min 7 s of wall time on 8 cores, as .ci/run prints them. notes/ci_time.md (section 7) lists each
+run. Every run gave SIGNOFF PASS for signoff/leaf.toml, signoff/nutask.toml and signoff/macro.toml and 209
+passed tests. The cost is about what it was with CORE alone extracted (167.5 to 197.9 core-minutes in five
+runs), because the fingers are joined, and the macro's flat frame25 (about 8.4 min on one core) runs beside
+the channel's benches. Every run is over the 150 core-minutes that a 2-core machine allows once every block
+is extracted, and the last two are over the 30 minutes that CI aims at on 8 cores, so CI's cost stands in
+signoff/pending. limiter_step, at 1 ns and reltol 1e-4, is the longest run (about 12 min a corner), and the
+trials of coarser steps and looser tolerances that did not hold are in notes/ci_time.md.
 
 ## 2. Modes
 

@@ -147,11 +147,21 @@ read 0.880 mV against 0.667 mV, and trip_mismatch at ff 6.61 mV against 5.83 mV 
 of the core with and without joining. The channel's 180 extracted transistors join into 102 in the macro's
 flat netlist.
 
-The CI run on a clean clone of commit 88c909f (empty HOME, PATH=/usr/local/bin:/usr/bin:/bin), with every
-block drawn and extracted and the macro's flat frame25 beside the channel's benches, took 28 min 53 s of
-wall time and 183.2 core-minutes (user 181.3 min, system 1.9 min). The channel's benches took about as long
-a run as with CORE alone extracted (README, section 6); macro_frame25 took 8.4 min on one core. Two later
-runs took 28 min 42 s and 179.6 core-minutes (commit 1b60564, the machine's PATH) and 31 min 13 s and 199.1
-core-minutes (commit 2865ecd, user 197.1 min, system 2.0 min, the system PATH), with every figure equal. The
-spread is taken to be the machine's load, which was not measured.
+The runs of `.ci/run` in the table below were made on clean clones with an empty HOME and 8 cores, with
+every block drawn and extracted and the macro's flat frame25 beside the channel's benches. Each gave SIGNOFF
+PASS for the three configurations and 209 passed tests.
+
+| commit  | PATH                          | wall        | user, min | system, min | core-minutes |
+|---------|-------------------------------|-------------|-----------|-------------|--------------|
+| 88c909f | /usr/local/bin:/usr/bin:/bin  | 28 min 53 s | 181.3     | 1.9         | 183.2        |
+| 1b60564 | the machine's                 | 28 min 42 s |           |             | 179.6        |
+| 2865ecd | /usr/local/bin:/usr/bin:/bin  | 31 min 13 s | 197.1     | 2.0         | 199.1        |
+| ed1b22e | /usr/local/bin:/usr/bin:/bin  | 33 min 7 s  | 205.9     | 2.2         | 208.1        |
+
+The channel's values of the second and third runs were equal to the first's (459 of 459). The fourth run's
+values were not compared entry by entry; its demo frame25 at tt read the same figures. The channel's benches
+took about as long a run as with CORE alone extracted (README, section 6), and macro_frame25 took 8.4 min on
+one core. From the first commit to the last only documents, a picture, the pending list, the Makefile's
+list of joined cells and the form of a layout script (its GDS unchanged) changed, so the spread of 16% is
+not the design's. Its cause was not found.
 
